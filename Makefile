@@ -1,0 +1,41 @@
+# SG13G2 bandgap reference
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+
+.PHONY: all rtl test signoff pending check main logic sweeps clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/bgr_ctrl.vvp
+
+$(BUILD)/rtl/bgr_ctrl.vvp: rtl/bgr_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tests/logic/run_logic.sh
+
+signoff: rtl
+	$(SIGNOFF) run signoff/bgr.toml
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Unit tests, the whole sign-off, then what is still open
+check: rtl
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/bgr.toml
+	@$(MAKE) --no-print-directory pending
+
+# Typical corner, whole circuit with the control logic: VREF and its trim
+main: rtl
+	$(SIGNOFF) sim signoff/bgr.toml top --corner tt
+	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt
+
+clean:
+	rm -rf $(BUILD)

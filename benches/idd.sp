@@ -1,0 +1,26 @@
+idd bench: supply current from a transient, enabled, test mode off
+.include $ROOT/cells/bgr_top.sp
+.include $ROOT/benches/include/harness.sp
+
+.control
+tran 0.5u 200u
+meas tran vdd_current avg i(vsupply) from=100u to=200u
+meas tran chain avg v(xtop.iptat_o) from=100u to=200u
+meas tran chain_bottom avg v(xtop.vbe2) from=100u to=200u
+let drop = chain - chain_bottom
+if drop < 0.2
+  echo "idd: no PTAT current"
+  echo "idd_ua = nan"
+else
+  let idd = -vdd_current * 1e6
+  echo "idd_ua = $&idd"
+end
+
+* disabled: EN low, every block off
+alterparam en=0
+reset
+op
+let idd_off = -i(vsupply) * 1e6
+echo "idd_off_ua = $&idd_off"
+.endc
+.end

@@ -1,0 +1,21 @@
+psrr bench: supply rejection at VREF, test mode off
+.include $ROOT/cells/bgr_top.sp
+.include $ROOT/benches/include/harness.sp
+.param acvdd=1
+
+.control
+op
+let chain = v(xtop.iptat_o) - v(xtop.vbe2)
+if chain < 0.2
+  echo "psrr: no PTAT current at the operating point"
+  echo "psrr_10k_db = nan"
+  echo "psrr_1meg_db = nan"
+else
+  ac dec 20 1 10meg
+  let rejection = -db(v(vref))
+  meas ac psrr_10k_db min rejection from=1 to=10e3
+  meas ac psrr_dc_db find rejection at=1
+  meas ac psrr_1meg_db find rejection at=1e6
+end
+.endc
+.end

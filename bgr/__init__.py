@@ -1,0 +1,1 @@
+"""Product code of the SG13G2 bandgap reference: trim code, measurements and the model."""
