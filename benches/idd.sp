@@ -1,8 +1,13 @@
 idd bench: supply current from a transient, enabled, test mode off
 .include $ROOT/cells/bgr_top.sp
+.include $ROOT/cells/bgr_core.sp
+.include $ROOT/cells/bgr_buffer.sp
+.include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 
 .control
+* no Newton start from zero for the core loop: operating points come from a pseudo-transient
+optran 1 1 1 50n 100u 20u
 tran 0.5u 200u
 meas tran vdd_current avg i(vsupply) from=100u to=200u
 meas tran chain avg v(xtop.iptat_o) from=100u to=200u

@@ -1,9 +1,14 @@
 psrr bench: supply rejection at VREF, test mode off
 .include $ROOT/cells/bgr_top.sp
+.include $ROOT/cells/bgr_core.sp
+.include $ROOT/cells/bgr_buffer.sp
+.include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 .param acvdd=1
 
 .control
+* no Newton start from zero for the core loop: operating points come from a pseudo-transient
+optran 1 1 1 50n 100u 20u
 op
 let chain = v(xtop.iptat_o) - v(xtop.vbe2)
 if chain < 0.2

@@ -1,9 +1,14 @@
 startup bench: VDD ramp from 0 V, settling of the core, the bias and VREF
 .include $ROOT/cells/bgr_top.sp
+.include $ROOT/cells/bgr_core.sp
+.include $ROOT/cells/bgr_buffer.sp
+.include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 .param ramp=1 tramp=1e-4
 
 .control
+* no Newton start from zero for the core loop: operating points come from a pseudo-transient
+optran 1 1 1 50n 100u 20u
 * final values from the operating point in the working state
 op
 let vref_final = v(vref)
@@ -18,6 +23,6 @@ let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.txt v(vdd_source) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.a) v(xtop.xcore.qb)
+wrdata startup_wave.txt v(vdd_source) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c)
 .endc
 .end

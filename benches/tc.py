@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from bgr import measure, trim  # noqa: E402
 
-TEMPS = (-40, 125, 5)
+TEMPS = (-40, 125, 1)   # 1 K steps from 27 C reach both ends and hold the 5 K grid
 CHAIN_DROP_MIN = 0.2   # V across the R_O chain; below it the core has no PTAT current
 
 # ATEST meters: V_O and VPTAT need 100 Mohm or more, VREF is read into 10 pF and 1 Mohm
@@ -31,6 +31,9 @@ def circuit():
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/cells/bgr_top.sp"',
+        f'.include "{ROOT}/cells/bgr_core.sp"',
+        f'.include "{ROOT}/cells/bgr_buffer.sp"',
+        f'.include "{ROOT}/cells/bgr_summer.sp"',
         f'.include "{ROOT}/benches/include/harness.sp"',
         ".option method=gear reltol=1e-4",
     ])
@@ -38,7 +41,8 @@ def circuit():
 
 def run(folder, name, control):
     deck = folder / f"{name}.sp"
-    deck.write_text(circuit() + "\n.control\n" + control + "\n.endc\n.end\n")
+    # The core loop has no Newton start from zero, so each first point comes from a pseudo-transient.
+    deck.write_text(circuit() + "\n.control\noptran 1 1 1 50n 100u 20u\n" + control + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*singular matrix|.*Timestep too small)", done.stdout + done.stderr, re.I):
@@ -57,11 +61,11 @@ def read_at_27(folder, code):
     lines = []
     for name, (select, meter) in READINGS.items():
         lines += [f"alterparam code={code}", "alterparam sel0=0", "alterparam sel1=0", "alterparam sel2=0",
-                  f"alterparam {select}", f"alterparam rmeter={meter}", "reset", "dc temp 27 27 1",
-                  f"let reading = v(atest)[0]", f"echo {name} = $&reading",
-                  "let chain = v(xtop.iptat_o)[0] - v(xtop.vbe2)[0]", "echo chain = $&chain"]
+                  f"alterparam {select}", f"alterparam rmeter={meter}", "reset", "option temp=27", "op",
+                  "let reading = v(atest)", f"echo {name} = $&reading",
+                  "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "echo chain = $&chain"]
     lines += [f"alterparam code={code}", "alterparam sel0=0", "alterparam sel1=0", "alterparam sel2=0",
-              "alterparam rmeter=100meg", "reset", "dc temp 27 27 1", "let vref_true = v(vref)[0]", "echo vref_true = $&vref_true"]
+              "alterparam rmeter=100meg", "reset", "option temp=27", "op", "let vref_true = v(vref)", "echo vref_true = $&vref_true"]
     text = run(folder, f"readings_{code}", "\n".join(lines))
     if min(values(text, "chain")) < CHAIN_DROP_MIN:
         sys.exit("tc: no PTAT current at 27 C")
@@ -69,24 +73,29 @@ def read_at_27(folder, code):
 
 
 def sweep(folder, code):
+    """Box TC at one code: two sweeps that both start from the working point at 27 C."""
     control = "\n".join([
-        f"alterparam code={code}", "reset", f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}",
-        "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
-        "set height=10000", "print v(vref) chain > sweep.txt",
-        "reset", "dc temp 27 27 1", "let vref_27 = v(vref)[0]", "echo vref_27 = $&vref_27"])
+        f"alterparam code={code}", "reset", "option temp=27", "op", "let vref_27 = v(vref)", "echo vref_27 = $&vref_27",
+        "reset", f"dc temp 27 {TEMPS[0]} -{TEMPS[2]}", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
+        "set height=10000", "print v(vref) chain > sweep_down.txt",
+        "reset", f"dc temp 27 {TEMPS[1]} {TEMPS[2]}", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
+        "print v(vref) chain > sweep_up.txt"])
     text = run(folder, f"sweep_{code}", control)
     rows = []
-    for line in (folder / "sweep.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
-            rows.append([float(word) for word in words[1:]])
+    for name in ("sweep_down.txt", "sweep_up.txt"):
+        for line in (folder / name).read_text().splitlines():
+            words = line.split()
+            if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
+                rows.append([float(word) for word in words[1:]])
     table = np.array(rows)
-    expected = int(round((TEMPS[1] - TEMPS[0]) / TEMPS[2])) + 1
+    expected = (27 - TEMPS[0]) // TEMPS[2] + (TEMPS[1] - 27) // TEMPS[2] + 2
     if table.shape != (expected, 3):
-        sys.exit(f"tc: the sweep gave {len(rows)} points, not {expected}")
+        sys.exit(f"tc: the sweeps gave {len(rows)} points, not {expected}")
     if table[:, 2].min() < CHAIN_DROP_MIN:
         sys.exit(f"tc: no PTAT current at {table[table[:, 2].argmin(), 0]:g} C")
     vref_27 = values(text, "vref_27")[0]
+    if abs(table[0, 1] - vref_27) > 1e-6:
+        sys.exit("tc: the sweep does not start from the working point at 27 C")
     return measure.box_tc_ppm(table[:, 0], table[:, 1], vref_27), vref_27
 
 
@@ -112,9 +121,9 @@ def main():
 
     # Best code on a typical part, forced over the range
     if corner == "tt" and not seed and os.environ.get("BGR_TC_CODE_SEARCH", "1") == "1":
-        results = {candidate: sweep(folder, candidate) for candidate in range(trim.CODE_MIN, trim.CODE_MAX + 1, 4)}
+        results = {candidate: sweep(folder, candidate) for candidate in range(trim.CODE_MIN, trim.CODE_MAX + 1, 8)}
         coarse = min(results, key=lambda candidate: results[candidate][0])
-        for candidate in range(max(trim.CODE_MIN, coarse - 3), min(trim.CODE_MAX, coarse + 3) + 1):
+        for candidate in range(max(trim.CODE_MIN, coarse - 4), min(trim.CODE_MAX, coarse + 4) + 1):
             results.setdefault(candidate, sweep(folder, candidate))
         best = min(results, key=lambda candidate: results[candidate][0])
         print(f"best_code = {best}")

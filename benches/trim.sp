@@ -1,39 +1,40 @@
 trim bench: VREF at 27 C over every code
 .include $ROOT/cells/bgr_top.sp
+.include $ROOT/cells/bgr_core.sp
+.include $ROOT/cells/bgr_buffer.sp
+.include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
+.param code=-32
 
 .control
-let vrefs = vector(64)
-let chains = vector(64)
-let k = 0
-while k < 64
-  let code = k - 32
-  alterparam code = $&code
-  reset
-  op
-  let vrefs[k] = v(vref)
-  let chains[k] = v(xtop.iptat_o) - v(xtop.vbe2)
-  let k = k + 1
-end
-
-* every code must leave the core running
-if vecmin(chains) < 0.2
-  echo "trim: a code left the core without PTAT current"
+* The core loop has no Newton start from zero, so the first point comes from a pseudo-transient
+* and the sweep continues from it, one code a step.
+optran 1 1 1 50n 100u 20u
+dc vcode -32 31 1
+let chain = v(xtop.iptat_o) - v(xtop.vbe2)
+let vrefs = v(vref)
+if length(vrefs) <> 64
+  echo "trim: the sweep did not reach every code"
   echo "span_down_mv = nan"
-  echo "span_up_mv = nan"
-  echo "step_max_mv = nan"
 else
-  let span_down = (vrefs[32] - vrefs[0]) * 1000
-  let span_up = (vrefs[63] - vrefs[32]) * 1000
-  let steps = (vrefs[1,63] - vrefs[0,62]) * 1000
-  let step_max = vecmax(abs(steps))
-  let step_min = vecmin(steps)
-  echo "span_down_mv = $&span_down"
-  echo "span_up_mv = $&span_up"
-  echo "step_max_mv = $&step_max"
-  echo "step_min_mv = $&step_min"
-  let vref_nominal = vrefs[32]
-  echo "vref_nominal_v = $&vref_nominal"
+  if vecmin(chain) < 0.2
+    echo "trim: a code left the core without PTAT current"
+    echo "span_down_mv = nan"
+    echo "span_up_mv = nan"
+    echo "step_max_mv = nan"
+  else
+    let span_down = (vrefs[32] - vrefs[0]) * 1000
+    let span_up = (vrefs[63] - vrefs[32]) * 1000
+    let steps = (vrefs[1,63] - vrefs[0,62]) * 1000
+    let step_max = vecmax(abs(steps))
+    let step_min = vecmin(steps)
+    let vref_nominal = vrefs[32]
+    echo "span_down_mv = $&span_down"
+    echo "span_up_mv = $&span_up"
+    echo "step_max_mv = $&step_max"
+    echo "step_min_mv = $&step_min"
+    echo "vref_nominal_v = $&vref_nominal"
+  end
 end
 .endc
 .end

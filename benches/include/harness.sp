@@ -1,9 +1,5 @@
 * Bench surroundings of bgr_top: supplies through their source impedance, static pins, loads
 .param acvdd=0 ramp=0 tramp=1e-4 code=0 sel0=0 sel1=0 sel2=0 en=1 rmeter=100meg cmeter=10p cload=10p
-.param ucode='code + 64*(code < 0)'
-.param bit0='floor(ucode/1) - 2*floor(ucode/2)' bit1='floor(ucode/2) - 2*floor(ucode/4)'
-.param bit2='floor(ucode/4) - 2*floor(ucode/8)' bit3='floor(ucode/8) - 2*floor(ucode/16)'
-.param bit4='floor(ucode/16) - 2*floor(ucode/32)' bit5='floor(ucode/32) - 2*floor(ucode/64)'
 
 * supplies; ramp=1 starts VDD at 0 V and ramps it over tramp (the DC value is always vdd)
 vsupply vdd_source 0 dc {vdd} ac {acvdd} pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
@@ -11,20 +7,25 @@ rsupply vdd_source vdd 1
 vlogic vddl_source 0 {vddl}
 rlogic vddl_source vddl 10
 
+* trim code as a voltage, so that a DC sweep can step it; tapcode is its two's complement pattern
+vcode code 0 dc {code}
+btapcode tapcode 0 v='v(code) + 64*u(-v(code) - 0.5)'
+rtapcode tapcode 0 1meg
+
 * static VDD-level pins follow the supply, each through a 1 kohm driver
 een en_source 0 vdd_source 0 {en}
 ren en_source en 1k
-etrim0 trim0_source 0 vdd_source 0 {bit0}
+btrim0 trim0_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/1) - 2*floor((v(tapcode)+0.5)/2))'
 rtrim0 trim0_source trim0 1k
-etrim1 trim1_source 0 vdd_source 0 {bit1}
+btrim1 trim1_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/2) - 2*floor((v(tapcode)+0.5)/4))'
 rtrim1 trim1_source trim1 1k
-etrim2 trim2_source 0 vdd_source 0 {bit2}
+btrim2 trim2_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/4) - 2*floor((v(tapcode)+0.5)/8))'
 rtrim2 trim2_source trim2 1k
-etrim3 trim3_source 0 vdd_source 0 {bit3}
+btrim3 trim3_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/8) - 2*floor((v(tapcode)+0.5)/16))'
 rtrim3 trim3_source trim3 1k
-etrim4 trim4_source 0 vdd_source 0 {bit4}
+btrim4 trim4_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/16) - 2*floor((v(tapcode)+0.5)/32))'
 rtrim4 trim4_source trim4 1k
-etrim5 trim5_source 0 vdd_source 0 {bit5}
+btrim5 trim5_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/32) - 2*floor((v(tapcode)+0.5)/64))'
 rtrim5 trim5_source trim5 1k
 
 * test selects as the control logic would drive them

@@ -1,0 +1,101 @@
+top bench: whole reference with bgr_ctrl acting, CLK 10 MHz, test pin read after READY
+* bgr_ctrl is built with START_CYCLES = 64 here (build/bgr_ctrl_short.vvp) to keep the run short.
+.include $ROOT/cells/bgr_top.sp
+.include $ROOT/cells/bgr_core.sp
+.include $ROOT/cells/bgr_buffer.sp
+.include $ROOT/cells/bgr_summer.sp
+
+.param code=0 tramp=10u tclk=100n
+.param ucode='code + 64*(code < 0)'
+.param bit0='floor(ucode/1) - 2*floor(ucode/2)' bit1='floor(ucode/2) - 2*floor(ucode/4)'
+.param bit2='floor(ucode/4) - 2*floor(ucode/8)' bit3='floor(ucode/8) - 2*floor(ucode/16)'
+.param bit4='floor(ucode/16) - 2*floor(ucode/32)' bit5='floor(ucode/32) - 2*floor(ucode/64)'
+
+.model cosim_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/bgr_ctrl_short.vvp"] delay=1e-10
+.model to_logic adc_bridge in_low={0.35*vddl} in_high={0.65*vddl} rise_delay=1e-10 fall_delay=1e-10
+.model from_logic dac_bridge out_low=0 out_high={vddl} t_rise=3e-9 t_fall=3e-9
+
+* supplies: VDD ramps over tramp through 1 ohm, VDDL comes up at 5 us
+vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
+rsupply vdd_source vdd 1
+vlogic vddl_source 0 pwl(0 0 5u 0 6u {vddl})
+rlogic vddl_source vddl 10
+
+* static VDD-level pins follow the supply through 1 kohm
+een en_source 0 vdd_source 0 1
+ren en_source en 1k
+etrim0 trim0_source 0 vdd_source 0 {bit0}
+rtrim0 trim0_source trim0 1k
+etrim1 trim1_source 0 vdd_source 0 {bit1}
+rtrim1 trim1_source trim1 1k
+etrim2 trim2_source 0 vdd_source 0 {bit2}
+rtrim2 trim2_source trim2 1k
+etrim3 trim3_source 0 vdd_source 0 {bit3}
+rtrim3 trim3_source trim3 1k
+etrim4 trim4_source 0 vdd_source 0 {bit4}
+rtrim4 trim4_source trim4 1k
+etrim5 trim5_source 0 vdd_source 0 {bit5}
+rtrim5 trim5_source trim5 1k
+
+* logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode after READY
+vclk clk_source 0 pulse(0 {vddl} 50n 2n 2n {tclk/2-2n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 8u 0 8.002u {vddl})
+rrst rst_source rst_n 1k
+vtm0 tm0_source 0 pwl(0 0 40.03u 0 40.032u {vddl} 60.03u {vddl} 60.032u 0 80.03u 0 80.032u {vddl})
+rtm0 tm0_source tm0 1k
+vtm1 tm1_source 0 pwl(0 0 60.03u 0 60.032u {vddl})
+rtm1 tm1_source tm1 1k
+
+* control logic in Icarus, outputs through a standard-cell driver stand-in
+abridge_in [clk rst_n tm1 tm0 vok_l] [d_clk d_rst_n d_tm1 d_tm0 d_vok] to_logic
+actrl [d_clk d_rst_n d_tm1 d_tm0 d_vok] [d_ready d_sel2 d_sel1 d_sel0 d_ptest] cosim_ctrl
+abridge_out [d_ready d_sel2 d_sel1 d_sel0 d_ptest] [ready sel2_drive sel1_drive sel0_drive ptest_drive] from_logic
+rsel0 sel0_drive sel0 1k
+rsel1 sel1_drive sel1 1k
+rsel2 sel2_drive sel2 1k
+rptest ptest_drive ptest 1k
+cready ready 0 5f
+
+xtop vdd 0 vddl en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 ptest vok_l atest vref bgr_top
+
+* loads: VREF's capacitor and a 100 Mohm meter with its 10 pF on ATEST
+cload vref 0 10p
+rmeter atest 0 100meg
+cmeter atest 0 10p
+
+.save v(vref) v(atest) v(ready) v(vdd) v(vok_l) v(xtop.v_o) v(xtop.vptat) v(sel0) v(sel1) v(sel2)
+
+.control
+tran 5n 100u
+
+* VREF at the nominal code with the test mode off, and at READY's rising edge
+meas tran t_ready when v(ready)=0.6 rise=1
+meas tran vref_at_ready find v(vref) when v(ready)=0.6 rise=1
+meas tran vref_v avg v(vref) from=30u to=40u
+let ready_error_pct = abs(vref_at_ready - vref_v) / vref_v * 100
+echo "ready_error_pct = $&ready_error_pct"
+let ready_us = t_ready * 1e6
+echo "ready_us = $&ready_us"
+
+* readback: ATEST against the selected node, each settled for 15 us
+meas tran atest_vo avg v(atest) from=55u to=60u
+meas tran node_vo avg v(xtop.v_o) from=55u to=60u
+meas tran atest_vptat avg v(atest) from=75u to=80u
+meas tran node_vptat avg v(xtop.vptat) from=75u to=80u
+meas tran atest_vref avg v(atest) from=95u to=100u
+meas tran node_vref avg v(vref) from=95u to=100u
+let error_vo = abs(atest_vo - node_vo) * 1000
+let error_vptat = abs(atest_vptat - node_vptat) * 1000
+let error_vref = abs(atest_vref - node_vref) * 1000
+let errors = vector(3)
+let errors[0] = error_vo
+let errors[1] = error_vptat
+let errors[2] = error_vref
+let readback_error_mv = vecmax(errors)
+echo "readback_vo_mv = $&error_vo"
+echo "readback_vptat_mv = $&error_vptat"
+echo "readback_vref_mv = $&error_vref"
+echo "readback_error_mv = $&readback_error_mv"
+.endc
+.end

@@ -1,0 +1,130 @@
+* Kuijk PTAT core with cascoded PMOS mirror; the loop closes outside, AMP to PG
+.subckt bgr_kuijk VDD VSS EN IBIAS AMP PG ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB
+
+* loop amplifier
+* INP on node B because B rises faster than A with the leg current.
+XAMP VDD VSS B A AMP IBIAS bgr_opamp
+
+* disable
+XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; holds the mirror off with EN low
+
+* PTAT mirror, two units for the core legs
+XM0A S0A PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1      ; unit, 50 um2 for matching
+XM0B S0B PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
+XM0CA TOP VCASC S0A VDD sg13_hv_pmos w=10u l=1u ng=1  ; cascode unit
+XM0CB TOP VCASC S0B VDD sg13_hv_pmos w=10u l=1u ng=1
+
+* output to the trim chain and Q2
+XMO SO PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
+XMOC IPTAT_O VCASC SO VDD sg13_hv_pmos w=10u l=1u ng=1
+
+* test leg into R_T
+XMT ST PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
+XMTC VPTAT VCT ST VDD sg13_hv_pmos w=10u l=1u ng=1
+
+* test leg cascode gate, off unless PTEST_H
+XMTU VCT PTEST_H VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMTN VCASC PTEST_H VCT VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMTP VCASC PTEST_HB VCT VDD sg13_hv_pmos w=1u l=0.4u ng=1
+
+* cascode bias
+* Fed from IBIAS, not PG, because a PG-fed diode rises when PG falls and starves the
+* cascodes, which latched the core at 1.2 uA with PG at VSS (ss, -40 C).
+XMC VCASC IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1   ; half the amplifier bias diode, 1 uA
+XMNC VCASC VCASC VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ; about 0.92 V
+
+* start-up sense leg
+* MSB passes current only while the amplifier bias is up, so a dead bias loop reads as a dead core.
+XMS SS PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1       ; quarter unit, 1 uA
+XMSB ISENSE IBIAS SS VDD sg13_hv_pmos w=10u l=1u ng=1
+
+* R2A
+XRA1 TOP RA1 VSS rppd w=1u l=10u b=0
+XRA2 RA1 RA2 VSS rppd w=1u l=10u b=0
+XRA3 RA2 RA3 VSS rppd w=1u l=10u b=0
+XRA4 RA3 RA4 VSS rppd w=1u l=10u b=0
+XRA5 RA4 RA5 VSS rppd w=1u l=10u b=0
+XRA6 RA5 RA6 VSS rppd w=1u l=10u b=0
+XRA7 RA6 RA7 VSS rppd w=1u l=10u b=0
+XRA8 RA7 RA8 VSS rppd w=1u l=10u b=0
+XRA9 RA8 RA9 VSS rppd w=1u l=10u b=0
+XRA10 RA9 RA10 VSS rppd w=1u l=10u b=0
+XRA11 RA10 RA11 VSS rppd w=1u l=10u b=0
+XRA12 RA11 RA12 VSS rppd w=1u l=10u b=0
+XRA13 RA12 RA13 VSS rppd w=1u l=10u b=0
+XRA14 RA13 RA14 VSS rppd w=1u l=10u b=0
+XRA15 RA14 RA15 VSS rppd w=1u l=10u b=0
+XRA16 RA15 RA16 VSS rppd w=1u l=10u b=0
+XRA17 RA16 RA17 VSS rppd w=1u l=10u b=0
+XRA18 RA17 RA18 VSS rppd w=1u l=10u b=0
+XRA19 RA18 A VSS rppd w=1u l=10u b=0
+
+* R2B
+XRB1 TOP RB1 VSS rppd w=1u l=10u b=0
+XRB2 RB1 RB2 VSS rppd w=1u l=10u b=0
+XRB3 RB2 RB3 VSS rppd w=1u l=10u b=0
+XRB4 RB3 RB4 VSS rppd w=1u l=10u b=0
+XRB5 RB4 RB5 VSS rppd w=1u l=10u b=0
+XRB6 RB5 RB6 VSS rppd w=1u l=10u b=0
+XRB7 RB6 RB7 VSS rppd w=1u l=10u b=0
+XRB8 RB7 RB8 VSS rppd w=1u l=10u b=0
+XRB9 RB8 RB9 VSS rppd w=1u l=10u b=0
+XRB10 RB9 RB10 VSS rppd w=1u l=10u b=0
+XRB11 RB10 RB11 VSS rppd w=1u l=10u b=0
+XRB12 RB11 RB12 VSS rppd w=1u l=10u b=0
+XRB13 RB12 RB13 VSS rppd w=1u l=10u b=0
+XRB14 RB13 RB14 VSS rppd w=1u l=10u b=0
+XRB15 RB14 RB15 VSS rppd w=1u l=10u b=0
+XRB16 RB15 RB16 VSS rppd w=1u l=10u b=0
+XRB17 RB16 RB17 VSS rppd w=1u l=10u b=0
+XRB18 RB17 RB18 VSS rppd w=1u l=10u b=0
+XRB19 RB18 B VSS rppd w=1u l=10u b=0
+
+* R1
+XR1U1 B R1U1 VSS rppd w=1u l=10u b=0
+XR1U2 R1U1 R1U2 VSS rppd w=1u l=10u b=0
+XR1U3 R1U2 R1U3 VSS rppd w=1u l=10u b=0
+XR1U4 R1U3 R1U4 VSS rppd w=1u l=10u b=0
+XR1U5 R1U4 C VSS rppd w=1u l=10u b=0
+
+* R_T
+XRTU1 VPTAT RTU1 VSS rppd w=1u l=10u b=0
+XRTU2 RTU1 RTU2 VSS rppd w=1u l=10u b=0
+XRTU3 RTU2 RTU3 VSS rppd w=1u l=10u b=0
+XRTU4 RTU3 RTU4 VSS rppd w=1u l=10u b=0
+XRTU5 RTU4 VSS VSS rppd w=1u l=10u b=0
+
+* npn array
+* Self-heating is off (below 10 mK at 4 uA) because with it the operating point does not converge.
+XQA A A VSS VSS npn13G2 Nx=1 selft=0
+XQB1 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB2 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB3 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB4 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB5 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB6 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB7 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB8 C C VSS VSS npn13G2 Nx=1 selft=0
+XQ2 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ3 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
+
+* dummies
+XQD1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD2 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD3 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD4 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+
+* wire load
+XCW1 TOP VSS cparasitic c=3f
+XCW2 A VSS cparasitic c=3f
+XCW3 B VSS cparasitic c=3f
+XCW4 C VSS cparasitic c=3f
+XCW5 PG VSS cparasitic c=3f
+XCW6 VCASC VSS cparasitic c=3f
+XCW7 VCT VSS cparasitic c=3f
+XCW8 S0A VSS cparasitic c=3f
+XCW9 S0B VSS cparasitic c=3f
+XCW10 SO VSS cparasitic c=3f
+XCW11 ST VSS cparasitic c=3f
+XCW12 SS VSS cparasitic c=3f
+.ends bgr_kuijk
