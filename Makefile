@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test signoff pending check main logic sweeps clean
+.PHONY: all rtl test signoff pending check main logic clean
 
 all: rtl
 
@@ -14,7 +14,7 @@ $(BUILD)/bgr_ctrl.vvp: rtl/bgr_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # The whole-circuit bench in CI counts 64 clocks to READY instead of 1024, to keep its run short;
-# the full count is run by the logic bench and by make sweeps.
+# the full count is run by the logic bench.
 $(BUILD)/bgr_ctrl_short.vvp: rtl/bgr_ctrl.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -P bgr_ctrl.START_CYCLES=64 -o $@ $<
@@ -41,7 +41,7 @@ check: rtl
 # Typical corner, whole circuit with the control logic: VREF and its trim
 main: rtl
 	$(SIGNOFF) sim signoff/bgr.toml top --corner tt
-	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt
+	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

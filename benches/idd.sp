@@ -12,14 +12,10 @@ tran 0.5u 200u
 meas tran vdd_current avg i(vsupply) from=100u to=200u
 meas tran chain avg v(xtop.iptat_o) from=100u to=200u
 meas tran chain_bottom avg v(xtop.vbe2) from=100u to=200u
-let drop = chain - chain_bottom
-if drop < 0.2
-  echo "idd: no PTAT current"
-  echo "idd_ua = nan"
-else
-  let idd = -vdd_current * 1e6
-  echo "idd_ua = $&idd"
-end
+let chain_v = chain - chain_bottom
+let idd = -vdd_current * 1e6
+echo "idd_ua = $&idd"
+echo "chain_v = $&chain_v"
 
 * disabled: EN low, every block off
 alterparam en=0

@@ -16,7 +16,8 @@ ANALOG_LIMIT = 3.0
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    text = "\n".join(path.read_text() for path in (folder / "cells.spice", ROOT / "cells" / "bgr_top.sp"))
+    wrappers = [ROOT / "cells" / f"{name}.sp" for name in ("bgr_top", "bgr_core", "bgr_buffer", "bgr_summer")]
+    text = "\n".join(path.read_text() for path in [folder / "cells.spice", *wrappers])
     subcircuits = netlist.read_subcircuits(text)
     nodes = "vdd 0 vddl en trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 sel1 vok_l atest vref".split()
     devices = netlist.flatten(subcircuits, "xtop", "bgr_top", nodes)

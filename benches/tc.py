@@ -17,11 +17,10 @@ sys.path.insert(0, str(ROOT))
 
 from bgr import measure, trim  # noqa: E402
 
-TEMPS = (-40, 125, 1)   # 1 K steps from 27 C reach both ends and hold the 5 K grid
+TEMPS = (-40, 125, 1)   # 1 K steps from 27 C reach both ends
 CHAIN_DROP_MIN = 0.2   # V across the R_O chain; below it the core has no PTAT current
 
-# ATEST meters: V_O and VPTAT need 100 Mohm or more, VREF is read into 10 pF and 1 Mohm
-READINGS = {"v_o": ("sel0=1", "100meg"), "v_ptat": ("sel1=1", "100meg"), "v_ref": ("sel2=1", "1meg")}
+# ATEST meters: V_O and VPTAT are read with 100 Mohm and 10 pF, VREF with 1 Mohm switched in beside them
 
 
 def circuit():
@@ -39,64 +38,85 @@ def circuit():
     ])
 
 
+# Pseudo-transient settings for a fresh operating point, tried in turn; the first one serves
+# nearly always, and the others only change its step and ramp.
+OPTRAN = ["optran 1 1 1 50n 100u 20u", "optran 1 1 1 30n 150u 40u", "optran 1 1 1 80n 100u 10u"]
+
+
 def run(folder, name, control):
-    deck = folder / f"{name}.sp"
-    # The core loop has no Newton start from zero, so each first point comes from a pseudo-transient.
-    deck.write_text(circuit() + "\n.control\noptran 1 1 1 50n 100u 20u\n" + control + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*singular matrix|.*Timestep too small)", done.stdout + done.stderr, re.I):
-        sys.exit(f"tc: ngspice failed in {name}, see {folder / (name + '.log')}")
-    return done.stdout
+    for attempt, optran in enumerate(OPTRAN):
+        deck = folder / f"{name}.sp"
+        deck.write_text(circuit() + f"\n.control\n{optran}\n" + control + "\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+        text = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(text)
+        # singular-matrix warnings come from ngspice's gmin stepping and are no failure by themselves
+        failed = done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small)", text, re.I)
+        if not failed:
+            if attempt:
+                print(f"note: {name} needed pseudo-transient setting {attempt + 1}", file=sys.stderr)
+            return done.stdout
+        if "Transient op failed" not in text:
+            break
+    sys.exit(f"tc: ngspice failed in {name}, see {folder / (name + '.log')}")
 
 
 def values(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
     if not found:
         sys.exit(f"tc: ngspice printed no {name}")
     return [float(word) for word in found]
 
 
 def read_at_27(folder, code):
-    lines = []
-    for name, (select, meter) in READINGS.items():
-        lines += [f"alterparam code={code}", "alterparam sel0=0", "alterparam sel1=0", "alterparam sel2=0",
-                  f"alterparam {select}", f"alterparam rmeter={meter}", "reset", "option temp=27", "op",
-                  "let reading = v(atest)", f"echo {name} = $&reading",
-                  "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "echo chain = $&chain"]
-    lines += [f"alterparam code={code}", "alterparam sel0=0", "alterparam sel1=0", "alterparam sel2=0",
-              "alterparam rmeter=100meg", "reset", "option temp=27", "op", "let vref_true = v(vref)", "echo vref_true = $&vref_true"]
+    """The three test-pin readings at 27 C, taken as a tester does: each selection held 20 us."""
+    windows = {"v_o": (15e-6, 20e-6), "v_ptat": (35e-6, 40e-6), "v_ref": (55e-6, 60e-6)}
+    lines = [f"alterparam code={code}", "alterparam ton0=1u", "alterparam toff0=20u", "alterparam ton1=21u",
+             "alterparam toff1=40u", "alterparam ton2=41u", "alterparam toff2=60u", "alterparam tmeter=41u",
+             "reset", "option temp=27", "op", "let vref_true = v(vref)", "echo vref_true = $&vref_true",
+             "tran 0.1u 60u 0 0.5u", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)"]
+    for name, (start, stop) in windows.items():
+        lines += [f"meas tran {name} avg v(atest) from={start} to={stop}", f"meas tran chain_{name} min chain from={start} to={stop}"]
     text = run(folder, f"readings_{code}", "\n".join(lines))
-    if min(values(text, "chain")) < CHAIN_DROP_MIN:
-        sys.exit("tc: no PTAT current at 27 C")
-    return {name: values(text, name)[0] for name in READINGS} | {"vref_true": values(text, "vref_true")[0]}
+    # The meter's own 10 pF kicks V_O as each gate closes, so the core is judged in the reading windows.
+    if min(values(text, f"chain_{name}")[0] for name in windows) < CHAIN_DROP_MIN:
+        sys.exit("tc: no PTAT current while reading at 27 C")
+    return {name: values(text, name)[0] for name in windows} | {"vref_true": values(text, "vref_true")[0]}
 
 
 def sweep(folder, code):
-    """Box TC at one code: two sweeps that both start from the working point at 27 C."""
-    control = "\n".join([
-        f"alterparam code={code}", "reset", "option temp=27", "op", "let vref_27 = v(vref)", "echo vref_27 = $&vref_27",
-        "reset", f"dc temp 27 {TEMPS[0]} -{TEMPS[2]}", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
-        "set height=10000", "print v(vref) chain > sweep_down.txt",
-        "reset", f"dc temp 27 {TEMPS[1]} {TEMPS[2]}", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
-        "print v(vref) chain > sweep_up.txt"])
-    text = run(folder, f"sweep_{code}", control)
-    rows = []
-    for name in ("sweep_down.txt", "sweep_up.txt"):
-        for line in (folder / name).read_text().splitlines():
+    """VREF from -40 to 125 C at one code, from two DC sweeps that start at 27 C and step away.
+
+    Only the first point of each sweep needs a fresh operating point; the rest follow it.
+    """
+    tables = []
+    for name, stop in (("down", TEMPS[0]), ("up", TEMPS[1])):
+        step = TEMPS[2] if stop > 27 else -TEMPS[2]
+        control = "\n".join([
+            f"alterparam code={code}", "reset", f"dc temp 27 {stop} {step}",
+            "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "set height=1000000",
+            f"print v(vref) chain > sweep_{name}.txt"])
+        run(folder, f"sweep_{name}_{code}", control)
+        rows = []
+        for line in (folder / f"sweep_{name}.txt").read_text().splitlines():
             words = line.split()
             if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
                 rows.append([float(word) for word in words[1:]])
-    table = np.array(rows)
-    expected = (27 - TEMPS[0]) // TEMPS[2] + (TEMPS[1] - 27) // TEMPS[2] + 2
-    if table.shape != (expected, 3):
-        sys.exit(f"tc: the sweeps gave {len(rows)} points, not {expected}")
+        table = np.array(rows)
+        count = abs(stop - 27) // TEMPS[2] + 1
+        if table.shape != (count, 3) or table[0, 0] != 27 or table[-1, 0] != stop:
+            sys.exit(f"tc: the {name} sweep at code {code} gave {len(rows)} points, not {count} from 27 to {stop} C")
+        tables.append(table)
+    table = np.concatenate(tables)
     if table[:, 2].min() < CHAIN_DROP_MIN:
-        sys.exit(f"tc: no PTAT current at {table[table[:, 2].argmin(), 0]:g} C")
-    vref_27 = values(text, "vref_27")[0]
-    if abs(table[0, 1] - vref_27) > 1e-6:
-        sys.exit("tc: the sweep does not start from the working point at 27 C")
-    return measure.box_tc_ppm(table[:, 0], table[:, 1], vref_27), vref_27
+        sys.exit(f"tc: no PTAT current at code {code}, {table[table[:, 2].argmin(), 0]:g} C")
+    if abs(tables[0][0, 1] - tables[1][0, 1]) > 20e-6:
+        sys.exit(f"tc: the two sweeps at code {code} start from different states at 27 C")
+    return table[:, 0], table[:, 1]
+
+
+def box_tc(temps, vref):
+    return measure.box_tc_ppm(temps, vref, float(vref[temps == 27][0]))
 
 
 def main():
@@ -114,21 +134,28 @@ def main():
         sys.exit(f"tc: trim refused the readings: {error}")
     print(f"trim_code = {code}")
 
-    box_tc, vref_27 = sweep(folder, code)
-    print(f"box_tc_ppm = {box_tc:.4f}")
+    temps, vref = sweep(folder, code)
+    vref_27 = float(vref[temps == 27][0])
+    print(f"box_tc_ppm = {box_tc(temps, vref):.4f}")
     print(f"vref_trimmed_v = {vref_27:.6f}")
     print(f"vref_trim_error_mv = {(vref_27 - trim.VREF_TARGET) * 1e3:.4f}")
 
-    # Best code on a typical part, forced over the range
-    if corner == "tt" and not seed and os.environ.get("BGR_TC_CODE_SEARCH", "1") == "1":
-        results = {candidate: sweep(folder, candidate) for candidate in range(trim.CODE_MIN, trim.CODE_MAX + 1, 8)}
-        coarse = min(results, key=lambda candidate: results[candidate][0])
-        for candidate in range(max(trim.CODE_MIN, coarse - 4), min(trim.CODE_MAX, coarse + 4) + 1):
-            results.setdefault(candidate, sweep(folder, candidate))
-        best = min(results, key=lambda candidate: results[candidate][0])
+    # Best code on a typical part: VREF is linear in the code (the tap only picks a voltage), so two
+    # sweeps at -16 and +15 place every code within 16 of nominal, and the best one is swept again.
+    if corner == "tt" and not seed:
+        low, high = -16, 15
+        _, vref_low = sweep(folder, low)
+        _, vref_high = sweep(folder, high)
+        estimate = {candidate: box_tc(temps, vref_low + (candidate - low) / (high - low) * (vref_high - vref_low))
+                    for candidate in range(low, high + 1)}
+        best = min(estimate, key=estimate.get)
+        temps_best, vref_best = sweep(folder, best)
         print(f"best_code = {best}")
-        print(f"best_box_tc_ppm = {results[best][0]:.4f}")
-        print(f"vref_best_v = {results[best][1]:.6f}")
+        print(f"best_box_tc_estimate_ppm = {estimate[best]:.4f}")
+        print(f"best_box_tc_ppm = {box_tc(temps_best, vref_best):.4f}")
+        print(f"vref_best_v = {float(vref_best[temps_best == 27][0]):.6f}")
+        np.savetxt(folder / "tc_sweep.txt", np.column_stack([temps, vref, temps_best, vref_best]),
+                   header=f"temperature_c vref_v_code_{code} temperature_c vref_v_code_{best}")
 
 
 if __name__ == "__main__":

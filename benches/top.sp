@@ -68,34 +68,8 @@ cmeter atest 0 10p
 
 .control
 tran 5n 100u
-
-* VREF at the nominal code with the test mode off, and at READY's rising edge
-meas tran t_ready when v(ready)=0.6 rise=1
-meas tran vref_at_ready find v(vref) when v(ready)=0.6 rise=1
-meas tran vref_v avg v(vref) from=30u to=40u
-let ready_error_pct = abs(vref_at_ready - vref_v) / vref_v * 100
-echo "ready_error_pct = $&ready_error_pct"
-let ready_us = t_ready * 1e6
-echo "ready_us = $&ready_us"
-
-* readback: ATEST against the selected node, each settled for 15 us
-meas tran atest_vo avg v(atest) from=55u to=60u
-meas tran node_vo avg v(xtop.v_o) from=55u to=60u
-meas tran atest_vptat avg v(atest) from=75u to=80u
-meas tran node_vptat avg v(xtop.vptat) from=75u to=80u
-meas tran atest_vref avg v(atest) from=95u to=100u
-meas tran node_vref avg v(vref) from=95u to=100u
-let error_vo = abs(atest_vo - node_vo) * 1000
-let error_vptat = abs(atest_vptat - node_vptat) * 1000
-let error_vref = abs(atest_vref - node_vref) * 1000
-let errors = vector(3)
-let errors[0] = error_vo
-let errors[1] = error_vptat
-let errors[2] = error_vref
-let readback_error_mv = vecmax(errors)
-echo "readback_vo_mv = $&error_vo"
-echo "readback_vptat_mv = $&error_vptat"
-echo "readback_vref_mv = $&error_vref"
-echo "readback_error_mv = $&readback_error_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata top_wave.txt v(vref) v(atest) v(ready) v(xtop.v_o) v(xtop.vptat)
 .endc
 .end

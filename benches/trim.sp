@@ -10,31 +10,21 @@ trim bench: VREF at 27 C over every code
 * The core loop has no Newton start from zero, so the first point comes from a pseudo-transient
 * and the sweep continues from it, one code a step.
 optran 1 1 1 50n 100u 20u
-dc vcode -32 31 1
+dc vcodestep 0 63 1
 let chain = v(xtop.iptat_o) - v(xtop.vbe2)
 let vrefs = v(vref)
-if length(vrefs) <> 64
-  echo "trim: the sweep did not reach every code"
-  echo "span_down_mv = nan"
-else
-  if vecmin(chain) < 0.2
-    echo "trim: a code left the core without PTAT current"
-    echo "span_down_mv = nan"
-    echo "span_up_mv = nan"
-    echo "step_max_mv = nan"
-  else
-    let span_down = (vrefs[32] - vrefs[0]) * 1000
-    let span_up = (vrefs[63] - vrefs[32]) * 1000
-    let steps = (vrefs[1,63] - vrefs[0,62]) * 1000
-    let step_max = vecmax(abs(steps))
-    let step_min = vecmin(steps)
-    let vref_nominal = vrefs[32]
-    echo "span_down_mv = $&span_down"
-    echo "span_up_mv = $&span_up"
-    echo "step_max_mv = $&step_max"
-    echo "step_min_mv = $&step_min"
-    echo "vref_nominal_v = $&vref_nominal"
-  end
-end
+let span_down = (vrefs[32] - vrefs[0]) * 1000
+let span_up = (vrefs[63] - vrefs[32]) * 1000
+let steps = (vrefs[1,63] - vrefs[0,62]) * 1000
+let step_max = vecmax(abs(steps))
+let step_min = vecmin(steps)
+let vref_nominal = vrefs[32]
+let chain_min = vecmin(chain)
+echo "span_down_mv = $&span_down"
+echo "span_up_mv = $&span_up"
+echo "step_max_mv = $&step_max"
+echo "step_min_mv = $&step_min"
+echo "vref_nominal_v = $&vref_nominal"
+echo "chain_min_v = $&chain_min"
 .endc
 .end

@@ -5,7 +5,7 @@ import pathlib
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--base-units", type=int, default=22)
-parser.add_argument("--base-extra-l", type=float, default=4.0, help="um, extra unit of R_BASE")
+parser.add_argument("--base-extra-l", type=float, default=6.5, help="um, extra unit of R_BASE")
 parser.add_argument("--lsb-l", type=float, default=1.2, help="um, one LSB unit")
 parser.add_argument("--out", default=str(pathlib.Path(__file__).with_name("bgr_trim.sp")))
 args = parser.parse_args()

@@ -13,20 +13,29 @@ def test_lsb_near_design_step():
     assert trim.lsb(0.056) == pytest.approx(1.5e-3, rel=0.08)
 
 
+def reading_pair(v_ref):
+    """V_O and V_REF as a part gives them, V_REF - V_O at its designed +8 mV."""
+    return v_ref - 0.008, v_ref
+
+
 def test_vref_above_target_lowers_code():
     step = trim.lsb(0.056)
-    assert trim.new_code(0, 0.990, 0.056, trim.VREF_TARGET + 4 * step) == -4
+    v_o, v_ref = reading_pair(trim.VREF_TARGET + 4 * step)
+    assert trim.new_code(0, v_o, 0.056, v_ref) == -4
 
 
 def test_vref_below_target_raises_code():
     step = trim.lsb(0.056)
-    assert trim.new_code(5, 0.980, 0.056, trim.VREF_TARGET - 7 * step) == 12
+    v_o, v_ref = reading_pair(trim.VREF_TARGET - 7 * step)
+    assert trim.new_code(5, v_o, 0.056, v_ref) == 12
 
 
 def test_rounding_to_nearest_code():
     step = trim.lsb(0.056)
-    assert trim.new_code(0, 0.990, 0.056, trim.VREF_TARGET + 2.4 * step) == -2
-    assert trim.new_code(0, 0.990, 0.056, trim.VREF_TARGET + 2.6 * step) == -3
+    v_o, v_ref = reading_pair(trim.VREF_TARGET + 2.4 * step)
+    assert trim.new_code(0, v_o, 0.056, v_ref) == -2
+    v_o, v_ref = reading_pair(trim.VREF_TARGET + 2.6 * step)
+    assert trim.new_code(0, v_o, 0.056, v_ref) == -3
 
 
 def test_files_in_both_orders():
@@ -41,7 +50,7 @@ def test_files_in_both_orders():
     ("repeated.txt", "V_REF - V_O"),
     ("ptat_swapped.txt", "V_PTAT"),
     ("not_finite.txt", "V_PTAT"),
-    ("out_of_range.txt", "code 46"),
+    ("out_of_range.txt", r"code \d+ is outside"),
 ])
 def test_bad_readings_raise_and_name_the_reading(name, reading):
     with pytest.raises(trim.TrimError, match=reading):

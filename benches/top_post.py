@@ -1,0 +1,47 @@
+"""Figures of the top bench: VREF with the logic acting, VREF at READY's edge, and the test-pin readback."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NAMES = ["vref", "atest", "ready", "v_o", "vptat"]
+VREF_WINDOW = (30e-6, 40e-6)          # test mode off, after READY
+READBACK = {"vo": ("v_o", (55e-6, 60e-6)), "vptat": ("vptat", (75e-6, 80e-6)), "vref": ("vref", (95e-6, 100e-6))}
+
+
+def mean(time, wave, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 2:
+        sys.exit(f"top: no points from {window[0]} to {window[1]} s")
+    return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    rows = np.loadtxt(folder / "top_wave.txt", skiprows=1)
+    if rows.ndim != 2 or rows.shape[1] != len(NAMES) + 1 or rows[-1, 0] < 99e-6:
+        sys.exit("top: the waveform file is short or has the wrong columns")
+    time, waves = rows[:, 0], dict(zip(NAMES, rows[:, 1:].T))
+
+    vref = mean(time, waves["vref"], VREF_WINDOW)
+    print(f"vref_v = {vref:.6f}")
+
+    high = np.nonzero(waves["ready"] > vddl / 2)[0]
+    print(f"ready_rose = {int(high.size > 0)}")
+    if high.size:
+        edge = high[0]
+        print(f"ready_us = {time[edge] * 1e6:.4f}")
+        print(f"ready_error_pct = {abs(waves['vref'][edge] - vref) / vref * 100:.4f}")
+
+    errors = {}
+    for name, (node, window) in READBACK.items():
+        errors[name] = abs(mean(time, waves["atest"], window) - mean(time, waves[node], window)) * 1e3
+        print(f"readback_{name}_mv = {errors[name]:.5f}")
+    print(f"readback_error_mv = {max(errors.values()):.5f}")
+
+
+if __name__ == "__main__":
+    main()

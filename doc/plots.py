@@ -1,0 +1,53 @@
+"""Datasheet plots from a sign-off run's folders (default build/signoff/bgr)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/bgr")
+OUT = Path(__file__).resolve().parent
+
+
+def vref_against_temperature():
+    data = np.loadtxt(RUN / "spec/tc/tt/tc_sweep.txt")
+    header = (RUN / "spec/tc/tt/tc_sweep.txt").read_text().splitlines()[0].split()
+    trimmed, best = header[2].rsplit("_", 1)[1], header[4].rsplit("_", 1)[1]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for temps, vref, label in ((data[:, 0], data[:, 1], f"code {trimmed} (trim from readings)"),
+                               (data[:, 2], data[:, 3], f"code {best} (lowest box TC)")):
+        order = np.argsort(temps)
+        axes.plot(temps[order], vref[order] * 1e3, label=label)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF, schematic, tt, tc bench")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "vref_temperature.png", dpi=100)
+
+
+def startup():
+    folder = RUN / "spec/startup"
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for run in sorted(folder.glob("tt_tramp_*")):
+        rows = np.loadtxt(run / "startup_wave.txt", skiprows=1)
+        axes.plot(rows[:, 0] * 1e6, rows[:, 2], label=run.name.replace("tt_tramp_", "ramp "))
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_title("VREF start-up, schematic, tt, startup bench")
+    axes.set_xscale("log")
+    axes.set_xlim(1, 2100)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "startup.png", dpi=100)
+
+
+if __name__ == "__main__":
+    vref_against_temperature()
+    startup()
