@@ -24,7 +24,7 @@ XCW4 OUT VSS cparasitic c=3f
 
 * Miller compensation
 XRZ D2 CZ VSS rppd w=1u l=300u b=0                     ; 79 kohm, zero near the output pole
-XCC CZ OUT cap_cmim w=50u l=50u                        ; 3.75 pF
+XCC CZ OUT cap_cmim w=60u l=60u                        ; 5.4 pF, keeps 45 deg at ff_hot
 XCW5 CZ VSS cparasitic c=3f
 * bias-absent clamp
 * With no bias D2 floats and can turn the output stage on against the disable pull-up,

@@ -106,11 +106,27 @@ Two DC states from a cold start
    27 C and steps away from it, and the tc bench checks that the sweep starts where the 27 C point
    is.
 
+Pseudo-transient operating points stalled by the trim stimulus
+   The benches first built the trim bits from a code node with floor(). ngspice's pseudo-transient
+   operating point ramps every source, so the code node swept through the floor() steps and the
+   ramp stopped with 'timestep too small' at QA for most codes other than 0, after minutes of
+   gmin and source stepping. Each trim bit is now worked out inside its own source from the code
+   parameter, and the fresh operating points of the tc bench converge in seconds. This was the
+   cause of most of the convergence trouble listed here, and it was found late.
+
 Readings with the VPTAT leg on
-   A fresh operating point with PTEST high did not converge. The tc bench takes its readings as a
+   A fresh operating point with PTEST high did not converge (before the fix above). The tc bench takes its readings as a
    tester does, from one transient that holds each selection for 20 us, with the 1 Mohm load
    switched in for the VREF reading. The meter's 10 pF kicks V_O each time a gate closes, so the
    PTAT current is checked inside the reading windows.
+
+Spread of V_REF - V_O over the mismatch run (open)
+   The designed offset V_REF - V_O is +8.2 mV at tt, but the 30-sample mismatch run of the tc
+   bench spread it from about -0.1 to +12.6 mV. Three samples fell outside the trim code's window
+   of +2 to +25 mV and were refused, and constant offsets of this size, trimmed as PTAT errors,
+   gave box TCs up to 61 ppm/C. The summer and the V-to-I converter are the suspects, since the
+   hand estimate of the summer's offset (0.45 mV sigma) is far below what was seen. The cause has
+   not been traced yet.
 
 Internal nodes in the start-up transient (open)
    The stress bench sees two internal nodes of long series stacks (the start-up's ISENSE pull-down

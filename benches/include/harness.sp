@@ -9,29 +9,27 @@ rsupply vdd_source vdd 1
 vlogic vddl_source 0 {vddl}
 rlogic vddl_source vddl 10
 
-* trim code as a voltage, code plus a sweepable offset; tapcode is its two's complement pattern.
-* The code is a dependent source so that the pseudo-transient operating point does not ramp it
-* through the floor() steps of the trim bits.
+* trim code: the param code plus a sweepable offset, as its two's complement pattern. Each bit is
+* worked out inside its own source, because the pseudo-transient operating point ramps source
+* outputs, and a ramped code node would cross the floor() steps and stall the ramp.
 vcodestep codestep 0 dc 0
 rcodestep codestep 0 1meg
-bcode code 0 v='{code} + v(codestep)'
-btapcode tapcode 0 v='v(code) + 64*u(-v(code) - 0.5)'
-rtapcode tapcode 0 1meg
+.func tapcode(c) {c + 64*u(-c - 0.5) + 0.5}
 
 * static VDD-level pins follow the supply, each through a 1 kohm driver
 een en_source 0 vdd_source 0 {en}
 ren en_source en 1k
-btrim0 trim0_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/1) - 2*floor((v(tapcode)+0.5)/2))'
+btrim0 trim0_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/1) - 2*floor(tapcode({code} + v(codestep))/2))'
 rtrim0 trim0_source trim0 1k
-btrim1 trim1_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/2) - 2*floor((v(tapcode)+0.5)/4))'
+btrim1 trim1_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/2) - 2*floor(tapcode({code} + v(codestep))/4))'
 rtrim1 trim1_source trim1 1k
-btrim2 trim2_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/4) - 2*floor((v(tapcode)+0.5)/8))'
+btrim2 trim2_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/4) - 2*floor(tapcode({code} + v(codestep))/8))'
 rtrim2 trim2_source trim2 1k
-btrim3 trim3_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/8) - 2*floor((v(tapcode)+0.5)/16))'
+btrim3 trim3_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/8) - 2*floor(tapcode({code} + v(codestep))/16))'
 rtrim3 trim3_source trim3 1k
-btrim4 trim4_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/16) - 2*floor((v(tapcode)+0.5)/32))'
+btrim4 trim4_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/16) - 2*floor(tapcode({code} + v(codestep))/32))'
 rtrim4 trim4_source trim4 1k
-btrim5 trim5_source 0 v='v(vdd_source)*(floor((v(tapcode)+0.5)/32) - 2*floor((v(tapcode)+0.5)/64))'
+btrim5 trim5_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/32) - 2*floor(tapcode({code} + v(codestep))/64))'
 rtrim5 trim5_source trim5 1k
 
 * test selects as the control logic would drive them
