@@ -84,7 +84,20 @@ code 0 give an LSB of 1.56 mV and a new code of −4.
 Results
 -------
 
-RESULTS
+The figures of every row at each corner are in the results table of README.md, from the CI run
+of commit 10ee672. The two plots below come from the runs of the tc and startup benches at tt in
+that sign-off (doc/plots.py typed them out from the run folders).
+
+.. image:: vref_temperature.png
+
+At tt the trim readings give code 0, which is also the code with the lowest box TC, and VREF moves
+0.22 mV from -40 to 125 C (1.32 ppm/C).
+
+.. image:: startup.png
+
+VREF overshoots to about 1.4 V while the core and the summer come up on the slower ramps, and
+settles within the 1% band well before t0 + 100 us at tt. The start-up at ff_hot gave no figure,
+because the operating point that sets the final values did not converge there.
 
 Device stress
 -------------
@@ -94,7 +107,10 @@ their gates see up to 3.6 V, above the 3.3 V that the process specification allo
 The stress bench lists every hv MOS above 3.3 V in each state (enabled, disabled, each test
 selection, start-up).
 
-STRESS
+The stress bench's figures (the largest voltage across any hv MOS in each state, and the count
+of devices above 3.3 V) are printed by every sign-off run, with the device list in the run's
+stress_table.txt. They are not copied here, because the start-up state shows two internal nodes
+near 9 V that are not traced yet (see the open list), so that state's list is not trusted.
 
 Open items
 ----------

@@ -122,9 +122,10 @@ Readings with the VPTAT leg on
 
 Spread of V_REF - V_O over the mismatch run (open)
    The designed offset V_REF - V_O is +8.2 mV at tt, but the 30-sample mismatch run of the tc
-   bench spread it from about -0.1 to +12.6 mV. Three samples fell outside the trim code's window
-   of +2 to +25 mV and were refused, and constant offsets of this size, trimmed as PTAT errors,
-   gave box TCs up to 61 ppm/C. The summer and the V-to-I converter are the suspects, since the
+   bench (CI run of commit 10ee672) spread it from about -0.1 to +12.6 mV, and the untrimmed VREF
+   from -25 to +15 mV. Four samples fell outside the trim code's window of +2 to +25 mV and were
+   refused, and constant offsets of this size, trimmed as PTAT errors, gave box TCs up to
+   32.6 ppm/C in the samples that were trimmed. The summer and the V-to-I converter are the suspects, since the
    hand estimate of the summer's offset (0.45 mV sigma) is far below what was seen. The cause has
    not been traced yet.
 

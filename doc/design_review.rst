@@ -39,14 +39,17 @@ First round
      - serious
      - EN is a static VDD-level pin and bgr_ctrl keeps only the test decoder and READY. TRIM became
        a VDD-level pin too (second round, case 2).
-     - top bench with VDDL absent and with RST_N held; startup bench at each ramp.
+     - startup bench at each ramp. The whole-circuit runs with VDDL absent and with RST_N held
+       are not built yet and stand on the open list.
    * - 4
      - READY rose a fixed number of clocks after EN, long before VREF settled on a slow ramp,
        because the logic cannot see VDD.
      - serious
      - bgr_startup raises VOK once the core current is up, bgr_dnshift brings it to VDDL, and READY
        rises START_CYCLES clocks after the synchronised VOK.
-     - top bench (VREF error at READY's rising edge); logic bench.
+     - logic bench (READY after VOK and the full count); top bench, which prints the VREF error at
+       READY's rising edge but counts 64 clocks instead of 1024 to keep its run short, so the
+       full-count whole-circuit run is still open.
    * - 5
      - The start-up figures as first written could not be measured (VDD never reaching 3.0 V at
        ss_cold behind its source impedance, negative start times on a 1 ms ramp, signed errors).
@@ -104,11 +107,12 @@ Second round
        VDDL. A late VDDL is allowed by the pin table.
      - serious
      - TRIM[5:0] are static VDD-level pins like EN, with no level shifters.
-     - top bench at code +8 with VDDL absent.
+     - not covered yet: the whole-circuit start-up at code +8 with VDDL absent is on the open list.
    * - 3
      - Reading VREF into 1 Mohm through a 2 kohm transmission gate reads 2 mV low, so the trim sets
        VREF 2 mV high and the error reaches 3.45 mV.
      - serious
      - The VREF gate of the test mux is sized for 200 ohm or less, and the tc bench reads VREF at
        ATEST into 10 pF and 1 Mohm.
-     - tc bench (vref_trim_error over the mismatch run); testload bench prints the gate's drop.
+     - tc bench (vref_trim_error over the mismatch run); testload bench prints the gate's drop
+       (about 0.07 mV at tt).

@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run's folders (default build/signoff/bgr)."""
+"""Datasheet plots from a sign-off run's folders (default build/signoff/bgr); it typed out doc/*.png."""
 
 import sys
 from pathlib import Path
@@ -24,6 +24,7 @@ def vref_against_temperature():
         axes.plot(temps[order], vref[order] * 1e3, label=label)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
+    axes.ticklabel_format(axis="y", useOffset=False)
     axes.set_title("VREF, schematic, tt, tc bench")
     axes.grid(True, alpha=0.3)
     axes.legend()
@@ -36,7 +37,8 @@ def startup():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for run in sorted(folder.glob("tt_tramp_*")):
         rows = np.loadtxt(run / "startup_wave.txt", skiprows=1)
-        axes.plot(rows[:, 0] * 1e6, rows[:, 2], label=run.name.replace("tt_tramp_", "ramp "))
+        ramp = float(run.name.replace("tt_tramp_", ""))
+        axes.plot(rows[:, 0] * 1e6, rows[:, 2], label=f"{ramp * 1e6:g} us ramp")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VREF (V)")
     axes.set_title("VREF start-up, schematic, tt, startup bench")

@@ -26,11 +26,37 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), at the corner
-named, from the bench named, in the whole sign-off run recorded in doc/datasheet.rst. Nothing is
-extracted yet, so no figure is from a layout, and the model is not built yet.
+Every figure below is from the schematic (transistors with estimated wire loads). Nothing is
+extracted yet, so no figure is from a layout, and the model is not built yet. Only a SIGNOFF PASS
+is signed off, and this first cut ends in SIGNOFF OPEN: every miss is on signoff/pending.
 
-RESULTS_TABLE
+All figures are from the schematic, in the CI run of `.ci/run` on commit 10ee672 (2026-12-24,
+started 00:53 UTC, fresh clone, empty HOME). Its full table is build/signoff/bgr/spec/table.md of
+such a run. A dash means the run gave no figure there; the open list says why.
+
+| Row (limit) | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|
+| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0113 V | not read yet | 1.0077 V | met at tt and ff_hot |
+| Box TC after trim, -40 to 125 C (25 ppm/C, extracted core) | 1.32 ppm/C | 32.9 ppm/C | 0.96 ppm/C | open (no extracted core, ss_cold) |
+| Best code and its VREF at tt (tc bench, code forced) | code 0, 1.01135 V, 1.32 ppm/C | | | |
+| VREF after trim minus target (±3 mV), nominal runs | +0.35 mV | +0.57 mV | +0.70 mV | open (mismatch run incomplete) |
+| Trim span down / up at 27 C (40 mV each) | 49.2 / 47.7 mV | 10.9 / 0 mV | 50.0 / 48.5 mV | open at ss_cold |
+| Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.58 mV | 1.57 mV | met |
+| PSRR, lowest from DC to 10 kHz (50 dB) | 20.6 dB | 18.4 dB | 22.4 dB | open |
+| PSRR at 1 MHz (30 dB, stretch) | 31.6 dB | 30.9 dB | 30.5 dB | printed |
+| Start-up, 10 us ramp: core / bias within 1% (100 us) | 13.5 / 9.6 us | 62.8 / 61.1 us | - | open at ff_hot |
+| Start-up, 1 ms ramp: core within 1% (100 us) | 91.3 us | 0.75 us | - | open at ff_hot |
+| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0009% | 0.0003% | - | open at ff_hot |
+| Largest npn V_CE, start-up included (1.2 V) | 0.76 V | 0.84 V | - | open at ff_hot |
+| VREF shift with the test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.006 mV | 0.025 mV | 0.003 mV | met |
+| Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | not read yet | 0.016 mV | met at tt and ff_hot |
+| Supply current, 3.3 V, 27 C (80 uA) | 50.0 uA | | | met |
+| Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 58.8 / 58.8 deg | not read yet | 54.6 deg (2 pF) | met at tt and ff_hot |
+| Phase margin of the summer loop (45 deg) | 63.9 / 63.8 deg | | 62.3 deg (2 pF) | met at tt and ff_hot |
+| Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | | | met at tt |
+| Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
+| Model against transistors, flow slack and routing | - | - | - | not built |
+
 
 ## Set-up and use
 
