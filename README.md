@@ -36,7 +36,7 @@ such a run. A dash means the run gave no figure there; the open list says why.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0113 V | not read yet | 1.0077 V | met at tt and ff_hot |
+| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0113 V | 0.018 V | 1.0077 V | met at tt and ff_hot, open at ss_cold |
 | Box TC after trim, -40 to 125 C (25 ppm/C, extracted core) | 1.32 ppm/C | 32.9 ppm/C | 0.96 ppm/C | open (no extracted core, ss_cold) |
 | Best code and its VREF at tt (tc bench, code forced) | code 0, 1.01135 V, 1.32 ppm/C | | | |
 | VREF after trim minus target (±3 mV), nominal runs | +0.35 mV | +0.57 mV | +0.70 mV | open (mismatch run incomplete) |
@@ -49,11 +49,11 @@ such a run. A dash means the run gave no figure there; the open list says why.
 | VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0009% | 0.0003% | - | open at ff_hot |
 | Largest npn V_CE, start-up included (1.2 V) | 0.76 V | 0.84 V | - | open at ff_hot |
 | VREF shift with the test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.006 mV | 0.025 mV | 0.003 mV | met |
-| Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | not read yet | 0.016 mV | met at tt and ff_hot |
+| Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.003 mV (core not started) | 0.016 mV | met |
 | Supply current, 3.3 V, 27 C (80 uA) | 50.0 uA | | | met |
-| Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 58.8 / 58.8 deg | not read yet | 54.6 deg (2 pF) | met at tt and ff_hot |
-| Phase margin of the summer loop (45 deg) | 63.9 / 63.8 deg | | 62.3 deg (2 pF) | met at tt and ff_hot |
-| Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | | | met at tt |
+| Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 58.8 / 58.8 deg | 60.0 / 60.0 deg | 54.6 / 54.6 deg | met |
+| Phase margin of the summer loop, 2 pF / 30 pF (45 deg) | 63.9 / 63.8 deg | 66.4 / 66.3 deg | 62.3 / 62.2 deg | met |
+| Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | 93.5 / 74.9 deg | 89.1 / 68.9 deg | met |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Model against transistors, flow slack and routing | - | - | - | not built |
 
