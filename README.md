@@ -28,7 +28,9 @@ doc/datasheet.rst.
 
 Every figure below is from the schematic (transistors with estimated wire loads). Nothing is
 extracted yet, so no figure is from a layout, and the model is not built yet. Only a SIGNOFF PASS
-is signed off, and this first cut ends in SIGNOFF OPEN: every miss is on signoff/pending.
+is signed off. The CI run below ended in SIGNOFF FAIL because the trim bench gave no figure at
+ss_cold for trim_step, which was not on the open list then. The row is on signoff/pending now, and
+every other miss of that run was already on it.
 
 All figures are from the schematic, in the CI run of `.ci/run` on commit 10ee672 (2026-12-24,
 started 00:53 UTC, fresh clone, empty HOME). Its full table is build/signoff/bgr/spec/table.md of
@@ -40,8 +42,8 @@ such a run. A dash means the run gave no figure there; the open list says why.
 | Box TC after trim, -40 to 125 C (25 ppm/C, extracted core) | 1.32 ppm/C | 32.9 ppm/C | 0.96 ppm/C | open (no extracted core, ss_cold) |
 | Best code and its VREF at tt (tc bench, code forced) | code 0, 1.01135 V, 1.32 ppm/C | | | |
 | VREF after trim minus target (±3 mV), nominal runs | +0.35 mV | +0.57 mV | +0.70 mV | open (mismatch run incomplete) |
-| Trim span down / up at 27 C (40 mV each) | 49.2 / 47.7 mV | 10.9 / 0 mV | 50.0 / 48.5 mV | open at ss_cold |
-| Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.58 mV | 1.57 mV | met |
+| Trim span down / up at 27 C (40 mV each) | 49.2 / 47.7 mV | - (no operating point) | 50.0 / 48.5 mV | open at ss_cold |
+| Largest trim step at 27 C (2.0 mV) | 1.54 mV | - (no operating point) | 1.57 mV | open at ss_cold |
 | PSRR, lowest from DC to 10 kHz (50 dB) | 20.6 dB | 18.4 dB | 22.4 dB | open |
 | PSRR at 1 MHz (30 dB, stretch) | 31.6 dB | 30.9 dB | 30.5 dB | printed |
 | Start-up, 10 us ramp: core / bias within 1% (100 us) | 13.5 / 9.6 us | 62.8 / 61.1 us | - | open at ff_hot |
