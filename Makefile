@@ -25,8 +25,10 @@ test:
 logic: rtl
 	bash tests/logic/run_logic.sh
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	$(SIGNOFF) run signoff/bgr.toml
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -35,8 +37,8 @@ pending:
 # Unit tests, the whole sign-off, then what is still open
 check: rtl
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/bgr.toml
-	@$(MAKE) --no-print-directory pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 # Typical corner, whole circuit with the control logic: VREF and its trim
 main: rtl

@@ -96,7 +96,10 @@ XRTU5 RTU4 VSS VSS rppd w=1u l=10u b=0
 
 * npn array
 * Self-heating is off (below 10 mK at 4 uA) because with it the operating point does not converge.
-XQA A A VSS VSS npn13G2 Nx=1 selft=0
+* The card draws each instance's area with a 10% sigma whatever its Nx, so every device is
+* separate unit instances: two for QA, sixteen for QB, four each for Q2 and Q3.
+XQA1 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA2 A A VSS VSS npn13G2 Nx=1 selft=0
 XQB1 C C VSS VSS npn13G2 Nx=1 selft=0
 XQB2 C C VSS VSS npn13G2 Nx=1 selft=0
 XQB3 C C VSS VSS npn13G2 Nx=1 selft=0
@@ -105,8 +108,22 @@ XQB5 C C VSS VSS npn13G2 Nx=1 selft=0
 XQB6 C C VSS VSS npn13G2 Nx=1 selft=0
 XQB7 C C VSS VSS npn13G2 Nx=1 selft=0
 XQB8 C C VSS VSS npn13G2 Nx=1 selft=0
-XQ2 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ3 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
+XQB9 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB10 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB11 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB12 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB13 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB14 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB15 C C VSS VSS npn13G2 Nx=1 selft=0
+XQB16 C C VSS VSS npn13G2 Nx=1 selft=0
+XQ2_1 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_2 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_3 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_4 VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ3_1 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
+XQ3_2 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
+XQ3_3 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
+XQ3_4 VBE3 VBE3 VSS VSS npn13G2 Nx=1 selft=0
 
 * dummies
 XQD1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
