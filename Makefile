@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test signoff pending check main logic clean
+.PHONY: all rtl test signoff pending check main logic crossings clean
 
 all: rtl
 
@@ -44,6 +44,18 @@ check: rtl
 main: rtl
 	$(SIGNOFF) sim signoff/bgr.toml top --corner tt
 	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt --samples 0
+
+# The short whole-circuit benches at the crossings of the ranges that CI's corners leave out.
+# Not part of CI; its log is recorded in doc/design_notes.rst.
+CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
+CROSSING_BENCHES := psrr trim testload stability
+
+crossings: rtl
+	mkdir -p $(BUILD)/crossings && rm -f $(BUILD)/crossings/crossings.log
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings/bgr_crossings.toml $$bench --corner $$corner \
+	    >> $(BUILD)/crossings/crossings.log 2>&1 || status=1; \
+	done; done; cat $(BUILD)/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from bgr import measure, trim  # noqa: E402
 
-TEMPS = (-40, 125, 1)   # 1 K steps from 27 C reach both ends
+# Steps of at most 5 K that start at 27 C and land on both ends: 14 steps down, 20 up
+SWEEPS = (("down", -40, 14), ("up", 125, 20))
 CHAIN_DROP_MIN = 0.2   # V across the R_O chain; below it the core has no PTAT current
 
 # ATEST meters: V_O and VPTAT are read with 100 Mohm and 10 pF, VREF with 1 Mohm switched in beside them
@@ -90,10 +91,10 @@ def sweep(folder, code):
     Only the first point of each sweep needs a fresh operating point; the rest follow it.
     """
     tables = []
-    for name, stop in (("down", TEMPS[0]), ("up", TEMPS[1])):
-        step = TEMPS[2] if stop > 27 else -TEMPS[2]
+    for name, stop, steps in SWEEPS:
+        step = (stop - 27) / steps
         control = "\n".join([
-            f"alterparam code={code}", "reset", f"dc temp 27 {stop} {step}",
+            f"alterparam code={code}", "reset", f"dc temp 27 {stop} {step:.12g}",
             "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "set height=1000000",
             f"print v(vref) chain > sweep_{name}.txt"])
         run(folder, f"sweep_{name}_{code}", control)
@@ -103,8 +104,8 @@ def sweep(folder, code):
             if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
                 rows.append([float(word) for word in words[1:]])
         table = np.array(rows)
-        count = abs(stop - 27) // TEMPS[2] + 1
-        if table.shape != (count, 3) or table[0, 0] != 27 or table[-1, 0] != stop:
+        count = steps + 1
+        if table.shape != (count, 3) or abs(table[0, 0] - 27) > 1e-6 or abs(table[-1, 0] - stop) > 1e-3:
             sys.exit(f"tc: the {name} sweep at code {code} gave {len(rows)} points, not {count} from 27 to {stop} C")
         tables.append(table)
     table = np.concatenate(tables)
@@ -115,8 +116,12 @@ def sweep(folder, code):
     return table[:, 0], table[:, 1]
 
 
+def at_27(temps, vref):
+    return float(vref[np.abs(temps - 27) < 1e-6][0])
+
+
 def box_tc(temps, vref):
-    return measure.box_tc_ppm(temps, vref, float(vref[temps == 27][0]))
+    return measure.box_tc_ppm(temps, vref, at_27(temps, vref))
 
 
 def main():
@@ -135,7 +140,7 @@ def main():
     print(f"trim_code = {code}")
 
     temps, vref = sweep(folder, code)
-    vref_27 = float(vref[temps == 27][0])
+    vref_27 = at_27(temps, vref)
     print(f"box_tc_ppm = {box_tc(temps, vref):.4f}")
     print(f"vref_trimmed_v = {vref_27:.6f}")
     print(f"vref_trim_error_mv = {(vref_27 - trim.VREF_TARGET) * 1e3:.4f}")
@@ -153,7 +158,7 @@ def main():
         print(f"best_code = {best}")
         print(f"best_box_tc_estimate_ppm = {estimate[best]:.4f}")
         print(f"best_box_tc_ppm = {box_tc(temps_best, vref_best):.4f}")
-        print(f"vref_best_v = {float(vref_best[temps_best == 27][0]):.6f}")
+        print(f"vref_best_v = {at_27(temps_best, vref_best):.6f}")
         np.savetxt(folder / "tc_sweep.txt", np.column_stack([temps, vref, temps_best, vref_best]),
                    header=f"temperature_c vref_v_code_{code} temperature_c vref_v_code_{best}")
 
