@@ -7,17 +7,11 @@ BUILD := build
 
 all: rtl
 
-rtl: $(BUILD)/bgr_ctrl.vvp $(BUILD)/bgr_ctrl_short.vvp
+rtl: $(BUILD)/bgr_ctrl.vvp
 
 $(BUILD)/bgr_ctrl.vvp: rtl/bgr_ctrl.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
-
-# The whole-circuit bench in CI counts 64 clocks to READY instead of 1024, to keep its run short;
-# the full count is run by the logic bench.
-$(BUILD)/bgr_ctrl_short.vvp: rtl/bgr_ctrl.sv
-	mkdir -p $(BUILD)
-	iverilog -g2012 -P bgr_ctrl.START_CYCLES=64 -o $@ $<
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -132,6 +132,7 @@ def main():
     print(f"reading_v_o_v = {readings['v_o']:.6f}")
     print(f"reading_v_ptat_v = {readings['v_ptat']:.6f}")
     print(f"reading_v_ref_v = {readings['v_ref']:.6f}")
+    print(f"reading_offset_mv = {(readings['v_ref'] - readings['v_o']) * 1e3:.4f}")
     print(f"vref_untrimmed_error_mv = {(readings['vref_true'] - trim.VREF_TARGET) * 1e3:.4f}")
     try:
         code = trim.new_code(0, readings["v_o"], readings["v_ptat"], readings["v_ref"])

@@ -1,5 +1,4 @@
 top bench: whole reference with bgr_ctrl acting, CLK 10 MHz, test pin read after READY
-* bgr_ctrl is built with START_CYCLES = 64 here (build/bgr_ctrl_short.vvp) to keep the run short.
 .include $ROOT/cells/bgr_top.sp
 .include $ROOT/cells/bgr_core.sp
 .include $ROOT/cells/bgr_buffer.sp
@@ -11,7 +10,7 @@ top bench: whole reference with bgr_ctrl acting, CLK 10 MHz, test pin read after
 .param bit2='floor(ucode/4) - 2*floor(ucode/8)' bit3='floor(ucode/8) - 2*floor(ucode/16)'
 .param bit4='floor(ucode/16) - 2*floor(ucode/32)' bit5='floor(ucode/32) - 2*floor(ucode/64)'
 
-.model cosim_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/bgr_ctrl_short.vvp"] delay=1e-10
+.model cosim_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/bgr_ctrl.vvp"] delay=1e-10
 .model to_logic adc_bridge in_low={0.35*vddl} in_high={0.65*vddl} rise_delay=1e-10 fall_delay=1e-10
 .model from_logic dac_bridge out_low=0 out_high={vddl} t_rise=3e-9 t_fall=3e-9
 
@@ -37,14 +36,15 @@ rtrim4 trim4_source trim4 1k
 etrim5 trim5_source 0 vdd_source 0 {bit5}
 rtrim5 trim5_source trim5 1k
 
-* logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode after READY
+* logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode from 185 us,
+* after READY has risen (1024 clocks after VOK) at every corner
 vclk clk_source 0 pulse(0 {vddl} 50n 2n 2n {tclk/2-2n} {tclk})
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 8u 0 8.002u {vddl})
 rrst rst_source rst_n 1k
-vtm0 tm0_source 0 pwl(0 0 40.03u 0 40.032u {vddl} 60.03u {vddl} 60.032u 0 80.03u 0 80.032u {vddl})
+vtm0 tm0_source 0 pwl(0 0 185.03u 0 185.032u {vddl} 200.03u {vddl} 200.032u 0 215.03u 0 215.032u {vddl})
 rtm0 tm0_source tm0 1k
-vtm1 tm1_source 0 pwl(0 0 60.03u 0 60.032u {vddl})
+vtm1 tm1_source 0 pwl(0 0 200.03u 0 200.032u {vddl})
 rtm1 tm1_source tm1 1k
 
 * control logic in Icarus, outputs through a standard-cell driver stand-in
@@ -64,10 +64,16 @@ cload vref 0 10p
 rmeter atest 0 100meg
 cmeter atest 0 10p
 
+* KLU, ngspice's usual trtol of 7 in place of the 1 it sets for XSPICE devices (these are only
+* bridges and the logic), and a 50 ns step limit, because the clock edges set the step anyway.
+* With SPARSE, trtol 1 and 5 ns, 100 us of this circuit took 7.8 minutes, and 2.8 with these,
+* and every printed figure stayed the same.
+.options klu xtrtol=7
+
 .save v(vref) v(atest) v(ready) v(vdd) v(vok_l) v(xtop.v_o) v(xtop.vptat) v(sel0) v(sel1) v(sel2)
 
 .control
-tran 5n 100u
+tran 5n 230u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata top_wave.txt v(vref) v(atest) v(ready) v(xtop.v_o) v(xtop.vptat)

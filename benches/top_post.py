@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 NAMES = ["vref", "atest", "ready", "v_o", "vptat"]
-VREF_WINDOW = (30e-6, 40e-6)          # test mode off, after READY
-READBACK = {"vo": ("v_o", (55e-6, 60e-6)), "vptat": ("vptat", (75e-6, 80e-6)), "vref": ("vref", (95e-6, 100e-6))}
+VREF_AFTER_READY = (1e-6, 11e-6)      # test mode off, from READY's edge
+TEST_START = 185e-6                   # first test selection of the deck
+READBACK = {"vo": ("v_o", (195e-6, 200e-6)), "vptat": ("vptat", (210e-6, 215e-6)), "vref": ("vref", (225e-6, 230e-6))}
 
 
 def mean(time, wave, window):
@@ -22,19 +23,25 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
     rows = np.loadtxt(folder / "top_wave.txt", skiprows=1)
-    if rows.ndim != 2 or rows.shape[1] != len(NAMES) + 1 or rows[-1, 0] < 99e-6:
+    if rows.ndim != 2 or rows.shape[1] != len(NAMES) + 1 or rows[-1, 0] < READBACK["vref"][1][1] * (1 - 1e-6):
         sys.exit("top: the waveform file is short or has the wrong columns")
     time, waves = rows[:, 0], dict(zip(NAMES, rows[:, 1:].T))
 
-    vref = mean(time, waves["vref"], VREF_WINDOW)
-    print(f"vref_v = {vref:.6f}")
-
+    # VREF is judged after READY, so a READY that never rises, or rises too late for the
+    # window to end before the test selections, gives no figure
     high = np.nonzero(waves["ready"] > vddl / 2)[0]
-    print(f"ready_rose = {int(high.size > 0)}")
-    if high.size:
-        edge = high[0]
-        print(f"ready_us = {time[edge] * 1e6:.4f}")
-        print(f"ready_error_pct = {abs(waves['vref'][edge] - vref) / vref * 100:.4f}")
+    if not high.size:
+        sys.exit("top: READY never rose")
+    edge = high[0]
+    window = (time[edge] + VREF_AFTER_READY[0], time[edge] + VREF_AFTER_READY[1])
+    if window[1] > TEST_START:
+        sys.exit(f"top: READY rose at {time[edge] * 1e6:.1f} us, too late to judge VREF before the test mode")
+    if np.any(waves["ready"][edge:] < vddl / 2):
+        sys.exit("top: READY fell again after rising")
+    vref = mean(time, waves["vref"], window)
+    print(f"vref_v = {vref:.6f}")
+    print(f"ready_us = {time[edge] * 1e6:.4f}")
+    print(f"ready_error_pct = {abs(waves['vref'][edge] - vref) / vref * 100:.4f}")
 
     errors = {}
     for name, (node, window) in READBACK.items():
