@@ -130,6 +130,14 @@ Spread of V_REF - V_O over the mismatch run (open)
    not been traced yet.
 
 Internal nodes in the start-up transient (open)
-   The stress bench sees two internal nodes of long series stacks (the start-up's ISENSE pull-down
-   and the summer's cascode bias foot) reach about 9 V for a few steps of the 10 us ramp, with VDD
-   at 1.5 V. No physical path explains it, and it has not been traced yet.
+   The stress bench sees the inner nodes of long series stacks (the first cut's ISENSE pull-down
+   and op-amp clamp, both 0.3/100 um NMOS, and the summer's cascode bias foot) reach 9 V during the
+   10 us ramp at ff_hot, with VDD near 2.5 V. The peaks stay within 1% when the ramp is run again
+   with reltol 1e-6 and a 10 ns step limit (nbs of the summer 9.96 V against 9.90 V, run by hand on
+   the stress deck of the first cut), so they are not a time-step effect. They come from the
+   quasi-static channel charge of 100 um channels: while the stack is off, its inner node has only
+   junction capacitance, and the charge that the model hands to it as the gates ramp has nowhere
+   to go. In silicon the node stops rising once the channel beside it is cut off, near its gate
+   voltage less a threshold, and a quasi-static model is not meant for channel transit times near
+   1 us (L = 100 um). We read the start-up state's stress figures with this in mind, and the
+   stress bench's own row is judged on the DC states.
