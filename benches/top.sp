@@ -36,15 +36,15 @@ rtrim4 trim4_source trim4 1k
 etrim5 trim5_source 0 vdd_source 0 {bit5}
 rtrim5 trim5_source trim5 1k
 
-* logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode from 200 us,
+* logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode from 160 us,
 * after READY has risen (1024 clocks after VOK) at every corner
 vclk clk_source 0 pulse(0 {vddl} 50n 2n 2n {tclk/2-2n} {tclk})
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 8u 0 8.002u {vddl})
 rrst rst_source rst_n 1k
-vtm0 tm0_source 0 pwl(0 0 200.03u 0 200.032u {vddl} 215.03u {vddl} 215.032u 0 230.03u 0 230.032u {vddl})
+vtm0 tm0_source 0 pwl(0 0 160.03u 0 160.032u {vddl} 175.03u {vddl} 175.032u 0 190.03u 0 190.032u {vddl})
 rtm0 tm0_source tm0 1k
-vtm1 tm1_source 0 pwl(0 0 215.03u 0 215.032u {vddl})
+vtm1 tm1_source 0 pwl(0 0 175.03u 0 175.032u {vddl})
 rtm1 tm1_source tm1 1k
 
 * control logic in Icarus, outputs through a standard-cell driver stand-in
@@ -73,7 +73,7 @@ cmeter atest 0 10p
 .save v(vref) v(atest) v(ready) v(vdd) v(vok_l) v(xtop.v_o) v(xtop.vptat) v(sel0) v(sel1) v(sel2)
 
 .control
-tran 5n 245u 0 50n
+tran 5n 205u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata top_wave.txt v(vref) v(atest) v(ready) v(xtop.v_o) v(xtop.vptat)

@@ -8,8 +8,8 @@ import numpy as np
 
 NAMES = ["vref", "atest", "ready", "v_o", "vptat"]
 VREF_AFTER_READY = (1e-6, 11e-6)      # test mode off, from READY's edge
-TEST_START = 200e-6                   # first test selection of the deck
-READBACK = {"vo": ("v_o", (210e-6, 215e-6)), "vptat": ("vptat", (225e-6, 230e-6)), "vref": ("vref", (240e-6, 245e-6))}
+TEST_START = 160e-6                   # first test selection of the deck
+READBACK = {"vo": ("v_o", (170e-6, 175e-6)), "vptat": ("vptat", (185e-6, 190e-6)), "vref": ("vref", (200e-6, 205e-6))}
 
 
 def mean(time, wave, window):
