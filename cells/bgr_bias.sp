@@ -1,5 +1,5 @@
 * bgr_bias: constant-gm reference and bias sinks
-.subckt bgr_bias VDD VSS EN STUP IB1 IB2 IB3 IB4
+.subckt bgr_bias VDD VSS EN STUP IB1 IB2 IB3 IB4 VBN
 
 * enable inverter
 XMIP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
@@ -46,24 +46,24 @@ XRW22 RW21 RW22 VSS rppd w=1u l=10u b=0
 XRW23 RW22 VSS VSS rppd w=1u l=10u b=0
 
 * sink reference, 2 uA
-XMP3A NR STUP VDD VDD sg13_hv_pmos w=4u l=10u ng=1
-XMP3B NR STUP VDD VDD sg13_hv_pmos w=4u l=10u ng=1
-XMNR NR NR VSS VSS sg13_hv_nmos w=4u l=10u ng=1      ; strong inversion for sink matching
+XMP3A VBN STUP VDD VDD sg13_hv_pmos w=4u l=10u ng=1
+XMP3B VBN STUP VDD VDD sg13_hv_pmos w=4u l=10u ng=1
+XMNR VBN VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1      ; strong inversion for sink matching
 
 * bias sinks
-XMO1 IB1 NR VSS VSS sg13_hv_nmos w=4u l=10u ng=1
-XMO2 IB2 NR VSS VSS sg13_hv_nmos w=4u l=10u ng=1
-XMO3 IB3 NR VSS VSS sg13_hv_nmos w=4u l=10u ng=1
-XMO4 IB4 NR VSS VSS sg13_hv_nmos w=4u l=10u ng=1
+XMO1 IB1 VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1
+XMO2 IB2 VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1
+XMO3 IB3 VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1
+XMO4 IB4 VBN VSS VSS sg13_hv_nmos w=4u l=10u ng=1
 
 * disable
 XMEN STUP EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMDN BN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMDR NR ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDR VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * wire load
 XCW1 STUP VSS cparasitic c=3f
 XCW2 BN VSS cparasitic c=3f
 XCW3 RS VSS cparasitic c=3f
-XCW4 NR VSS cparasitic c=3f
+XCW4 VBN VSS cparasitic c=3f
 .ends bgr_bias

@@ -1,9 +1,9 @@
 * Kuijk PTAT core with cascoded PMOS mirror; the loop closes outside, AMP to PG
-.subckt bgr_kuijk VDD VSS EN IBIAS AMP PG ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB
+.subckt bgr_kuijk VDD VSS EN IBIAS AMP PG STAGE1 ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB
 
 * loop amplifier
 * INP on node B because B rises faster than A with the leg current.
-XAMP VDD VSS B A AMP IBIAS bgr_opamp
+XAMP VDD VSS B A AMP IBIAS STAGE1 bgr_opamp
 
 * disable
 XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; holds the mirror off with EN low
@@ -34,9 +34,7 @@ XMC VCASC IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1   ; half the amplifier bias 
 XMNC VCASC VCASC VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ; about 0.92 V
 
 * start-up sense leg
-* MSB passes current only while the amplifier bias is up, so a dead bias loop reads as a dead core.
-XMS SS PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1       ; quarter unit, 1 uA
-XMSB ISENSE IBIAS SS VDD sg13_hv_pmos w=10u l=1u ng=1
+XMS ISENSE PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1   ; quarter unit, 1 uA
 
 * R2A
 XRA1 TOP RA1 VSS rppd w=1u l=10u b=0
@@ -143,5 +141,4 @@ XCW8 S0A VSS cparasitic c=3f
 XCW9 S0B VSS cparasitic c=3f
 XCW10 SO VSS cparasitic c=3f
 XCW11 ST VSS cparasitic c=3f
-XCW12 SS VSS cparasitic c=3f
 .ends bgr_kuijk

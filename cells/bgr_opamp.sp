@@ -1,5 +1,5 @@
-* bgr_opamp: two-stage amplifier of the bandgap core loop
-.subckt bgr_opamp VDD VSS INP INN OUT IBIAS
+* bgr_opamp: folded cascode and PMOS common-source amplifier of the bandgap core loop
+.subckt bgr_opamp VDD VSS INP INN OUT IBIAS STAGE1
 
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
@@ -7,36 +7,66 @@ XMT TAIL IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1    ; 2 uA tail
 XCW1 TAIL VSS cparasitic c=3f
 
 * input pair
-XM1 D1 INN TAIL VDD sg13_hv_pmos w=400u l=2u ng=40    ; 800 um2, weak inversion, sigma Vos 0.16 mV
-XM2 D2 INP TAIL VDD sg13_hv_pmos w=400u l=2u ng=40    ; 800 um2, weak inversion, sigma Vos 0.16 mV
+* The wells sit on TAIL: in weak inversion a quarter of the gate capacitance goes to the body,
+* and a well on VDD would couple the supply ripple into A and B.
+XM1 D1 INN TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40   ; 800 um2, weak inversion, sigma Vos 0.16 mV
+XM2 D2 INP TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40   ; 800 um2, weak inversion, sigma Vos 0.16 mV
 
-* mirror load
-XM3 D1 D1 VSS VSS sg13_hv_nmos w=10u l=40u ng=1       ; long L keeps load gm low for offset
-XM4 D2 D1 VSS VSS sg13_hv_nmos w=10u l=40u ng=1
+* NMOS bias
+XMPN VBN IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1    ; 1 uA
+XMNB1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; sink unit, 0.5 uA, long L against offset
+XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+
+* folding sinks, three units a side
+XMF1A D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF1B D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF1C D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF2A D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF2B D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF2C D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
 XCW2 D1 VSS cparasitic c=3f
 XCW3 D2 VSS cparasitic c=3f
 
+* NMOS cascodes
+XMPC VCN IBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1    ; 0.5 uA
+XMNCD VCN VCN VSS VSS sg13_hv_nmos w=1u l=40u ng=1    ; high overdrive, leaves D1 and D2 near 0.6 V
+XMC1 X1 VCN D1 VSS sg13_hv_nmos w=10u l=2u ng=1       ; weak inversion, 0.5 uA
+XMC2 STAGE1 VCN D2 VSS sg13_hv_nmos w=10u l=2u ng=1
+
+* cascoded PMOS load, M1 side is the diode
+XMCP VCP VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1     ; 0.5 uA
+XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1u l=12u ng=1
+XML1 L1 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1      ; 256 um2 and low gm against offset
+XML2 L2 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1
+XMLC1 X1 VCP L1 VDD sg13_hv_pmos w=10u l=2u ng=1
+XMLC2 STAGE1 VCP L2 VDD sg13_hv_pmos w=10u l=2u ng=1
+XCW4 X1 VSS cparasitic c=3f
+XCW5 STAGE1 VSS cparasitic c=3f
+XCW6 L1 VSS cparasitic c=3f
+XCW7 L2 VSS cparasitic c=3f
+
 * output stage
-XM5A OUT D2 VSS VSS sg13_hv_nmos w=10u l=40u ng=1     ; two load units for zero systematic offset
-XM5B OUT D2 VSS VSS sg13_hv_nmos w=10u l=40u ng=1
-XM6 OUT IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1     ; 2 uA, referenced to VDD
-XCW4 OUT VSS cparasitic c=3f
+XMO OUT STAGE1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2   ; weak inversion, high gm against the PG load
+* One sink unit: in start-up this sink alone pulls PG down, and a faster fall lets the core
+* overshoot and ring below half its current before the loop catches it.
+XMOS1 OUT VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; 0.5 uA
+XCW8 OUT VSS cparasitic c=3f
 
 * Miller compensation
-XRZ D2 CZ VSS rppd w=1u l=300u b=0                     ; 79 kohm, zero near the output pole
-XCC CZ OUT cap_cmim w=60u l=60u                        ; 5.4 pF, keeps 45 deg at ff_hot
-XCW5 CZ VSS cparasitic c=3f
+* CC runs to STAGE1, whose load is referenced to VDD, so above the loop bandwidth the output
+* stage is a diode from VDD and OUT follows the supply.
+XRZ OUT CZ VSS rppd w=0.5u l=300u b=0                  ; 160 kohm, above 1/gm of the output stage so the zero is in the left half-plane
+XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF
+XCW9 CZ VSS cparasitic c=3f
+
 * bias-absent clamp
-* With no bias D2 floats and can turn the output stage on against the disable pull-up,
-* so D2 is held at VSS until IBIAS carries current.
+* With no bias STAGE1 floats and can turn the output stage on, so it is held at VDD until IBIAS
+* carries current.
 XMQP Q IBIAS VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMQN1 Q VDD Q1 VSS sg13_hv_nmos w=0.3u l=100u ng=1    ; about 0.2 uA
 XMQN2 Q1 VDD Q2 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN3 Q2 VDD Q3 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN4 Q3 VDD VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
-XMIP QB Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMOFF D2 QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XCW6 Q VSS cparasitic c=3f
-XCW7 QB VSS cparasitic c=3f
+XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XCW10 Q VSS cparasitic c=3f
 .ends bgr_opamp

@@ -2,11 +2,11 @@
 .subckt bgr_top VDD VSS VDDL EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEL0 SEL1 SEL2 PTEST VOK_L ATEST VREF
 
 * bias and start-up
-xbias VDD VSS EN STUP IB_CORE IB_VTOI IB_SUM IB_BUF bgr_bias
-xstartup VDD VSS EN STUP PG ISENSE VOK bgr_startup
+xbias VDD VSS EN STUP IB_CORE IB_VTOI IB_SUM IB_BUF VBN bgr_bias
+xstartup VDD VSS EN STUP VBN STAGE1 ISENSE VOK bgr_startup
 
 * PTAT core, trim chain, V-to-I
-xcore VDD VSS EN IB_CORE PG ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB bgr_core
+xcore VDD VSS EN IB_CORE PG STAGE1 ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB bgr_core
 xtrim VDD VSS IPTAT_O VBE2 V_O TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 bgr_trim
 xvtoi VDD VSS EN V_O IB_VTOI VBE3 bgr_vtoi
 
@@ -34,6 +34,8 @@ xw_vref VREF VSS cparasitic c=40f
 xw_atest ATEST VSS cparasitic c=40f
 xw_isense ISENSE VSS cparasitic c=10f
 xw_stup STUP VSS cparasitic c=10f
+xw_vbn VBN VSS cparasitic c=10f
+xw_stage1 STAGE1 VSS cparasitic c=10f
 xw_vok VOK VSS cparasitic c=10f
 xw_ib1 IB_CORE VSS cparasitic c=20f
 xw_ib2 IB_VTOI VSS cparasitic c=20f
