@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test signoff pending check main logic clean
+.PHONY: all rtl test signoff pending check main logic startup-mismatch clean
 
 all: rtl
 
@@ -44,6 +44,12 @@ check: rtl
 main: rtl
 	$(SIGNOFF) sim signoff/bgr.toml top --corner tt
 	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt --samples 0
+
+# Whole-circuit start-up after the 10 us ramp over the fixed-seed mismatch set at tt, outside CI
+# (about 30 runs of a minute each); its result goes in the design notes.
+startup-mismatch: rtl
+	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
+	  --out $(BUILD)/signoff/startup_mismatch
 
 clean:
 	rm -rf $(BUILD)

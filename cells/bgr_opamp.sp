@@ -68,5 +68,11 @@ XMQN2 Q1 VDD Q2 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN3 Q2 VDD Q3 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN4 Q3 VDD VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMIP QB Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* TAIL and the pair's wells float once the bias is off, and the EN-low operating point then
+* has no solution, so TAIL is pulled to VSS as well.
+XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XCW10 Q VSS cparasitic c=3f
+XCW11 QB VSS cparasitic c=3f
 .ends bgr_opamp

@@ -15,27 +15,119 @@ No operating point from Newton
    point (optran) and checks the PTAT current it gets.
 
 Relaxation oscillation at start-up
-   A 15 uA pull on PG and a 15 uA kick into the bias loop restarted the core after every
-   overshoot. The start-up now pulls about 3 uA from PG and under 1 uA from STUP.
+   In the first cut a 15 uA pull on PG and a 15 uA kick into the bias loop restarted the core after
+   every overshoot. The start-up no longer pulls PG at all (see below) and the kick stays under
+   1 uA.
 
 Latched low-current state at ss_cold
    The cascode bias was fed from PG, so a falling PG raised the cascode gate and starved the
    mirror, and the core rested at 1.2 uA. The cascode bias is fed from IBIAS.
 
 18.8 uA with EN low
-   With no bias current the op-amp's first-stage output floated up and turned on the output
-   NMOS against the EN pull-up on PG. A clamp holds that node low while IBIAS carries nothing.
+   With no bias current the first cut's op-amp turned its output stage on against the EN pull-up
+   on PG. A clamp holds the first-stage output STAGE1 at VDD while IBIAS carries nothing, which
+   turns off the PMOS output stage.
+
+Supply rejection of the core
+   The first cut gave 20.6 dB at 10 kHz at tt, because its NMOS output stage and Miller capacitor
+   held PG to a ground-referenced node above the loop bandwidth, so the ripple landed on V_SG of
+   M0, MO and MT. bgr_opamp is now a folded cascode (the same 800 um2 PMOS pair, NMOS folding
+   cascodes, cascoded PMOS load) followed by a PMOS common-source stage from VDD with a 0.5 uA
+   NMOS sink. The Miller capacitor runs from PG to the first-stage output STAGE1, whose load is
+   referenced to VDD, so at high frequency the output stage is a diode from VDD and PG follows the
+   supply. The pair's wells sit on TAIL, because a well on VDD couples about a quarter of the
+   gate capacitance into A and B. INP stays on B, and the output is taken from M2's folded
+   branch, so the loop sign is that of the first cut.
+
+   The psrr bench now gives 60.2 dB at 10 kHz at tt, 57.1 dB at ff_hot and 28.4 dB at ss_cold.
+   The share of each supply pin comes from benches/psrr_paths.sp, which wires the blocks as
+   bgr_top does but feeds each block's VDD pin through a source of its own, so one AC run puts the
+   ripple on one block alone. It has no signoff entry yet and was run with ngspice on the kit
+   header of signoff's psrr deck. PSRR at VREF, in dB:
+
+   =====================================  ======  ======  ======  ========================
+   Ripple on                              DC      10 kHz  1 MHz   10 kHz at ss_cold
+   =====================================  ======  ======  ======  ========================
+   bgr_core (op-amp and mirror)           76.9    71.5    74.5    72.9
+   bgr_summer                             118.6   99.5    62.5    99.3
+   bgr_buffer                             126.9   95.1    45.8    93.7
+   bgr_bias                               84.7    77.7    29.1    75.0
+   bgr_vtoi                               73.3    73.1    72.5    28.4
+   bgr_startup                            159.4   88.5    87.0    99.3
+   bgr_trim, bgr_testmux and shifters     140.1   60.1    61.1    59.5
+   every pin (matches the psrr bench)     67.5    60.2    28.6    28.4
+   =====================================  ======  ======  ======  ========================
+
+   The tt columns come from the final cells. The ss_cold column was run before the output sink
+   and the zero resistor were changed (both leave the V-to-I path alone). At ss_cold the whole
+   shortfall enters through the V-to-I supply pin, flat from DC, which points at a device of
+   bgr_vtoi out of saturation at 3.0 V and -40 C. At tt the 10 kHz figure is set by the trim
+   chain, test mux and shifters, whose share rises from 140 dB at DC, so it is capacitive
+   coupling into V_O or VPTAT. At 1 MHz the bias path sets the figure (29 dB), which is why
+   psrr_1meg misses its stretch value of 30 dB.
+
+Start-up on the first-stage output
+   With a PMOS output stage a PG pull-down would have to beat tens of microamps. The start-up
+   instead holds STAGE1 near VDD while the sensed core current is low, so the output stage is off
+   and its own sink pulls PG down. It releases, and VOK rises, once the quarter-unit sense leg
+   beats a threshold sink mirrored from VBN of bgr_bias, which carries half the sense current at
+   its working point and tracks I_PTAT. The DC point left by the first cut's PG pull-down and
+   op-amp clamp is gone, because the pull and the clamp now act on the same node in the same
+   direction.
+
+   A pull all the way to VDD failed at tt after a 10 us ramp. On release STAGE1 had to fall about
+   0.7 V before the output stage conducted, and the Miller capacitor dragged PG down with it, so
+   the core overshot 2.5 times and fell back. The pull now ends in a PMOS diode five times wider
+   than the output stage (W/L 100 against 20), so STAGE1 waits just above the point where the
+   output stage conducts and the output stage then carries a fifth of its sink.
+
+Threshold lifted by the bias kick
+   The bias kick was gated by the core-down signal, so it kept pushing STUP until the core was
+   up. That lifted the bias current, and the threshold with it, by about a quarter, and VOK rose
+   at 1.15 to 1.63 times the final core current. The kick is now gated by DEAD, which is high
+   only while the bias sinks carry nothing, and VOK now rises at 0.51 to 0.56 of the final core
+   current after the 10 us ramp at all three corners.
 
 Dead bias loop beside a running core
-   Nothing told the start-up that the bias loop had not started. The sense leg conducts only while
-   IBIAS is live, so a dead bias reads as a dead core.
+   A dead bias must read as a dead core, or a core running without its op-amp bias would never
+   kick the bias loop. The first cut passed the sense current through a PMOS gated by IBIAS, but
+   that device left the sense leg 0.1 V of drain-source voltage at tt, so the sense current was
+   well below a quarter of the unit. The sense leg now drives ISENSE directly, and a detector in
+   bgr_startup (a 0.1 uA always-on PMOS pull-up against a VBN-mirrored sink) raises DEAD while
+   the bias is off. DEAD pulls ISENSE to VSS through a 1/1 um NMOS and drives the bias kick, so
+   no fixed stack of long devices sits on the threshold.
 
-Supply rejection of the core (open)
-   The psrr bench gives 70.9 dB at DC but 23.9 dB at 10 kHz at tt. The chain current follows the
-   ripple, because the op-amp's Miller capacitor ties PG to a ground-referenced node above the
-   loop bandwidth, so the VDD ripple lands on the gate-source voltage of M0. The fix is an op-amp
-   whose output is referenced to VDD at high frequency (folded first stage, compensation to VDD).
-   It is not made yet and the row stays open.
+Core rang below half its current at ff_hot
+   With a 1 uA output sink the core overshot 1.2 times after the 10 us ramp at ff_hot and then
+   rang down to 40% of its final current, because PG falls faster than the slew-limited loop can
+   follow. One 0.5 uA sink unit halves that fall. It also lowers the output stage's gm, and the
+   26 kohm zero resistor then left a right-half-plane zero near 1 MHz and 40.6 deg at ff_hot. A
+   160 kohm resistor puts the zero in the left half-plane, and the stability bench now gives
+   76.5 deg at tt, 80.1 deg at ss_cold and 70.7 deg at ff_hot (cload 2 pF and 30 pF alike, the
+   core loop does not see the VREF load).
+
+No operating point with EN low
+   With the bias off, TAIL and the input pair's wells (about 1600 um2) float, and the idd bench's
+   EN-low operating point did not converge (gmin and source stepping failed). The bias-absent
+   clamp now pulls TAIL to VSS as well as STAGE1 to VDD, so nothing puts the supply on an analog
+   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt.
+
+Slow op-amp wake-up
+   After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
+   microseconds before the pair conducts, and the displacement current through the gates pushes
+   0.1 to 0.3 uA into A and B. The chain shows a short blip before the core starts, so the
+   startup bench counts a fall-back only after the core current has reached 90% of its final
+   value.
+
+VREF overshoot on slow ramps (open)
+   With 100 us and 1 ms ramps the start-up releases while VDD is still near 1.2 V, and the op-amp
+   has no headroom until VDD passes about 1.8 V. Meanwhile PG sits at VSS, and when VDD allows,
+   the core overshoots and VREF with it. The startup bench gives a VREF overshoot of 27.5% at tt
+   with the 1 ms ramp and 23.1% and 12.8% at ff_hot with the 100 us and 1 ms ramps, all while VDD
+   is below 2 V, against 10% at most. The bench fails those runs. At ss_cold with the 1 ms ramp
+   the transient stops at 486 us with 'timestep too small' on a QA instance while VDD passes
+   1.46 V, so that corner gives no figure. A supply-sensing hold of the release, or a clamp on
+   V_SG of M0, is not made yet.
 
 Trim, V-to-I and summer
 -----------------------
