@@ -35,10 +35,10 @@ XMC2 STAGE1 VCN D2 VSS sg13_hv_nmos w=10u l=2u ng=1
 
 * cascoded PMOS load, M1 side is the diode
 XMCP VCP VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1     ; 0.5 uA
-XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1u l=12u ng=1
+XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1u l=12u ng=1   ; high overdrive, leaves L1 and L2 about 0.4 V
 XML1 L1 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1      ; 256 um2 and low gm against offset
 XML2 L2 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1
-XMLC1 X1 VCP L1 VDD sg13_hv_pmos w=10u l=2u ng=1
+XMLC1 X1 VCP L1 VDD sg13_hv_pmos w=10u l=2u ng=1      ; weak inversion, small V_DSAT under STAGE1
 XMLC2 STAGE1 VCP L2 VDD sg13_hv_pmos w=10u l=2u ng=1
 XCW4 X1 VSS cparasitic c=3f
 XCW5 STAGE1 VSS cparasitic c=3f
@@ -55,8 +55,8 @@ XCW8 OUT VSS cparasitic c=3f
 * Miller compensation
 * CC runs to STAGE1, whose load is referenced to VDD, so above the loop bandwidth the output
 * stage is a diode from VDD and OUT follows the supply.
-XRZ OUT CZ VSS rppd w=0.5u l=300u b=0                  ; 160 kohm, above 1/gm of the output stage so the zero is in the left half-plane
-XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF
+XRZ OUT CZ VSS rppd w=0.5u l=300u b=0                  ; 160 kohm, above 1/gm of XMO for a left-half-plane zero
+XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF, 70 deg or more at every corner
 XCW9 CZ VSS cparasitic c=3f
 
 * bias-absent clamp
@@ -67,12 +67,12 @@ XMQN1 Q VDD Q1 VSS sg13_hv_nmos w=0.3u l=100u ng=1    ; about 0.2 uA
 XMQN2 Q1 VDD Q2 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN3 Q2 VDD Q3 VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMQN4 Q3 VDD VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
-XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch
 XMIP QB Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * TAIL and the pair's wells float once the bias is off, and the EN-low operating point then
 * has no solution, so TAIL is pulled to VSS as well.
-XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch
 XCW10 Q VSS cparasitic c=3f
 XCW11 QB VSS cparasitic c=3f
 .ends bgr_opamp

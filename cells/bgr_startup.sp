@@ -15,7 +15,7 @@ XMDS DEAD VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1      ; 0.5 uA once the bias r
 * ISENSE pull-down while the bias is dead
 * A dead bias must read as a dead core, or a core that runs without its op-amp bias would never
 * kick the bias loop.
-XMDP ISENSE DEAD VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMDP ISENSE DEAD VSS VSS sg13_hv_nmos w=1u l=1u ng=1     ; beats the sense leg of a runaway core
 
 * core-down detect, high while the sensed current is low
 XMI1P DOWN ISENSE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
@@ -31,7 +31,7 @@ XMI2N VOK DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * stage, so STAGE1 waits just above the point where the output stage conducts, and on release
 * its short swing drags PG through the Miller capacitor by little.
 XMPD PU PU VDD VDD sg13_hv_pmos w=40u l=0.4u ng=4      ; W/L 100 against the output stage's 20
-XMPU STAGE1 VOK PU VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMPU STAGE1 VOK PU VDD sg13_hv_pmos w=4u l=0.4u ng=1   ; switch
 
 * bias loop kick
 * Only while the bias is dead, because a kick that lasts until the core is up lifts the bias
