@@ -120,14 +120,27 @@ Slow op-amp wake-up
    value.
 
 VREF overshoot on slow ramps (open)
-   With 100 us and 1 ms ramps the start-up releases while VDD is still near 1.2 V, and the op-amp
-   has no headroom until VDD passes about 1.8 V. Meanwhile PG sits at VSS, and when VDD allows,
-   the core overshoots and VREF with it. The startup bench gives a VREF overshoot of 27.5% at tt
-   with the 1 ms ramp and 23.1% and 12.8% at ff_hot with the 100 us and 1 ms ramps, all while VDD
-   is below 2 V, against 10% at most. The bench fails those runs. At ss_cold with the 1 ms ramp
-   the transient stops at 486 us with 'timestep too small' on a QA instance while VDD passes
-   1.46 V, so that corner gives no figure. A supply-sensing hold of the release, or a clamp on
-   V_SG of M0, is not made yet.
+   With 100 us and 1 ms ramps the start-up releases while VDD is near 1.2 V, and the core
+   regulates from about 1.8 V on, with its current 4% above final at most. VREF still overshoots,
+   because V_BE3 lags. At tt with the 1 ms ramp V_BE3 is 0.581 V at VDD = 1.85 V against 0.659 V
+   at the end, so the summer adds G times an extra 78 mV and VREF peaks at 1.217 V. I3 of
+   bgr_vtoi only reaches its final value once VDD passes about 2.6 V. A two-diode clamp on V_SG of
+   M0 was tried and changed the peak from 27.5% to 26.9%, so it was not kept. The startup bench
+   gives 27.5% at tt with the 1 ms ramp and 23.1% and 12.8% at ff_hot with the 100 us and 1 ms
+   ramps, all while VDD is below 2.6 V, against 10% at most, and it fails those runs. At ss_cold
+   with the 1 ms ramp the transient stops at 486 us with 'timestep too small' on a QA instance
+   while VDD passes 1.46 V, so that corner gives no figure yet.
+
+Start-up over the mismatch set (partly open)
+   ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
+   fixed-seed samples. In its run on the cells of this section, 28 samples start once without
+   falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle error of
+   0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core current.
+   VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a zero-current
+   DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96 us, with VDD
+   near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The same stop
+   ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at near-zero
+   current) is not traced yet.
 
 Trim, V-to-I and summer
 -----------------------
