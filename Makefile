@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl test signoff pending check main logic crossings clean
+.PHONY: all rtl test signoff pending check main logic crossings startup-mismatch clean
 
 all: rtl
 
@@ -50,6 +50,12 @@ crossings: rtl
 	  $(SIGNOFF) sim benches/crossings/bgr_crossings.toml $$bench --corner $$corner \
 	    >> $(BUILD)/crossings/crossings.log 2>&1 || status=1; \
 	done; done; cat $(BUILD)/crossings/crossings.log; exit $$status
+
+# Whole-circuit start-up after the 10 us ramp over the fixed-seed mismatch set at tt, outside CI
+# (about 30 runs of a minute each); its result goes in the design notes.
+startup-mismatch: rtl
+	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
+	  --out $(BUILD)/signoff/startup_mismatch
 
 clean:
 	rm -rf $(BUILD)
