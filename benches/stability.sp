@@ -25,7 +25,7 @@ xbias vdd 0 en stup ib_core ib_vtoi ib_sum ib_buf bgr_bias
 xstartup vdd 0 en stup pg isense vok bgr_startup
 xcore vdd 0 en ib_core amp pg isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_kuijk
 xtrim vdd 0 iptat_o vbe2 v_o trim0 trim1 trim2 trim3 trim4 trim5 bgr_trim
-xvtoi vdd 0 en v_o ib_vtoi vbe3 bgr_vtoi
+xvtoi vdd 0 en v_o ib_vtoi vbe3 vtoi_c vtoi_c bgr_vtoi
 xsummer vdd 0 en vbe2 vbe3 v_o vref_i vfb ib_sum bgr_summer_amp
 xbuffer vdd 0 en vref_i vref fb ib_buf bgr_buffer_amp
 xmux vdd 0 v_o vptat vref atest sel_h0 sel_h1 sel_h2 sel_hb0 sel_hb1 sel_hb2 bgr_testmux
@@ -36,6 +36,7 @@ xshift3 vddl vdd 0 sel1 ptest_h ptest_hb bgr_lvlshift
 xdnshift vdd vddl 0 vok vok_l bgr_dnshift
 xw_pg pg 0 cparasitic c=20f
 xw_vo v_o 0 cparasitic c=30f
+xw_vtoi_c vtoi_c 0 cparasitic c=5f
 xw_vrefi vref_i 0 cparasitic c=15f
 xw_vref vref 0 cparasitic c=40f
 cvok vok_l 0 5f

@@ -8,7 +8,7 @@ xstartup VDD VSS EN STUP PG ISENSE VOK bgr_startup
 * PTAT core, trim chain, V-to-I
 xcore VDD VSS EN IB_CORE PG ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB bgr_core
 xtrim VDD VSS IPTAT_O VBE2 V_O TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 bgr_trim
-xvtoi VDD VSS EN V_O IB_VTOI VBE3 bgr_vtoi
+xvtoi VDD VSS EN V_O IB_VTOI VBE3 VTOI_C VTOI_C bgr_vtoi
 
 * curvature summer and output buffer
 xsummer VDD VSS EN VBE2 VBE3 V_O VREF_I IB_SUM bgr_summer
@@ -27,6 +27,7 @@ xw_pg PG VSS cparasitic c=20f
 xw_vo V_O VSS cparasitic c=30f
 xw_vbe2 VBE2 VSS cparasitic c=15f
 xw_vbe3 VBE3 VSS cparasitic c=15f
+xw_vtoi_c VTOI_C VSS cparasitic c=5f
 xw_iptat IPTAT_O VSS cparasitic c=15f
 xw_vptat VPTAT VSS cparasitic c=25f
 xw_vrefi VREF_I VSS cparasitic c=15f

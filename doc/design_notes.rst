@@ -40,6 +40,9 @@ Supply rejection of the core (open)
 Trim, V-to-I and summer
 -----------------------
 
+Figures in this section without another source come from signoff sim runs (nominal part) of
+the tree of the commit that added the amplifier V-to-I, on 2026-12-24.
+
 Dead V-to-I mirror
    The triode PMOS that sets the cascode gate was wired in the wrong pin order, so the mirror node
    sat at 0 V. The pin order was corrected.
@@ -62,10 +65,63 @@ Summer unstable with plain Miller compensation
    seen to couple pair 2's tail into the 75 kohm V_O node (48 deg in the path, 63.5 deg after).
 
 Summer gain of 1.1
-   The NMOS follower's body effect makes V_C fall about 0.6 mV/K, so I3 is not flat, and an
-   ideal-summer sweep put the lowest box TC near G = 1.1 rather than 1.3. G is 1.1 from the 11:10
-   pair ratio, and V_REF - V_O is about +7.4 mV instead of +10 mV, which the trim code's window of
-   +2 to +25 mV still holds.
+   With the first cut's follower pair, V_C fell about 0.6 mV/K through the NMOS body effect and
+   an ideal-summer sweep put the lowest box TC near G = 1.1 rather than 1.3. G is 1.1 from the
+   11:10 pair ratio. The amplifier V-to-I below makes I3 follow V_O/R6, and at G = 1.1 the tc
+   bench's estimate at the best code is still 2.1 ppm/C at tt (run of the 5 K copy below), so G
+   was left at 1.1.
+
+V-to-I level shift moved with the MOS corner
+   The first cut made V_C from V_O with a PMOS and then an NMOS follower, so V_C carried
+   V_SG,p - V_GS,n. That term follows the MOS corner and temperature, and the PTAT trim cannot
+   remove it (36 ppm/C after trim with ss MOS and typical passives). bgr_vtoi now forces V_O
+   across R6 with a two-stage amplifier (PMOS pair, NMOS load, NMOS common-source stage with
+   Miller capacitor and nulling resistor) driving an NMOS follower whose source is R6. The
+   follower's drain current goes through the cascoded mirror into Q3. The block testbench
+   (benches/vtoi_tb.sp) feeds V_O through 100 kohm and loads V_BE3 with Q3's four units and the
+   summer. It gives I3 within 0.02% of V_O/R6 at -40, 27 and 125 C at tt, ss_cold and ff_hot, a
+   loop margin of 52 to 70 deg at about 1 MHz, and 80 dB or more of supply rejection at 10 kHz
+   for this path, referred to VREF as 1.1 times the V_BE3 ripple.
+
+Follower without drain voltage at ss_cold
+   A first try lengthened the triode PMOS between the mirror gates to 9 um to keep a 0.4 V drop
+   at the new 2 uA. At ss_cold it dropped about 0.8 V, the follower's drain fell onto its source,
+   the amplifier output went to VDD and I3 came out 25% low. The device is back at 4.5 um, which
+   drops 0.3 V at ss_cold and leaves the follower 0.75 V.
+
+V_REF - V_O set by R6
+   Q2 and Q3 are now four units each, so V_REF - V_O is G times V_T ln(I2/I3) with I2 about
+   4 uA. R6 of 36 units (about 470 kohm, I3 about 2.1 uA at tt) gives +20.2 mV at 27 C at tt and
+   ff_hot (trim bench).
+
+Summer pair 1 short of V_SD at 125 C
+   The smaller I3 and the four-unit Q2 and Q3 put V_BE3 near 0.5 V at 125 C, and pair 1's
+   sources (8 by 10 um fingers, near weak inversion) sat only 0.11 V above node x at ff_hot.
+   Both pairs now use 2.5 by 32 um fingers of the same area, which adds about 0.35 V of V_SG.
+   The trim bench prints pair 1's smallest V_SD at the nominal code from 27 to 125 C
+   (summer_vsd_min_v), 0.45 V at tt and ff_hot. The replicas keep the 11:10 ratio, and the
+   summer loop margin rose to 67 deg at tt.
+
+Trim chain re-centred
+   The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
+   3.6 um unit in place of 22 and 6.5 um), which brings the best code back to about 0.
+
+tc and trim benches apart at ss_cold
+   The tc bench read 1.024 V at code 0 and 27 C at ss_cold, and the trim bench 0.985 V. The tc
+   bench sets 27 C with ngspice's option temp on a deck whose .temp is -40 C. That is not the
+   cause: an operating point of the whole circuit at ss_cold with .temp 27 and one with .temp -40
+   and option temp=27 agree to ten digits in every node printed. The trim bench's figure was the
+   wrong one. Its DC sweep over the codes needs gmin stepping at every code at ss_cold, and a
+   span of exactly 0 mV above code 0 is a sweep that stopped moving, not a headroom limit. With
+   the present blocks the codes it does reach step by 1.51 mV, and the V-to-I, summer and buffer
+   nodes printed along the sweep all keep their saturation margins.
+
+Trim sweep at ss_cold (open)
+   At ss_cold every code step of the trim bench's DC sweep fails Newton from the previous point
+   and goes through gmin stepping. Sooner or later one step also fails that, ngspice falls back to
+   a fresh pseudo-transient operating point, and that stops with 'timestep too small' in the
+   core's npn array (code -20 in two runs, code -30 with option rshunt=1e12). With itl2 raised to
+   500 the first operating point already failed. The trim rows at ss_cold have no figure until the sweep converges.
 
 Buffer, test mux, shifters and logic
 ------------------------------------

@@ -14,8 +14,8 @@ def test_lsb_near_design_step():
 
 
 def reading_pair(v_ref):
-    """V_O and V_REF as a part gives them, V_REF - V_O at its designed +8 mV."""
-    return v_ref - 0.008, v_ref
+    """V_O and V_REF as a part gives them, V_REF - V_O at its designed +20 mV."""
+    return v_ref - 0.020, v_ref
 
 
 def test_vref_above_target_lowers_code():
