@@ -144,23 +144,33 @@ let i3_m40 = i(vi3) * 1e6
 let error_m40 = (i3_m40 * 1e-6 / (v(v_o) * (-i(vr6))) - 1) * 100
 echo "i3_m40_ua = $&i3_m40"
 echo "i3_error_m40_pct = $&error_m40"
+set saved_m40 = $&error_m40
+let vsd_m40 = min(v(xsummer.xamp.s1a) - v(xsummer.xamp.y), v(xsummer.xamp.s1b) - v(xsummer.xamp.x))
+echo "summer_vsd_m40_v = $&vsd_m40"
 option temp=27
 op
 let i3_27 = i(vi3) * 1e6
 let error_27 = (i3_27 * 1e-6 / (v(v_o) * (-i(vr6))) - 1) * 100
 echo "i3_27_ua = $&i3_27"
 echo "i3_error_27_pct = $&error_27"
+set saved_27 = $&error_27
+let vsd_27 = min(v(xsummer.xamp.s1a) - v(xsummer.xamp.y), v(xsummer.xamp.s1b) - v(xsummer.xamp.x))
+echo "summer_vsd_27_v = $&vsd_27"
 option temp=125
 op
 let i3_125 = i(vi3) * 1e6
 let error_125 = (i3_125 * 1e-6 / (v(v_o) * (-i(vr6))) - 1) * 100
 echo "i3_125_ua = $&i3_125"
 echo "i3_error_125_pct = $&error_125"
-let errors = vector(3)
-let errors[0] = abs(error_m40)
-let errors[1] = abs(error_27)
-let errors[2] = abs(error_125)
-let i3_error_max = vecmax(errors)
+set saved_125 = $&error_125
+let vsd_125 = min(v(xsummer.xamp.s1a) - v(xsummer.xamp.y), v(xsummer.xamp.s1b) - v(xsummer.xamp.x))
+echo "summer_vsd_125_v = $&vsd_125"
+* each operating point leaves its vectors in its own plot, so the three errors come back as variables
+let cold = abs($saved_m40)
+let room = abs($saved_27)
+let hot = abs($saved_125)
+let larger = (cold + room + abs(cold - room)) / 2
+let i3_error_max = (larger + hot + abs(larger - hot)) / 2
 echo "i3_error_max_pct = $&i3_error_max"
 .endc
 .end

@@ -91,8 +91,8 @@ Follower without drain voltage at ss_cold
 
 V_REF - V_O set by R6
    Q2 and Q3 are now four units each, so V_REF - V_O is G times V_T ln(I2/I3) with I2 about
-   4 uA. R6 of 36 units (about 470 kohm, I3 about 2.1 uA at tt) gives +20.2 mV at 27 C at tt and
-   ff_hot (trim bench).
+   4 uA. R6 of 36 units (about 470 kohm, I3 about 2.1 uA at tt) gives +19.4 mV at 27 C at tt and
+   ff_hot (trim bench, nominal code).
 
 Summer pair 1 short of V_SD at 125 C
    The smaller I3 and the four-unit Q2 and Q3 put V_BE3 near 0.5 V at 125 C, and pair 1's
@@ -104,24 +104,38 @@ Summer pair 1 short of V_SD at 125 C
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
-   3.6 um unit in place of 22 and 6.5 um), which brings the best code back to about 0.
+   3.6 um unit in place of 22 and 6.5 um). The tc bench at tt now gives best_code -1 with an
+   estimated 2.3 ppm/C, and VREF at code 0 and 27 C is 1.0161 V, which is VREF_TARGET. The trim
+   bench gives k_v = 0.971 at tt and ff_hot (VREF span over V_O span), so K_V is 0.971, and
+   R_LSB/R_T did not move.
+
+First point of a temperature sweep (open)
+   At tt the tc bench's sweep at the best code (-1) gives 5.3 ppm/C against the 2.3 ppm/C that
+   the sweeps at -16 and +15 predict. The fresh operating point at 27 C sits between the two
+   sweeps' next points, which lie about 3.5 mV apart, and the core's delta V_BE (node A minus
+   node C) grows by 0.70 mV over the first 5 K instead of 0.92 mV. The V-to-I and summer follow
+   the core there, and the cause inside the core has not been traced yet.
 
 tc and trim benches apart at ss_cold
    The tc bench read 1.024 V at code 0 and 27 C at ss_cold, and the trim bench 0.985 V. The tc
    bench sets 27 C with ngspice's option temp on a deck whose .temp is -40 C. That is not the
-   cause: an operating point of the whole circuit at ss_cold with .temp 27 and one with .temp -40
-   and option temp=27 agree to ten digits in every node printed. The trim bench's figure was the
-   wrong one. Its DC sweep over the codes needs gmin stepping at every code at ss_cold, and a
-   span of exactly 0 mV above code 0 is a sweep that stopped moving, not a headroom limit. With
-   the present blocks the codes it does reach step by 1.51 mV, and the V-to-I, summer and buffer
-   nodes printed along the sweep all keep their saturation margins.
+   cause. An operating point of the whole circuit at ss_cold with .temp 27 and one with .temp -40
+   and option temp=27 agree to ten digits in every node printed (VREF 1.02085 V at code 0 with
+   the present blocks). The trim bench's figure was the wrong one. Its DC sweep over the codes
+   needs gmin stepping at every code at ss_cold, and a span of exactly 0 mV above code 0 is a
+   sweep that stopped moving, not a headroom limit. With the present blocks a sweep from code 0
+   reaches -13 and +3 and steps by 1.51 mV (1.0012 to 1.0254 V), and the V-to-I, summer and
+   buffer nodes printed along it keep their saturation margins.
 
 Trim sweep at ss_cold (open)
    At ss_cold every code step of the trim bench's DC sweep fails Newton from the previous point
    and goes through gmin stepping. Sooner or later one step also fails that, ngspice falls back to
    a fresh pseudo-transient operating point, and that stops with 'timestep too small' in the
-   core's npn array (code -20 in two runs, code -30 with option rshunt=1e12). With itl2 raised to
-   500 the first operating point already failed. The trim rows at ss_cold have no figure until the sweep converges.
+   core's npn array. The first operating point at code -32 failed in four of five runs with three
+   pseudo-transient settings. Starting at code 0 converged, but the sweep stopped at code -2
+   with the SPARSE solver and at codes -14 and +4 with KLU. Option rshunt=1e12 and itl2=500
+   made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
+   trim rows at ss_cold have no figure until the whole circuit converges there.
 
 Buffer, test mux, shifters and logic
 ------------------------------------
