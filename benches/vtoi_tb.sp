@@ -1,6 +1,6 @@
 vtoi_tb: bgr_vtoi alone, I3 against V_O/R6 over temperature, its loop gain and supply rejection
 .include $ROOT/cells/bgr_summer.sp
-.param vo=0.965 acvdd=0 vac=0 iac=0
+.param vo=0.995 acvdd=0 vac=0 iac=0
 
 * supply and enable
 vsupply vdd_source 0 dc {vdd} ac {acvdd}
@@ -16,8 +16,10 @@ vvo vo_source 0 dc {vo}
 rvo vo_source v_o 100k
 xw_vo v_o 0 cparasitic c=30f
 
-* block, its loop opened by a Tian probe between the follower source and the amplifier input
-xvtoi vdd 0 en v_o ib_vtoi i3_out vc vfb bgr_vtoi
+* block on its own supply meter, its loop opened by a Tian probe between the follower source
+* and the amplifier input
+vidd vdd vdd_vtoi dc 0
+xvtoi vdd_vtoi 0 en v_o ib_vtoi i3_out vc vfb bgr_vtoi
 vprobe vc vfb dc 0 ac {vac}
 iprobe 0 vc dc 0 ac {iac}
 xw_vc vc 0 cparasitic c=5f
@@ -100,6 +102,8 @@ echo "vtoi_vsd_mirror_cascode_v = $&vsd_mirror_cascode"
 echo "vtoi_vsd_out_v = $&vsd_out"
 echo "vtoi_vsd_out_cascode_v = $&vsd_out_cascode"
 echo "vtoi_vds_stage2_v = $&vds_stage2"
+let idd_vtoi = i(vidd) * 1e6
+echo "vtoi_idd_ua = $&idd_vtoi"
 
 * loop gain by the Tian probe
 alterparam vac=1

@@ -80,14 +80,17 @@ V-to-I level shift moved with the MOS corner
    follower's drain current goes through the cascoded mirror into Q3. The block testbench
    (benches/vtoi_tb.sp) feeds V_O through 100 kohm and loads V_BE3 with Q3's four units and the
    summer. It gives I3 within 0.02% of V_O/R6 at -40, 27 and 125 C at tt, ss_cold and ff_hot, a
-   loop margin of 52 to 70 deg at about 1 MHz, and 80 dB or more of supply rejection at 10 kHz
-   for this path, referred to VREF as 1.1 times the V_BE3 ripple.
+   loop margin of 52.6 deg (ff_hot) to 70.1 deg (ss_cold) at about 1 MHz, and 82 dB or more of
+   supply rejection at 10 kHz for this path, referred to VREF as 1.1 times the V_BE3 ripple. The
+   block draws 9.3 uA at tt, 8.9 uA at ss_cold and 9.7 uA at ff_hot. Over ten mismatch samples
+   at tt, I3 strayed from the replica's V_O/R6 by -1.4 to +1.3% (mirror, amplifier and R6
+   mismatch together), and one sample gave no operating point (Q3 in the pseudo-transient).
 
 Follower without drain voltage at ss_cold
    A first try lengthened the triode PMOS between the mirror gates to 9 um to keep a 0.4 V drop
    at the new 2 uA. At ss_cold it dropped about 0.8 V, the follower's drain fell onto its source,
    the amplifier output went to VDD and I3 came out 25% low. The device is back at 4.5 um, which
-   drops 0.3 V at ss_cold and leaves the follower 0.75 V.
+   drops 0.3 V at ss_cold and leaves the follower 0.65 V.
 
 V_REF - V_O set by R6
    Q2 and Q3 are now four units each, so V_REF - V_O is G times V_T ln(I2/I3) with I2 about
@@ -99,8 +102,10 @@ Summer pair 1 short of V_SD at 125 C
    sources (8 by 10 um fingers, near weak inversion) sat only 0.11 V above node x at ff_hot.
    Both pairs now use 2.5 by 32 um fingers of the same area, which adds about 0.35 V of V_SG.
    The trim bench prints pair 1's smallest V_SD at the nominal code from 27 to 125 C
-   (summer_vsd_min_v), 0.45 V at tt and ff_hot. The replicas keep the 11:10 ratio, and the
-   summer loop margin rose to 67 deg at tt.
+   (summer_vsd_min_v), 0.455 V at tt and 0.449 V at ff_hot. The trim bench has no figure at
+   ss_cold (see below), so the V-to-I testbench prints it too, with the real summer on V_BE3
+   (0.470 V at 125 C at ss_cold). The replicas keep the 11:10 ratio, and the summer loop margin
+   is 67.4 deg at tt and 64.2 deg at ff_hot with 2 and 30 pF on VREF.
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
