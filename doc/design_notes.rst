@@ -110,16 +110,23 @@ Summer pair 1 short of V_SD at 125 C
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
    3.6 um unit in place of 22 and 6.5 um). The tc bench at tt now gives best_code -1 with an
-   estimated 2.3 ppm/C, and VREF at code 0 and 27 C is 1.0161 V, which is VREF_TARGET. The trim
-   bench gives k_v = 0.971 at tt and ff_hot (VREF span over V_O span), so K_V is 0.971, and
+   estimated 2.3 ppm/C, and VREF at code 0 and 27 C is 1.0161 V, which is VREF_TARGET. With it
+   the readings at tt give code 0 and 6.0 ppm/C after trim (see the next note for the gap).
+   The trim bench gives k_v = 0.971 at tt and ff_hot (VREF span over V_O span), so K_V is 0.971, and
    R_LSB/R_T did not move.
 
 First point of a temperature sweep (open)
    At tt the tc bench's sweep at the best code (-1) gives 5.3 ppm/C against the 2.3 ppm/C that
-   the sweeps at -16 and +15 predict. The fresh operating point at 27 C sits between the two
-   sweeps' next points, which lie about 3.5 mV apart, and the core's delta V_BE (node A minus
-   node C) grows by 0.70 mV over the first 5 K instead of 0.92 mV. The V-to-I and summer follow
-   the core there, and the cause inside the core has not been traced yet.
+   the sweeps at -16 and +15 predict. The fresh operating point at 27 C reads 1.01458 V, and the
+   first steps of the two sweeps jump to 1.01494 V at 26 C and 1.01423 V at 28 C, after which
+   both run smoothly. A fresh operating point at 26 C gives 1.01458 V again, so the fresh points
+   agree with each other and each sweep leaves them for a second solution in its first step. In
+   that step the core's PTAT drop grows by only 73% of the following steps (in 1 K and in 5 K
+   steps alike). The V-to-I and summer follow the core there. A deck that ran op at 26 C and then
+   its dc temp sweep from 26 to 24 C stepped smoothly from the fresh point (1.014581, 1.014578,
+   1.014576 V), so running op before each sweep is the first thing to try in the tc bench. The
+   cause has not been traced further, and the box TC after trim carries the jump (6.0 ppm/C at
+   code 0).
 
 tc and trim benches apart at ss_cold
    The tc bench read 1.024 V at code 0 and 27 C at ss_cold, and the trim bench 0.985 V. The tc
