@@ -72,10 +72,10 @@ XMR nd enb ga VDD sg13_hv_pmos w=1u l=4.5u ng=1  ; 0.3 V at 2 uA at ss_cold, whe
 XMA xa ga VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; follower current in, 32 um2 for matching
 XMCA ga nd xa VDD sg13_hv_pmos w=16u l=1u ng=2  ; low V_SG, so MA keeps 0.3 V
 XMO xo ga VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; I3 out, 1:1
-XMCO VBE3 nd xo VDD sg13_hv_pmos w=16u l=1u ng=2
+XMCO VBE3 nd xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCA, so MO sees the V_DS of MA
 
 * power down
-XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; small switches, rail-to-rail gates
 XMS2 ga EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMS3 g enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
