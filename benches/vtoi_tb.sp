@@ -160,6 +160,8 @@ echo "i3_error_27_pct = $&error_27"
 set saved_27 = $&error_27
 let vsd_27 = min(v(xsummer.xamp.s1a) - v(xsummer.xamp.y), v(xsummer.xamp.s1b) - v(xsummer.xamp.x))
 echo "summer_vsd_27_v = $&vsd_27"
+let summer_error_27 = (v(vref_i) - v(v_o) - 1.1 * (v(vbe2) - v(vbe3))) * 1000
+echo "summer_error_27_mv = $&summer_error_27"
 option temp=125
 op
 let i3_125 = i(vi3) * 1e6

@@ -105,7 +105,12 @@ Summer pair 1 short of V_SD at 125 C
    (summer_vsd_min_v), 0.455 V at tt and 0.449 V at ff_hot. The trim bench has no figure at
    ss_cold (see below), so the V-to-I testbench prints it too, with the real summer on V_BE3
    (0.470 V at 125 C at ss_cold). The replicas keep the 11:10 ratio, and the summer loop margin
-   is 67.4 deg at tt and 64.2 deg at ff_hot with 2 and 30 pF on VREF.
+   is 67.4 deg at tt and 64.2 deg at ff_hot with 2 and 30 pF on VREF (69.7 deg at ss_cold with
+   2 pF). The price is offset, because the load's mismatch now meets a pair of lower gm. Over the
+   same ten mismatch samples of the V-to-I testbench at tt, the summer's error at 27 C
+   (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) spread with a sigma of 0.61 mV (nine samples) against
+   0.46 mV with the former pairs. Fingers of 4 by 20 um would sit in between, with about 0.25 V
+   of V_SD, and were not tried.
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
