@@ -109,8 +109,8 @@ Summer pair 1 short of V_SD at 125 C
    2 pF). The price is offset, because the load's mismatch now meets a pair of lower gm. Over the
    same ten mismatch samples of the V-to-I testbench at tt, the summer's error at 27 C
    (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) spread with a sigma of 0.61 mV (nine samples) against
-   0.46 mV with the former pairs. Fingers of 4 by 20 um would sit in between, with about 0.25 V
-   of V_SD, and were not tried.
+   0.46 mV with the former pairs. Fingers of 4 by 20 um should sit in between (about 0.25 V of
+   V_SD by hand estimate) and were not tried.
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
