@@ -13,8 +13,8 @@ XMBC vbc IB VDD VDD sg13_hv_pmos w=2u l=8u ng=1  ; 0.2 uA cascode bias
 XMLD VREF_I IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2 uA second stage
 
 * pair 1, V_BE2 - V_BE3, 1.1 copies of pair 2
-XM1A y VBE2 s1a tail1 sg13_hv_pmos w=27.5u l=32u ng=11  ; 880 um2, sigma 0.15 mV, W/L 0.08 lifts the sources for V_SD at 125 C
-XM1B x VBE3 s1b tail1 sg13_hv_pmos w=27.5u l=32u ng=11
+XM1A y VBE2 s1a tail1 sg13_hv_pmos w=44u l=20u ng=11  ; 880 um2, sigma 0.15 mV, W/L 0.2 lifts the sources for V_SD at 125 C
+XM1B x VBE3 s1b tail1 sg13_hv_pmos w=44u l=20u ng=11
 XRS1A1 tail1 rs1a_1 VSS rppd w=1u l=4u b=0  ; 10 units per leg
 XRS1A2 rs1a_1 rs1a_2 VSS rppd w=1u l=4u b=0
 XRS1A3 rs1a_2 rs1a_3 VSS rppd w=1u l=4u b=0
@@ -37,8 +37,8 @@ XRS1B9 rs1b_8 rs1b_9 VSS rppd w=1u l=4u b=0
 XRS1B10 rs1b_9 s1b VSS rppd w=1u l=4u b=0
 
 * pair 2, VREF_I - V_O
-XM2A x VFB s2a tail2 sg13_hv_pmos w=25u l=32u ng=10  ; 800 um2, sigma 0.16 mV, fingers as pair 1
-XM2B y V_O s2b tail2 sg13_hv_pmos w=25u l=32u ng=10
+XM2A x VFB s2a tail2 sg13_hv_pmos w=40u l=20u ng=10  ; 800 um2, sigma 0.16 mV, fingers as pair 1
+XM2B y V_O s2b tail2 sg13_hv_pmos w=40u l=20u ng=10
 XRS2A1 tail2 rs2a_1 VSS rppd w=1u l=4u b=0  ; 11 units per leg, R_S2/R_S1 = 1.1
 XRS2A2 rs2a_1 rs2a_2 VSS rppd w=1u l=4u b=0
 XRS2A3 rs2a_2 rs2a_3 VSS rppd w=1u l=4u b=0

@@ -100,17 +100,14 @@ V_REF - V_O set by R6
 Summer pair 1 short of V_SD at 125 C
    The smaller I3 and the four-unit Q2 and Q3 put V_BE3 near 0.5 V at 125 C, and pair 1's
    sources (8 by 10 um fingers, near weak inversion) sat only 0.11 V above node x at ff_hot.
-   Both pairs now use 2.5 by 32 um fingers of the same area, which adds about 0.35 V of V_SG.
-   The trim bench prints pair 1's smallest V_SD at the nominal code from 27 to 125 C
-   (summer_vsd_min_v), 0.455 V at tt and 0.449 V at ff_hot. The trim bench has no figure at
-   ss_cold (see below), so the V-to-I testbench prints it too, with the real summer on V_BE3
-   (0.470 V at 125 C at ss_cold). The replicas keep the 11:10 ratio, and the summer loop margin
-   is 67.4 deg at tt and 64.2 deg at ff_hot with 2 and 30 pF on VREF (69.7 deg at ss_cold with
-   2 pF). The price is offset, because the load's mismatch now meets a pair of lower gm. Over the
-   same ten mismatch samples of the V-to-I testbench at tt, the summer's error at 27 C
-   (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) spread with a sigma of 0.61 mV (nine samples) against
-   0.46 mV with the former pairs. Fingers of 4 by 20 um should sit in between (about 0.25 V of
-   V_SD by hand estimate) and were not tried.
+   Narrower fingers of the same area raise V_SG, but the load's mismatch then meets a pair of
+   lower gm. Over ten mismatch samples of the V-to-I testbench at tt, the summer's error at 27 C
+   (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) had a sigma of 0.46 mV with the former 8 by 10 um
+   fingers, 0.51 mV with 4 by 20 um and 0.61 mV with 2.5 by 32 um (nine samples). Both pairs now
+   use 4 by 20 um fingers. The trim bench prints pair 1's smallest V_SD at the nominal code from
+   27 to 125 C (summer_vsd_min_v), 0.283 V at tt. The trim bench has no figure at ss_cold (see
+   below), so the V-to-I testbench prints it too, with the real summer on V_BE3. The replicas
+   keep the 11:10 ratio, and the summer loop margin is 64.9 deg at tt with 2 and 30 pF on VREF.
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
