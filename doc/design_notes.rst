@@ -145,6 +145,9 @@ Start-up over the mismatch set (partly open)
 Trim, V-to-I and summer
 -----------------------
 
+Figures in this section without another source come from signoff sim runs (nominal part) of
+the tree of the commit that added the amplifier V-to-I, on 2026-12-24.
+
 Dead V-to-I mirror
    The triode PMOS that sets the cascode gate was wired in the wrong pin order, so the mirror node
    sat at 0 V. The pin order was corrected.
@@ -167,10 +170,91 @@ Summer unstable with plain Miller compensation
    seen to couple pair 2's tail into the 75 kohm V_O node (48 deg in the path, 63.5 deg after).
 
 Summer gain of 1.1
-   The NMOS follower's body effect makes V_C fall about 0.6 mV/K, so I3 is not flat, and an
-   ideal-summer sweep put the lowest box TC near G = 1.1 rather than 1.3. G is 1.1 from the 11:10
-   pair ratio, and V_REF - V_O is about +7.4 mV instead of +10 mV, which the trim code's window of
-   +2 to +25 mV still holds.
+   With the first cut's follower pair, V_C fell about 0.6 mV/K through the NMOS body effect and
+   an ideal-summer sweep put the lowest box TC near G = 1.1 rather than 1.3. G is 1.1 from the
+   11:10 pair ratio. The amplifier V-to-I below makes I3 follow V_O/R6, and at G = 1.1 the tc
+   bench's estimate at the best code is still 2.1 ppm/C at tt (run of the 5 K copy below), so G
+   was left at 1.1.
+
+V-to-I level shift moved with the MOS corner
+   The first cut made V_C from V_O with a PMOS and then an NMOS follower, so V_C carried
+   V_SG,p - V_GS,n. That term follows the MOS corner and temperature, and the PTAT trim cannot
+   remove it (36 ppm/C after trim with ss MOS and typical passives). bgr_vtoi now forces V_O
+   across R6 with a two-stage amplifier (PMOS pair, NMOS load, NMOS common-source stage with
+   Miller capacitor and nulling resistor) driving an NMOS follower whose source is R6. The
+   follower's drain current goes through the cascoded mirror into Q3. The block testbench
+   (benches/vtoi_tb.sp) feeds V_O through 100 kohm and loads V_BE3 with Q3's four units and the
+   summer. It gives I3 within 0.02% of V_O/R6 at -40, 27 and 125 C at tt, ss_cold and ff_hot, a
+   loop margin of 52.6 deg (ff_hot) to 70.1 deg (ss_cold) at about 1 MHz, and 82 dB or more of
+   supply rejection at 10 kHz for this path, referred to VREF as 1.1 times the V_BE3 ripple. The
+   block draws 9.3 uA at tt, 8.9 uA at ss_cold and 9.7 uA at ff_hot. Over ten mismatch samples
+   at tt, I3 strayed from the replica's V_O/R6 by -1.4 to +1.3% (mirror, amplifier and R6
+   mismatch together), and one sample gave no operating point (Q3 in the pseudo-transient).
+
+Follower without drain voltage at ss_cold
+   A first try lengthened the triode PMOS between the mirror gates to 9 um to keep a 0.4 V drop
+   at the new 2 uA. At ss_cold it dropped about 0.8 V, the follower's drain fell onto its source,
+   the amplifier output went to VDD and I3 came out 25% low. The device is back at 4.5 um, which
+   drops 0.3 V at ss_cold and leaves the follower 0.65 V.
+
+V_REF - V_O set by R6
+   Q2 and Q3 are now four units each, so V_REF - V_O is G times V_T ln(I2/I3) with I2 about
+   4 uA. R6 of 36 units (about 470 kohm, I3 about 2.1 uA at tt) gives +19.4 mV at 27 C at tt and
+   ff_hot (trim bench, nominal code).
+
+Summer pair 1 short of V_SD at 125 C
+   The smaller I3 and the four-unit Q2 and Q3 put V_BE3 near 0.5 V at 125 C, and pair 1's
+   sources (8 by 10 um fingers, near weak inversion) sat only 0.11 V above node x at ff_hot.
+   Narrower fingers of the same area raise V_SG, but the load's mismatch then meets a pair of
+   lower gm. Over ten mismatch samples of the V-to-I testbench at tt, the summer's error at 27 C
+   (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) had a sigma of 0.46 mV with the former 8 by 10 um
+   fingers, 0.51 mV with 4 by 20 um and 0.61 mV with 2.5 by 32 um (nine samples). Both pairs now
+   use 4 by 20 um fingers. The trim bench prints pair 1's smallest V_SD at the nominal code from
+   27 to 125 C (summer_vsd_min_v), 0.283 V at tt. The trim bench has no figure at ss_cold (see
+   below), so the V-to-I testbench prints it too, with the real summer on V_BE3. The replicas
+   keep the 11:10 ratio, and the summer loop margin is 64.9 deg at tt with 2 and 30 pF on VREF.
+
+Trim chain re-centred
+   The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
+   3.6 um unit in place of 22 and 6.5 um). The tc bench at tt now gives best_code -1 with an
+   estimated 2.3 ppm/C, and VREF at code 0 and 27 C is 1.0161 V, which is VREF_TARGET. With it
+   the readings at tt give code 0 and 6.0 ppm/C after trim (see the next note for the gap).
+   The trim bench gives k_v = 0.971 at tt and ff_hot (VREF span over V_O span), so K_V is 0.971, and
+   R_LSB/R_T did not move.
+
+First point of a temperature sweep (open)
+   At tt the tc bench's sweep at the best code (-1) gives 5.3 ppm/C against the 2.3 ppm/C that
+   the sweeps at -16 and +15 predict. The fresh operating point at 27 C reads 1.01458 V, and the
+   first steps of the two sweeps jump to 1.01494 V at 26 C and 1.01423 V at 28 C, after which
+   both run smoothly. A fresh operating point at 26 C gives 1.01458 V again, so the fresh points
+   agree with each other and each sweep leaves them for a second solution in its first step. In
+   that step the core's PTAT drop grows by only 73% of the following steps (in 1 K and in 5 K
+   steps alike). The V-to-I and summer follow the core there. A deck that ran op at 26 C and then
+   its dc temp sweep from 26 to 24 C stepped smoothly from the fresh point (1.014581, 1.014578,
+   1.014576 V), so running op before each sweep is the first thing to try in the tc bench. The
+   cause has not been traced further, and the box TC after trim carries the jump (6.0 ppm/C at
+   code 0).
+
+tc and trim benches apart at ss_cold
+   The tc bench read 1.024 V at code 0 and 27 C at ss_cold, and the trim bench 0.985 V. The tc
+   bench sets 27 C with ngspice's option temp on a deck whose .temp is -40 C. That is not the
+   cause. An operating point of the whole circuit at ss_cold with .temp 27 and one with .temp -40
+   and option temp=27 agree to ten digits in every node printed (VREF 1.02085 V at code 0 with
+   the present blocks). The trim bench's figure was the wrong one. Its DC sweep over the codes
+   needs gmin stepping at every code at ss_cold, and a span of exactly 0 mV above code 0 is a
+   sweep that stopped moving, not a headroom limit. With the present blocks a sweep from code 0
+   reaches -13 and +3 and steps by 1.51 mV (1.0012 to 1.0254 V), and the V-to-I, summer and
+   buffer nodes printed along it keep their saturation margins.
+
+Trim sweep at ss_cold (open)
+   At ss_cold every code step of the trim bench's DC sweep fails Newton from the previous point
+   and goes through gmin stepping. Sooner or later one step also fails that, ngspice falls back to
+   a fresh pseudo-transient operating point, and that stops with 'timestep too small' in the
+   core's npn array. The first operating point at code -32 failed in four of five runs with three
+   pseudo-transient settings. Starting at code 0 converged, but the sweep stopped at code -2
+   with the SPARSE solver and at codes -14 and +4 with KLU. Option rshunt=1e12 and itl2=500
+   made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
+   trim rows at ss_cold have no figure until the whole circuit converges there.
 
 Buffer, test mux, shifters and logic
 ------------------------------------
