@@ -2,12 +2,24 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
+# Python with the klayout module, for the layout script and its rules
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl test signoff pending check main logic clean
+.PHONY: all rtl layout layout-rules test signoff pending check main logic clean
 
 all: rtl
 
-rtl: $(BUILD)/bgr_ctrl.vvp $(BUILD)/bgr_ctrl_short.vvp
+rtl: $(BUILD)/bgr_ctrl.vvp $(BUILD)/bgr_ctrl_short.vvp layout
+
+# Drawn core, built from its script on every run
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layout: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
+	mkdir -p $(BUILD)/pycache
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/bgr_core.py
+
+# Our own count of LU.b and the wide-metal spacing rules on the drawn core
+layout-rules: layout
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/bgr_kuijk.gds
 
 $(BUILD)/bgr_ctrl.vvp: rtl/bgr_ctrl.sv
 	mkdir -p $(BUILD)
@@ -19,7 +31,7 @@ $(BUILD)/bgr_ctrl_short.vvp: rtl/bgr_ctrl.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -P bgr_ctrl.START_CYCLES=64 -o $@ $<
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 logic: rtl
@@ -35,7 +47,7 @@ pending:
 	@cat signoff/pending
 
 # Unit tests, the whole sign-off, then what is still open
-check: rtl
+check: rtl layout-rules
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status

@@ -130,6 +130,30 @@ XQD1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 XQD2 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 XQD3 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 XQD4 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD5 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD6 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD7 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD8 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD9 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD10 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD11 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD12 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD13 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD14 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD15 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD16 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD17 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD18 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD19 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD20 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD21 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD22 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD23 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD24 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD25 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD26 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD27 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
+XQD28 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 
 * wire load
 XCW1 TOP VSS cparasitic c=3f
