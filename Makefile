@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout layout-rules test signoff pending check main logic clean
+.PHONY: all rtl layout layout-rules layout-picture test signoff pending check main logic clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layout: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
 	mkdir -p $(BUILD)/pycache
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/bgr_core.py
+
+# doc/layout.png, committed
+layout-picture: layout
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/bgr_kuijk.gds doc/layout.png
 
 # Our own count of LU.b and the wide-metal spacing rules on the drawn core
 layout-rules: layout
