@@ -1,10 +1,4 @@
-"""Drawn Kuijk core bgr_kuijk: the kit's PCells placed in rows, wired over routing channels.
-
-Every device row has a routing channel above it. Source and drain stubs (Metal2) rise into the
-channel above their row and gate stubs drop into the channel below, each onto a Metal3 track of
-its net. A net with tracks in more than one place is joined by a Metal4 spine left of the rows.
-Run with $PYTHON_EXE from the project's root; it writes build/layout/bgr_kuijk.gds.
-"""
+"""Drawn Kuijk core bgr_kuijk, written to build/layout/bgr_kuijk.gds."""
 import os
 import sys
 
@@ -314,8 +308,11 @@ def build(drawing):
         if any(d.well for d in devices):
             devices.append(well_tie(drawing, devices))
 
-    # tracks: each channel has a lower half (stubs rising from the row below) and an upper half
-    # (stubs dropping from the row above)
+    # tracks
+    # Source and drain stubs (Metal2) rise into the channel above their row and gate stubs drop into
+    # the channel below, each onto a Metal3 track of its net. The two kinds get separate halves of
+    # the channel so that they never cross, and a net with tracks in several places is joined by a
+    # Metal4 spine left of the rows.
     channels = []
     for k in range(len(rows) + 1):
         below = rows[k - 1][1] if k > 0 else []

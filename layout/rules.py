@@ -1,8 +1,4 @@
-"""Our own measurement of LU.b and the wide-metal spacing rules on a drawn GDS.
-
-Usage: $PYTHON_EXE layout/rules.py GDS [--top CELL]. Prints a violation count per rule and exits 1
-on any violation, 2 when the GDS or the kit's layer table cannot be read.
-"""
+"""Our own count of LU.b and wide-metal spacing violations in a GDS (exit 1 on any, 2 if unreadable)."""
 import argparse
 import math
 import os

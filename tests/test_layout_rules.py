@@ -1,8 +1,4 @@
-"""Tests of layout/rules.py on small layouts drawn here.
-
-pytest runs in the project's venv, which has no klayout module, so each layout is drawn and
-measured by $PYTHON_EXE in a subprocess.
-"""
+"""Tests of layout/rules.py on small layouts drawn here."""
 import os
 import subprocess
 import sys
@@ -54,6 +50,7 @@ DRAW = textwrap.dedent("""
 """)
 
 
+# The venv that runs pytest has no klayout module, so layouts are drawn and measured by $PYTHON_EXE.
 def klayout_python():
     executable = os.environ.get("PYTHON_EXE")
     if not executable:
