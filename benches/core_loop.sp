@@ -20,7 +20,7 @@ rvtoi vdd vbe3 600k
 rsense isense 0 10meg
 xw_pg pg 0 cparasitic c=20f
 
-xdut vdd 0 en ibias amp pg isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_kuijk
+xdut vdd 0 en ibias amp pg stage1 isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_kuijk
 
 * probe
 vprobe amp pg dc 0 ac {vac}
@@ -32,7 +32,9 @@ iprobe 0 amp dc 0 ac {iac}
 * and the pull-down is off once the core runs, so it does not load the loop.
 xsense_p down isense vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xsense_n down isense 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
-xpull pg down 0 0 sg13_hv_nmos w=0.5u l=50u ng=1
+xok_p vok down vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xok_n vok down 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
+xpull stage1 vok vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 
 .control
 optran 1 1 1 50n 100u 20u

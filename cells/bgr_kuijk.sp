@@ -154,15 +154,4 @@ XQD27 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 XQD28 VSS VSS VSS VSS npn13G2 Nx=1 selft=0
 
 * wire load
-XCW1 TOP VSS cparasitic c=3f
-XCW2 A VSS cparasitic c=3f
-XCW3 B VSS cparasitic c=3f
-XCW4 C VSS cparasitic c=3f
-XCW5 PG VSS cparasitic c=3f
-XCW6 VCASC VSS cparasitic c=3f
-XCW7 VCT VSS cparasitic c=3f
-XCW8 S0A VSS cparasitic c=3f
-XCW9 S0B VSS cparasitic c=3f
-XCW10 SO VSS cparasitic c=3f
-XCW11 ST VSS cparasitic c=3f
 .ends bgr_kuijk

@@ -4,7 +4,6 @@
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
 XMT TAIL IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1    ; 2 uA tail
-XCW1 TAIL VSS cparasitic c=3f
 
 * input pair
 * The wells sit on TAIL: in weak inversion a quarter of the gate capacitance goes to the body,
@@ -24,8 +23,6 @@ XMF1C D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
 XMF2A D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
 XMF2B D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
 XMF2C D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XCW2 D1 VSS cparasitic c=3f
-XCW3 D2 VSS cparasitic c=3f
 
 * NMOS cascodes
 XMPC VCN IBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1    ; 0.5 uA
@@ -40,24 +37,18 @@ XML1 L1 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1      ; 256 um2 and low gm again
 XML2 L2 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1
 XMLC1 X1 VCP L1 VDD sg13_hv_pmos w=10u l=2u ng=1      ; weak inversion, small V_DSAT under STAGE1
 XMLC2 STAGE1 VCP L2 VDD sg13_hv_pmos w=10u l=2u ng=1
-XCW4 X1 VSS cparasitic c=3f
-XCW5 STAGE1 VSS cparasitic c=3f
-XCW6 L1 VSS cparasitic c=3f
-XCW7 L2 VSS cparasitic c=3f
 
 * output stage
 XMO OUT STAGE1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2   ; weak inversion, high gm against the PG load
 * One sink unit: in start-up this sink alone pulls PG down, and a faster fall lets the core
 * overshoot and ring below half its current before the loop catches it.
 XMOS1 OUT VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; 0.5 uA
-XCW8 OUT VSS cparasitic c=3f
 
 * Miller compensation
 * CC runs to STAGE1, whose load is referenced to VDD, so above the loop bandwidth the output
 * stage is a diode from VDD and OUT follows the supply.
 XRZ OUT CZ VSS rppd w=0.5u l=300u b=0                  ; 160 kohm, above 1/gm of XMO for a left-half-plane zero
 XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF, 70 deg or more at every corner
-XCW9 CZ VSS cparasitic c=3f
 
 * bias-absent clamp
 * With no bias STAGE1 floats and can turn the output stage on, so it is held at VDD until IBIAS
@@ -73,6 +64,4 @@ XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * TAIL and the pair's wells float once the bias is off, and the EN-low operating point then
 * has no solution, so TAIL is pulled to VSS as well.
 XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch
-XCW10 Q VSS cparasitic c=3f
-XCW11 QB VSS cparasitic c=3f
 .ends bgr_opamp

@@ -1,4 +1,10 @@
-"""Drawn Kuijk core bgr_kuijk, written to build/layout/bgr_kuijk.gds."""
+"""Drawn Kuijk core bgr_kuijk: the kit's PCells placed in rows, wired over routing channels.
+
+Every device row has a routing channel above it. Source and drain stubs (Metal2) rise into the
+channel above their row and gate stubs drop into the channel below, each onto a Metal3 track of
+its net. A net with tracks in more than one place is joined by a Metal4 spine left of the rows.
+Run with $PYTHON_EXE from the project's root; it writes build/layout/bgr_kuijk.gds.
+"""
 import os
 import sys
 
@@ -19,7 +25,7 @@ LAYERS = {
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 
-PORTS = ["VDD", "VSS", "EN", "IBIAS", "AMP", "PG", "ISENSE", "IPTAT_O", "VBE2", "VBE3", "VPTAT", "PTEST_H", "PTEST_HB"]
+PORTS = ["VDD", "VSS", "EN", "IBIAS", "AMP", "PG", "STAGE1", "ISENSE", "IPTAT_O", "VBE2", "VBE3", "VPTAT", "PTEST_H", "PTEST_HB"]
 
 # routing grid, um
 WIRE = 0.3
@@ -30,6 +36,9 @@ SPINE_PITCH = 0.9
 GAP = 1.5              # between devices in a row
 CHANNEL_MARGIN = 1.2   # from a row to its first track
 TIE_HEIGHT = 0.4       # substrate tie strip in every channel
+
+
+WELL_NETS = {}
 
 
 class Terminal:
@@ -108,20 +117,20 @@ def mos(drawing, kind, w, l, ng, drain, gate, source):
     return Device(cell, (-0.7, -1.0, width + 0.7, top), terminals, extra, well=(kind == "pmosHV"))
 
 
-def rppd(drawing, top, bottom):
-    cell = drawing.pcell("rppd", {"w": "1u", "l": "10u", "b": 0})
-    terminals = [Terminal(top, 0.5, 10.28, "up"), Terminal(bottom, 0.5, -0.28, "down")]
+def rppd(drawing, top, bottom, width=1.0):
+    cell = drawing.pcell("rppd", {"w": f"{width}u", "l": "10u", "b": 0})
+    terminals = [Terminal(top, width / 2, 10.28, "up"), Terminal(bottom, width / 2, -0.28, "down")]
     return Device(cell, (-0.3, -0.7, 1.3, 10.7), terminals)
 
 
-def well_tie(drawing, devices):
+def well_tie(drawing, devices, net="VDD"):
     """ntap1 strip along the top of a placed PMOS row, above the drain and source pads."""
     right = max(d.x + d.box[2] for d in devices)
     height = max(d.box[3] for d in devices)
     length = round(right + 1.0, 1)
     cell = drawing.pcell("ntap1", {"w": f"{length}u", "l": "1u"})
     dy = height - 2.2
-    tie = Device(cell, (-1.0, dy - 0.8, length + 1.0, dy + 1.8), [Terminal("VDD", 0.3, dy + 0.5, "up")], well=True, dy=dy)
+    tie = Device(cell, (-1.0, dy - 0.8, length + 1.0, dy + 1.8), [Terminal(net, 0.3, dy + 0.5, "up")], well=True, dy=dy)
     tie.x = -2.0
     return tie
 
@@ -222,7 +231,7 @@ def core_rows(drawing):
         mos(drawing, "pmosHV", 10, 5, 1, "ST", "PG", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "S0B", "PG", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "VDD", "VDD", "VDD"),
-        mos(drawing, "pmosHV", 2.5, 5, 1, "SS", "PG", "VDD"),
+        mos(drawing, "pmosHV", 2.5, 5, 1, "ISENSE", "PG", "VDD"),
         mos(drawing, "pmosHV", 2, 8, 1, "VCASC", "IBIAS", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "PG", "EN", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "VCT", "PTEST_H", "VDD"),
@@ -237,59 +246,68 @@ def core_rows(drawing):
         mos(drawing, "pmosHV", 10, 1, 1, "VPTAT", "VCT", "ST"),
         mos(drawing, "pmosHV", 10, 1, 1, "TOP", "VCASC", "S0B"),
         mos(drawing, "pmosHV", 10, 1, 1, "VDD", "VDD", "VDD"),
-        mos(drawing, "pmosHV", 10, 1, 1, "ISENSE", "IBIAS", "SS"),
     ], GAP))
     return rows
 
 
 def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
-    """bgr_opamp as instanced in bgr_kuijk (first cut, two stages)."""
+    """bgr_opamp as instanced in bgr_kuijk: folded cascode and PMOS common-source stage."""
     def n(net):
-        return {"VDD": "VDD", "VSS": "VSS", "INP": inp, "INN": inn, "OUT": out, "IBIAS": "IBIAS"}.get(net, prefix + net)
+        return {"VDD": "VDD", "VSS": "VSS", "INP": inp, "INN": inn, "OUT": out, "IBIAS": "IBIAS", "STAGE1": "STAGE1"}.get(net, prefix + net)
+
+    def nmos(w, l, drain, gate, source="VSS"):
+        return mos(drawing, "nmosHV", w, l, 1, n(drain), n(gate), n(source))
+
+    def pmos(w, l, drain, gate, source="VDD", ng=1):
+        return mos(drawing, "pmosHV", w, l, ng, n(drain), n(gate), n(source))
 
     rows = []
+    # NMOS bias, folding sinks interleaved, cascode bias and output sink
+    rows.append(("opamp sinks", [
+        nmos(2, 40, "VBN", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"),
+        nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "VBN", "VBN"),
+    ], GAP))
     rows.append(("opamp nmos", [
-        mos(drawing, "nmosHV", 10, 40, 1, n("D1"), n("D1"), "VSS"),
-        mos(drawing, "nmosHV", 10, 40, 1, n("D2"), n("D1"), "VSS"),
-        mos(drawing, "nmosHV", 10, 40, 1, n("OUT"), n("D2"), "VSS"),
-        mos(drawing, "nmosHV", 10, 40, 1, n("OUT"), n("D2"), "VSS"),
-        mos(drawing, "nmosHV", 1, 0.6, 1, n("QB"), n("Q"), "VSS"),
-        mos(drawing, "nmosHV", 1, 0.6, 1, n("D2"), n("QB"), "VSS"),
+        nmos(2, 40, "VCP", "VBN"), nmos(2, 40, "OUT", "VBN"), nmos(1, 40, "VCN", "VCN"),
+        nmos(10, 2, "X1", "VCN", "D1"), nmos(10, 2, "STAGE1", "VCN", "D2"),
+        nmos(1, 0.6, "QB", "Q"), nmos(1, 0.6, "TAIL", "QB"),
     ], GAP))
     rows.append(("opamp clamp", [
-        mos(drawing, "nmosHV", 0.3, 100, 1, n("Q"), "VDD", n("Q1")),
-        mos(drawing, "nmosHV", 0.3, 100, 1, n("Q1"), "VDD", n("Q2")),
+        nmos(0.3, 100, "Q", "VDD", "Q1"), nmos(0.3, 100, "Q1", "VDD", "Q2"),
     ], GAP))
     rows.append(("opamp clamp", [
-        mos(drawing, "nmosHV", 0.3, 100, 1, n("Q2"), "VDD", n("Q3")),
-        mos(drawing, "nmosHV", 0.3, 100, 1, n("Q3"), "VDD", "VSS"),
+        nmos(0.3, 100, "Q2", "VDD", "Q3"), nmos(0.3, 100, "Q3", "VDD", "VSS"),
     ], GAP))
     rows.append(("opamp pmos", [
-        mos(drawing, "pmosHV", 4, 8, 1, "IBIAS", "IBIAS", "VDD"),
-        mos(drawing, "pmosHV", 4, 8, 1, n("TAIL"), "IBIAS", "VDD"),
-        mos(drawing, "pmosHV", 4, 8, 1, n("OUT"), "IBIAS", "VDD"),
-        mos(drawing, "pmosHV", 1, 1, 1, n("Q"), "IBIAS", "VDD"),
-        mos(drawing, "pmosHV", 1, 0.4, 1, n("QB"), n("Q"), "VDD"),
+        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TAIL", "IBIAS"), pmos(2, 8, "VBN", "IBIAS"), pmos(1, 8, "VCN", "IBIAS"),
+        pmos(1, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "QB", "Q"),
+        pmos(20, 1, "OUT", "STAGE1", ng=2),
+    ], GAP))
+    rows.append(("opamp load", [
+        pmos(16, 16, "L1", "X1"), pmos(10, 2, "X1", "VCP", "L1"), pmos(10, 2, "STAGE1", "VCP", "L2"), pmos(16, 16, "L2", "X1"),
     ], GAP))
 
-    # input pair as a cross-coupled quad, each device in two halves, dummies at the row ends
+    # input pair as a cross-coupled quad in a well on TAIL, dummies at the row ends
     def half(drain, gate):
-        return mos(drawing, "pmosHV", 200, 2, 20, drain, gate, n("TAIL"))
+        return mos(drawing, "pmosHV", 200, 2, 20, n(drain), n(gate), n("TAIL"))
+
     def dummy():
-        return mos(drawing, "pmosHV", 10, 2, 1, "VDD", "VDD", "VDD")
-    rows.append(("pair", [dummy(), half(n("D1"), n("INN")), half(n("D2"), n("INP")), dummy()], GAP))
-    rows.append(("pair", [dummy(), half(n("D2"), n("INP")), half(n("D1"), n("INN")), dummy()], GAP))
+        return mos(drawing, "pmosHV", 10, 2, 1, n("TAIL"), n("TAIL"), n("TAIL"))
+    for first, second in ((("D1", "INN"), ("D2", "INP")), (("D2", "INP"), ("D1", "INN"))):
+        devices = [dummy(), half(*first), half(*second), dummy()]
+        WELL_NETS[id(devices)] = n("TAIL")
+        rows.append(("pair", devices, GAP))
 
     # zero resistor as 30 units of 10 um in series, with end dummies
-    units = [rppd(drawing, "VSS", "VSS")]
+    units = [rppd(drawing, "VSS", "VSS", 0.5)]
     for k in range(30):
-        a = n("D2") if k == 0 else n(f"RZ{k}")
+        a = n("OUT") if k == 0 else n(f"RZ{k}")
         b = n("CZ") if k == 29 else n(f"RZ{k + 1}")
-        units.append(rppd(drawing, a, b) if k % 2 == 0 else rppd(drawing, b, a))
-    units.append(rppd(drawing, "VSS", "VSS"))
+        units.append(rppd(drawing, a, b, 0.5) if k % 2 == 0 else rppd(drawing, b, a, 0.5))
+    units.append(rppd(drawing, "VSS", "VSS", 0.5))
     rows.append(("zero resistor", units, 0.6))
 
-    rows.append(("miller", [mim(drawing, n("CZ"), n("OUT"), 60)], GAP))
+    rows.append(("miller", [mim(drawing, n("CZ"), n("STAGE1"), 40)], GAP))
     return rows
 
 
@@ -306,13 +324,10 @@ def build(drawing):
             device.x = x - device.box[0]
             x = device.x + device.box[2] + gap
         if any(d.well for d in devices):
-            devices.append(well_tie(drawing, devices))
+            devices.append(well_tie(drawing, devices, WELL_NETS.get(id(devices), "VDD")))
 
-    # tracks
-    # Source and drain stubs (Metal2) rise into the channel above their row and gate stubs drop into
-    # the channel below, each onto a Metal3 track of its net. The two kinds get separate halves of
-    # the channel so that they never cross, and a net with tracks in several places is joined by a
-    # Metal4 spine left of the rows.
+    # tracks: each channel has a lower half (stubs rising from the row below) and an upper half
+    # (stubs dropping from the row above)
     channels = []
     for k in range(len(rows) + 1):
         below = rows[k - 1][1] if k > 0 else []
