@@ -1,6 +1,7 @@
 """Stress figures: every hv MOS above 3.3 V, by state, from the stress bench's raw files."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,25 @@ sys.path.insert(0, str(ROOT))
 from bgr import netlist  # noqa: E402
 
 STATES = ["enabled", "disabled", "select_v_o", "select_vptat", "select_vref", "startup"]
+DC_STATES = STATES[:-1]
 LIMIT = 3.3   # V, gate-source rating of hv MOS in the process specification
-ANALOG_LIMIT = 3.0
+
+# Devices that swing rail to rail by design: the shifters, the test mux, and every device whose
+# gate sits on a logic net or on a supply rail. The rest are analog devices, whose gate oxide must
+# stay at 3.3 V or less in every DC state. The start-up state is left out of that count, because
+# the long stacks' inner nodes reach 9 V there in the model alone (design notes).
+LOGIC_CELLS = re.compile(r"\.x(shift\d|dnshift|mux)\.")
+LOGIC_NETS = re.compile(r"^(vdd|0|en|enb|trim\d|trimb\d|sel_h\d|sel_hb\d|ptest_h|ptest_hb|down|vok|dead|q|qb|isense)$")
+
+
+def local_net(node):
+    """A node's own name, without the instance path that ngspice or an extracted netlist adds."""
+    name = node.rsplit(".", 1)[-1]
+    return re.sub(r"^(x[a-z0-9]+_)+", "", name)
+
+
+def swings_rail_to_rail(path, pins):
+    return bool(LOGIC_CELLS.search(path)) or bool(LOGIC_NETS.match(local_net(pins["g"])))
 
 
 def main():
@@ -24,7 +42,8 @@ def main():
     if not devices:
         sys.exit("stress: no hv MOS found under bgr_top")
 
-    over, worst = [], 0.0
+    gates = {path: pins for path, _, pins in devices}
+    over, worst, analog = [], 0.0, set()
     for state in STATES:
         points = netlist.read_ascii_raw(folder / f"stress_{state}.raw")
         peak = {}
@@ -37,6 +56,8 @@ def main():
             worst = max(worst, top)
             if top > LIMIT + 1e-3:
                 over.append((state, path, model, vgs, vgd, vds))
+            if state in DC_STATES and max(vgs, vgd) > LIMIT + 1e-3 and not swings_rail_to_rail(path, gates[path]):
+                analog.add(path)
         print(f"stress_{state}_max_v = {max(max(v[1:]) for v in peak.values()):.4f}")
 
     with open(folder / "stress_table.txt", "w") as table:
@@ -46,7 +67,10 @@ def main():
     for row in over:
         print(f"over 3.3 V: {row[0]} {row[1]} vgs {row[3]:.2f} vgd {row[4]:.2f} vds {row[5]:.2f}")
     print(f"devices = {len(devices)}")
+    for path in sorted(analog):
+        print(f"analog gate oxide over 3.3 V: {path} (gate {gates[path]['g']})")
     print(f"over_3v3 = {len({row[1] for row in over})}")
+    print(f"analog_oxide_over_3v3 = {len(analog)}")
     print(f"max_v = {worst:.4f}")
 
 
