@@ -110,7 +110,11 @@ No operating point with EN low
    With the bias off, TAIL and the input pair's wells (about 1600 um2) float, and the idd bench's
    EN-low operating point did not converge (gmin and source stepping failed). The bias-absent
    clamp now pulls TAIL to VSS as well as STAGE1 to VDD, so nothing puts the supply on an analog
-   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt.
+   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt. At ff_hot the
+   EN-low operating point still does not converge (the idd and stress benches stop there), while
+   the first cut's converges (27 nA). Pulling D1 and D2 to VSS as well made it converge (22 nA)
+   but made the tt start-up after the 10 us ramp stop at 3 us with 'timestep too small' on a Q2
+   instance, so those two switches were taken out again and the ff_hot case stays open.
 
 Slow op-amp wake-up
    After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
