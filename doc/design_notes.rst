@@ -137,14 +137,14 @@ VREF overshoot on slow ramps (open)
 
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
-   fixed-seed samples. In its run on the cells of this section, 28 samples start once without
-   falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle error of
-   0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core current.
-   VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a zero-current
-   DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96 us, with VDD
-   near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The same stop
-   ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at near-zero
-   current) is not traced yet.
+   fixed-seed samples. Its command was run once, on one core instead of two, and 28 samples start
+   once without falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle
+   error of 0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core
+   current. VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a
+   zero-current DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96
+   us, with VDD near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The
+   same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
+   near-zero current) is not traced yet.
 
 Trim, V-to-I and summer
 -----------------------
