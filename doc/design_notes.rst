@@ -110,7 +110,11 @@ No operating point with EN low
    With the bias off, TAIL and the input pair's wells (about 1600 um2) float, and the idd bench's
    EN-low operating point did not converge (gmin and source stepping failed). The bias-absent
    clamp now pulls TAIL to VSS as well as STAGE1 to VDD, so nothing puts the supply on an analog
-   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt.
+   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt. At ff_hot the
+   EN-low operating point still does not converge (the idd and stress benches stop there), while
+   the first cut's converges (27 nA). Pulling D1 and D2 to VSS as well made it converge (22 nA)
+   but made the tt start-up after the 10 us ramp stop at 3 us with 'timestep too small' on a Q2
+   instance, so those two switches were taken out again and the ff_hot case stays open.
 
 Slow op-amp wake-up
    After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
@@ -133,14 +137,14 @@ VREF overshoot on slow ramps (open)
 
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
-   fixed-seed samples. In its run on the cells of this section, 28 samples start once without
-   falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle error of
-   0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core current.
-   VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a zero-current
-   DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96 us, with VDD
-   near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The same stop
-   ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at near-zero
-   current) is not traced yet.
+   fixed-seed samples. Its command was run once, on one core instead of two, and 28 samples start
+   once without falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle
+   error of 0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core
+   current. VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a
+   zero-current DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96
+   us, with VDD near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The
+   same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
+   near-zero current) is not traced yet.
 
 Trim, V-to-I and summer
 -----------------------
