@@ -5,17 +5,22 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch clean
 
 all: rtl
 
-rtl: $(BUILD)/bgr_ctrl.vvp layout
+rtl: $(BUILD)/bgr_ctrl.vvp extract
 
 # Drawn core, built from its script on every run
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layout: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
 	mkdir -p $(BUILD)/pycache
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/bgr_core.py
+
+# Extracted netlist of the drawn core, with the npn units' self-heating off as in the schematic
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml bgr_kuijk
+	$(PYTHON) layout/extracted.py $(BUILD)/extracted/bgr_kuijk.spice $(BUILD)/layout/bgr_kuijk.extracted.spice
 
 # doc/layout.png, committed
 layout-picture: layout
