@@ -105,9 +105,12 @@ Summer pair 1 short of V_SD at 125 C
    (VREF_I - V_O - 1.1 (V_BE2 - V_BE3)) had a sigma of 0.46 mV with the former 8 by 10 um
    fingers, 0.51 mV with 4 by 20 um and 0.61 mV with 2.5 by 32 um (nine samples). Both pairs now
    use 4 by 20 um fingers. The trim bench prints pair 1's smallest V_SD at the nominal code from
-   27 to 125 C (summer_vsd_min_v), 0.283 V at tt. The trim bench has no figure at ss_cold (see
-   below), so the V-to-I testbench prints it too, with the real summer on V_BE3. The replicas
-   keep the 11:10 ratio, and the summer loop margin is 64.9 deg at tt with 2 and 30 pF on VREF.
+   27 to 125 C (summer_vsd_min_v), 0.283 V at tt and 0.271 V at ff_hot. The trim bench has no
+   figure at ss_cold (see below), so the V-to-I testbench prints it too, with the real summer on
+   V_BE3 (0.312 V at 125 C at ss_cold). The replicas keep the 11:10 ratio. The summer loop margin
+   is 64.9 deg at tt and 61.7 deg at ff_hot with 2 and 30 pF on VREF. At ss_cold it was run only
+   with the 2.5 by 32 um fingers (69.7 deg at 2 and 30 pF), because one such run takes over 20
+   minutes.
 
 Trim chain re-centred
    The new V-to-I moved the best code at tt to about +19. R_BASE gained 7.3 kohm (25 units and a
