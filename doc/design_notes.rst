@@ -40,8 +40,9 @@ Supply rejection of the core (open)
 Trim, V-to-I and summer
 -----------------------
 
-Figures in this section without another source come from signoff sim runs (nominal part) of
-the tree of the commit that added the amplifier V-to-I, on 2026-12-24.
+Figures in the notes from 'V-to-I level shift moved with the MOS corner' on come from signoff
+sim runs of the nominal part in the work tree on 2026-12-24, made with the cells as these notes
+describe them, unless a note names another geometry.
 
 Dead V-to-I mirror
    The triode PMOS that sets the cascode gate was wired in the wrong pin order, so the mirror node
@@ -49,7 +50,7 @@ Dead V-to-I mirror
 
 V-to-I mirror at the edge of triode
    The cascode's V_SG with its body at VDD is about 1.0 V. The cascodes were widened to 16/1 um
-   and the gate-to-gate drop raised to 0.42 V.
+   and the gate-to-gate drop raised to 0.42 V (0.3 V at the present 2 uA).
 
 Summer input pairs in triode
    The load mirror was sized by square law and ran at V_GS of 1.53 V. Long sg13_hv NMOS behave
@@ -68,8 +69,7 @@ Summer gain of 1.1
    With the first cut's follower pair, V_C fell about 0.6 mV/K through the NMOS body effect and
    an ideal-summer sweep put the lowest box TC near G = 1.1 rather than 1.3. G is 1.1 from the
    11:10 pair ratio. The amplifier V-to-I below makes I3 follow V_O/R6, and at G = 1.1 the tc
-   bench's estimate at the best code is still 2.1 ppm/C at tt (run of the 5 K copy below), so G
-   was left at 1.1.
+   bench's estimate at the best code is still 2.3 ppm/C at tt, so G was left at 1.1.
 
 V-to-I level shift moved with the MOS corner
    The first cut made V_C from V_O with a PMOS and then an NMOS follower, so V_C carried
@@ -141,15 +141,16 @@ tc and trim benches apart at ss_cold
    the present blocks). The trim bench's figure was the wrong one. Its DC sweep over the codes
    needs gmin stepping at every code at ss_cold, and a span of exactly 0 mV above code 0 is a
    sweep that stopped moving, not a headroom limit. With the present blocks a sweep from code 0
-   reaches -13 and +3 and steps by 1.51 mV (1.0012 to 1.0254 V), and the V-to-I, summer and
-   buffer nodes printed along it keep their saturation margins.
+   reaches -13 and +3 and steps by 1.51 mV (1.0012 to 1.0254 V). In a run that converged from
+   code -32 to -21, the V-to-I and summer nodes printed along it kept their saturation margins.
 
 Trim sweep at ss_cold (open)
    At ss_cold every code step of the trim bench's DC sweep fails Newton from the previous point
    and goes through gmin stepping. Sooner or later one step also fails that, ngspice falls back to
    a fresh pseudo-transient operating point, and that stops with 'timestep too small' in the
-   core's npn array. The first operating point at code -32 failed in four of five runs with three
-   pseudo-transient settings. Starting at code 0 converged, but the sweep stopped at code -2
+   core's npn array. With the present cells the first operating point at code -32 failed in all
+   four runs (three pseudo-transient settings), while it had converged with the former R_BASE.
+   Starting at code 0 converged, but the sweep stopped at code -2
    with the SPARSE solver and at codes -14 and +4 with KLU. Option rshunt=1e12 and itl2=500
    made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
    trim rows at ss_cold have no figure until the whole circuit converges there.
