@@ -317,6 +317,45 @@ Readings with the VPTAT leg on
    switched in for the VREF reading. The meter's 10 pF kicks V_O each time a gate closes, so the
    PTAT current is checked inside the reading windows.
 
+Self-heating back on in the extracted core
+   The layout carries no instance parameters, so every npn13G2 of Magic's extraction came back
+   with the card's selft=1. The whole-circuit runs then stopped with NaN in the temperature
+   limiter and 'timestep too small' on Q3 units, in the tc bench at every corner and in half of
+   the mismatch samples, and the core loop bench needed ngspice's transient fallback. The
+   extracted netlist now passes through layout/extracted.py, which adds selft=0 to each npn13G2
+   as the schematic has it, and both configurations sign off on that copy (the key extracted).
+   The core loop bench then ran in 43 s instead of 251 s.
+
+Readings transient stopped on the extracted core
+   With the 0.5 us step limit of the first cut, the tc bench's readings stopped 0.9 us after the
+   VREF gate closed onto the meter. Closing that gate pulls VREF from 1.016 V to 0.58 V (the
+   meter's 10 pF sat at VPTAT), the V-to-I's output dips to 0.57 V with it, and VREF then
+   overshoots to 1.17 V before it settles about 5 us later. With a 50 ns limit the run goes
+   through, and the readings hold each selection 20 us, so the figures are unaffected.
+
+Trim bench without a DC sweep
+   At ss_cold every code step of the DC sweep needed gmin stepping, the sweep stopped part way,
+   and the first operating point at code -32 did not converge at all. The trim bench now steps
+   the code in two transients that start from code 0 (whose operating point converges at every
+   corner) and walk one code at a time down to -32 and up to +31, and benches/trim_post.py reads
+   VREF over the last 0.55 us of each code. A single staircase that jumped from +31 to -32 stopped
+   with 'timestep too small' on a Q3 unit at that jump at ss_cold. A hold of 3 us left steps from
+   1.22 to 1.77 mV at tt where the DC sweep gave 1.53 mV, because the buffer settles a 1.5 mV step
+   slowly (VREF still 0.3 mV behind VREF_I 3 us after the step), so each code is held 6 us.
+
+Planted Kuijk fault out of reach of the benches
+   Once the core is drawn, the whole-circuit benches simulate its extracted layout, so the patch
+   that swaps the Kuijk op-amp's inputs in the schematic no longer changed any figure (the psrr
+   bench gave 69.05 dB with and without it). It now belongs to the drawn core's configuration,
+   where LVS reports the two swapped devices. The schematic benches get a fault of their own, the
+   output buffer's inputs swapped, which latches VREF and leaves a trim span of 0 mV at tt.
+
+Top bench with the full READY count
+   The top bench runs bgr_ctrl as it is built for the product, with 1024 clocks at 10 MHz from
+   VOK to READY, so it lasts 205 us. On SPARSE with a 5 ns step limit and the trtol of 1 that
+   ngspice sets for XSPICE devices, 100 us took 7.8 minutes at tt. KLU, a 50 ns step limit and the
+   usual trtol of 7 gave the same printed figures in 2.8 minutes.
+
 Spread of V_REF - V_O over the mismatch run (open)
    The designed offset V_REF - V_O is +8.2 mV at tt, but the 30-sample mismatch run of the tc
    bench (CI run of commit 10ee672) spread it from about -0.1 to +12.6 mV, and the untrimmed VREF

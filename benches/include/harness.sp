@@ -9,10 +9,11 @@ rsupply vdd_source vdd 1
 vlogic vddl_source 0 {vddl}
 rlogic vddl_source vddl 10
 
-* trim code: the param code plus a sweepable offset, as its two's complement pattern. Each bit is
-* worked out inside its own source, because the pseudo-transient operating point ramps source
-* outputs, and a ramped code node would cross the floor() steps and stall the ramp.
-vcodestep codestep 0 dc 0
+* trim code: the param code plus an offset on codestep (swept in DC, or a staircase in time that
+* the trim bench writes into the PWL), as its two's complement pattern. Each bit is worked out
+* inside its own source, because the pseudo-transient operating point ramps source outputs, and a
+* ramped code node would cross the floor() steps and stall the ramp.
+vcodestep codestep 0 dc 0 pwl(0 0 1 0)
 rcodestep codestep 0 1meg
 .func tapcode(c) {c + 64*u(-c - 0.5) + 0.5}
 
