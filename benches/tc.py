@@ -75,9 +75,11 @@ def read_at_27(folder, code):
     The step is held to 50 ns: with 0.5 us the extracted core's Q3 units stopped the run with
     'timestep too small' 0.9 us after the VREF gate closed onto the meter.
     """
-    windows = {"v_o": (15e-6, 20e-6), "v_ptat": (35e-6, 40e-6), "v_ref": (55e-6, 60e-6)}
-    lines = [f"alterparam code={code}", "alterparam ton0=1u", "alterparam toff0=20u", "alterparam ton1=21u",
-             "alterparam toff1=40u", "alterparam ton2=41u", "alterparam toff2=60u", "alterparam tmeter=41u",
+    # VPTAT first, then V_O, so that the pin sits near VREF when the VREF gate closes: closing it
+    # onto the meter's 10 pF at VPTAT pulled VREF down to 0.58 V and stopped the run in some samples
+    windows = {"v_ptat": (15e-6, 20e-6), "v_o": (35e-6, 40e-6), "v_ref": (55e-6, 60e-6)}
+    lines = [f"alterparam code={code}", "alterparam ton1=1u", "alterparam toff1=20u", "alterparam ton0=21u",
+             "alterparam toff0=40u", "alterparam ton2=41u", "alterparam toff2=60u", "alterparam tmeter=41u",
              "reset", "option temp=27", "op", "let vref_true = v(vref)", "echo vref_true = $&vref_true",
              "tran 0.1u 60u 0 0.05u", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)"]
     for name, (start, stop) in windows.items():

@@ -37,14 +37,15 @@ etrim5 trim5_source 0 vdd_source 0 {bit5}
 rtrim5 trim5_source trim5 1k
 
 * logic pins at VDDL level: clock with 2 ns edges, reset released at 8 us, test mode from 160 us,
-* after READY has risen (1024 clocks after VOK) at every corner
+* after READY has risen (1024 clocks after VOK) at every corner. The tester reads VPTAT, V_O, then
+* VREF, so the pin sits near VREF when the VREF gate closes onto the meter.
 vclk clk_source 0 pulse(0 {vddl} 50n 2n 2n {tclk/2-2n} {tclk})
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 8u 0 8.002u {vddl})
 rrst rst_source rst_n 1k
-vtm0 tm0_source 0 pwl(0 0 160.03u 0 160.032u {vddl} 175.03u {vddl} 175.032u 0 190.03u 0 190.032u {vddl})
+vtm0 tm0_source 0 pwl(0 0 175.03u 0 175.032u {vddl})
 rtm0 tm0_source tm0 1k
-vtm1 tm1_source 0 pwl(0 0 175.03u 0 175.032u {vddl})
+vtm1 tm1_source 0 pwl(0 0 160.03u 0 160.032u {vddl} 175.03u {vddl} 175.032u 0 190.03u 0 190.032u {vddl})
 rtm1 tm1_source tm1 1k
 
 * control logic in Icarus, outputs through a standard-cell driver stand-in

@@ -9,7 +9,7 @@ import numpy as np
 NAMES = ["vref", "atest", "ready", "v_o", "vptat"]
 VREF_AFTER_READY = (1e-6, 11e-6)      # test mode off, from READY's edge
 TEST_START = 160e-6                   # first test selection of the deck
-READBACK = {"vo": ("v_o", (170e-6, 175e-6)), "vptat": ("vptat", (185e-6, 190e-6)), "vref": ("vref", (200e-6, 205e-6))}
+READBACK = {"vptat": ("vptat", (170e-6, 175e-6)), "vo": ("v_o", (185e-6, 190e-6)), "vref": ("vref", (200e-6, 205e-6))}
 
 
 def mean(time, wave, window):
