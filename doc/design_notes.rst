@@ -327,11 +327,15 @@ Self-heating back on in the extracted core
    The core loop bench then ran in 43 s instead of 251 s.
 
 Readings transient stopped on the extracted core
-   With the 0.5 us step limit of the first cut, the tc bench's readings stopped 0.9 us after the
-   VREF gate closed onto the meter. Closing that gate pulls VREF from 1.016 V to 0.58 V (the
-   meter's 10 pF sat at VPTAT), the V-to-I's output dips to 0.57 V with it, and VREF then
-   overshoots to 1.17 V before it settles about 5 us later. With a 50 ns limit the run goes
-   through, and the readings hold each selection 20 us, so the figures are unaffected.
+   With the 0.5 us step limit of the first cut, the tc bench's readings stopped with 'timestep too
+   small' on a Q3 unit 0.9 us after the VREF gate closed onto the meter. Closing that gate onto
+   the meter's 10 pF, left at VPTAT by the reading before, pulls VREF from 1.016 V to 0.58 V, the
+   V-to-I's R6 node dips to 0.57 V with it, and VREF then overshoots to 1.17 V before it settles
+   about 5 us later. A 50 ns limit carried tt and ss_cold through, but 4 of the 30 mismatch
+   samples still stopped there (CI run of the work tree, 2026-12-24 06:55 UTC). The tc and top
+   benches now read VPTAT, then V_O, then VREF, as a tester may, so the pin sits near VREF when
+   its gate closes. Sample 12 then ran through (its readings deck run by hand). The dip itself,
+   with the V-to-I following VREF, is not traced yet.
 
 Trim bench without a DC sweep
    At ss_cold every code step of the DC sweep needed gmin stepping, the sweep stopped part way,
