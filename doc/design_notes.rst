@@ -332,7 +332,7 @@ Readings transient stopped on the extracted core
    the meter's 10 pF, left at VPTAT by the reading before, pulls VREF from 1.016 V to 0.58 V, the
    V-to-I's R6 node dips to 0.57 V with it, and VREF then overshoots to 1.17 V before it settles
    about 5 us later. A 50 ns limit carried tt and ss_cold through, but 4 of the 30 mismatch
-   samples still stopped there (CI run of the work tree, 2026-12-24 06:55 UTC). The tc and top
+   samples still stopped there (CI run of commit e995226, 2026-12-24 06:55 UTC). The tc and top
    benches now read VPTAT, then V_O, then VREF, as a tester may, so the pin sits near VREF when
    its gate closes. Sample 12 then ran through (its readings deck run by hand). The dip itself,
    with the V-to-I following VREF, is not traced yet.

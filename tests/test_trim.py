@@ -90,3 +90,23 @@ def test_command_prints_code_and_fails_on_bad_input(capsys):
     assert capsys.readouterr().out.strip() == f"code = {trim.new_code(**trim.read_readings(CASES / 'above.txt'))}"
     assert trim.main([str(CASES / "swapped.txt")]) == 1
     assert "V_REF - V_O" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offset, accepted", [
+    (trim.OFFSET_RANGE[0] + 0.1e-3, True),
+    (trim.OFFSET_RANGE[0] - 0.1e-3, False),
+    (trim.OFFSET_RANGE[1] - 0.1e-3, True),
+    (trim.OFFSET_RANGE[1] + 0.1e-3, False),
+])
+def test_offset_window_edges(offset, accepted):
+    v_ref = trim.VREF_TARGET
+    if accepted:
+        assert trim.new_code(0, v_ref - offset, 0.056, v_ref) == 0
+    else:
+        with pytest.raises(trim.TrimError, match="V_REF - V_O"):
+            trim.new_code(0, v_ref - offset, 0.056, v_ref)
+
+
+def test_offset_window_edges_are_the_designed_ones():
+    # catches a window put back to the first cut's or given in mV
+    assert trim.OFFSET_RANGE == pytest.approx((0.006, 0.035))
