@@ -58,14 +58,12 @@ rmeter atest 0 100meg
 optran 1 1 1 50n 100u 20u
 
 * core loop
-alterparam vac_core=1
-reset
+alter @vprobe_core[acmag] = 1
 ac dec 40 10 100meg
 let vx = v(amp)
 let ix = i(vprobe_core)
-alterparam vac_core=0
-alterparam iac_core=1
-reset
+alter @vprobe_core[acmag] = 0
+alter @iprobe_core[acmag] = 1
 ac dec 40 10 100meg
 let d = 2*(ac1.ix*v(amp) - ac1.vx*i(vprobe_core)) + ac1.vx + i(vprobe_core)
 let loop_db = db(-1/(1 - 1/d))
@@ -74,17 +72,15 @@ meas ac core_fc_hz when loop_db=0 fall=1
 meas ac core_phase find loop_deg when loop_db=0 fall=1
 let core_pm_deg = 180 + core_phase
 echo "core_pm_deg = $&core_pm_deg"
-alterparam iac_core=0
+alter @iprobe_core[acmag] = 0
 
 * summer loop
-alterparam vac_summer=1
-reset
+alter @vprobe_summer[acmag] = 1
 ac dec 40 10 100meg
 let vx = v(vref_i)
 let ix = i(vprobe_summer)
-alterparam vac_summer=0
-alterparam iac_summer=1
-reset
+alter @vprobe_summer[acmag] = 0
+alter @iprobe_summer[acmag] = 1
 ac dec 40 10 100meg
 let d = 2*(ac3.ix*v(vref_i) - ac3.vx*i(vprobe_summer)) + ac3.vx + i(vprobe_summer)
 let loop_db = db(-1/(1 - 1/d))
@@ -93,17 +89,15 @@ meas ac summer_fc_hz when loop_db=0 fall=1
 meas ac summer_phase find loop_deg when loop_db=0 fall=1
 let summer_pm_deg = 180 + summer_phase
 echo "summer_pm_deg = $&summer_pm_deg"
-alterparam iac_summer=0
+alter @iprobe_summer[acmag] = 0
 
 * buffer loop
-alterparam vac_buffer=1
-reset
+alter @vprobe_buffer[acmag] = 1
 ac dec 40 10 100meg
 let vx = v(vref)
 let ix = i(vprobe_buffer)
-alterparam vac_buffer=0
-alterparam iac_buffer=1
-reset
+alter @vprobe_buffer[acmag] = 0
+alter @iprobe_buffer[acmag] = 1
 ac dec 40 10 100meg
 let d = 2*(ac5.ix*v(vref) - ac5.vx*i(vprobe_buffer)) + ac5.vx + i(vprobe_buffer)
 let loop_db = db(-1/(1 - 1/d))
