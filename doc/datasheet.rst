@@ -1,30 +1,33 @@
 Bandgap reference datasheet
 ===========================
 
-The reference gives about 1.011 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
-curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. All
-figures on this page come from the schematic, that is transistors with estimated wire loads, in
-the sign-off run named in the results table. No block is drawn yet, so no figure is from an
-extracted layout.
+The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
+curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
+figures on this page come from transistor-level runs in the sign-off run named in the results
+table: the drawn core (npn array, Kuijk op-amp and core resistors) as its extracted netlist, and
+every other block as its schematic with estimated wire loads.
 
 Operation
 ---------
 
-A Kuijk core of npn13G2 (QA one unit, QB eight unit instances, R1 of five rppd units) forces
-I_PTAT = dV_BE / R1, about 4.2 uA per leg at 27 C. A cascoded PMOS mirror drives one I_PTAT through
-the trim chain R_O into Q2, so V_O = V_BE2 + I_PTAT·R_O(k). The V-to-I converter copies V_O
-through two source followers onto the rppd resistor R6 and drives the resulting current I3 into
-Q3. Because R1 and R6 are both rppd, their temperature coefficient cancels in I_PTAT/I3 and the
-difference V_BE2 − V_BE3 is mainly V_T·ln T. The summer adds G·(V_BE2 − V_BE3) to V_O with
-G = 1.1, set by the 11:10 ratio of its two degenerated PMOS pairs, and this cancels the T·ln T
-curvature of V_BE2. The unity-gain buffer drives VREF.
+A Kuijk core of npn13G2 (QA two unit instances, QB sixteen, R1 of five rppd units) forces
+I_PTAT = dV_BE / R1, about 4 uA per leg at 27 C. Its op-amp is a folded cascode with an 800 um2
+PMOS input pair in weak inversion and a PMOS output stage from VDD, so the mirror gate PG follows
+the supply above the loop bandwidth. A cascoded PMOS mirror drives one I_PTAT through the trim
+chain R_O into Q2 (four units), so V_O = V_BE2 + I_PTAT·R_O(k). The V-to-I converter forces V_O
+across the rppd resistor R6 with an amplifier and an NMOS follower, and a cascoded mirror copies
+the follower current I3 into Q3 (four units). Because R1 and R6 are both rppd, their temperature
+coefficient cancels in I_PTAT/I3 and the difference V_BE2 − V_BE3 is mainly V_T·ln T. The summer
+adds G·(V_BE2 − V_BE3) to V_O with G = 1.1, set by the 11:10 ratio of its two degenerated PMOS
+pairs, and this cancels the T·ln T curvature of V_BE2. The unity-gain buffer drives VREF. The core
+(npn array, op-amp and core resistors) is drawn, and every whole-circuit figure uses its
+extracted netlist.
 
 Why about 1.01 V and not 1.2 V
    The kit's npn13G2 card scales the emission coefficient with temperature (TNF) but keeps its
    nominal value inside IS(T). The extrapolated band gap that the circuit sees is therefore about
-   1.01 V, and VREF follows it. VREF_TARGET is 1.011 V, VREF at 27 C at the nominal code on a
-   typical part (tc bench at tt, which also finds that the nominal code is the one with the lowest
-   box TC).
+   1.01 V, and VREF follows it. VREF_TARGET is 1.0161 V, VREF at 27 C at the nominal code on a
+   typical part (tc bench at tt, whose best code is -1, next to the nominal one).
 
 Pins
 ----
@@ -75,46 +78,49 @@ and 1 Mohm. The new code is
     code = code_now + round((VREF_TARGET − V_REF) / LSB),  LSB = V_PTAT · R_LSB/R_T · k_v
 
 with R_LSB/R_T = 0.02868 (one w=1 um, l=1.2 um rppd unit over five w=1 um, l=10 um units) and
-k_v = 0.973, the share of a V_O step that reaches VREF. bgr/trim.py computes it and raises an error
+k_v = 0.971, the share of a V_O step that reaches VREF. bgr/trim.py computes it and raises an error
 that names the reading when a reading is not finite or out of its window, when V_REF − V_O lies
-outside +2 to +25 mV (swapped or repeated readings), or when the code falls outside −32 to +31.
-It never clamps. For example, readings of V_O = 1.009 V, V_PTAT = 56.0 mV and V_REF = 1.017 V at
-code 0 give an LSB of 1.56 mV and a new code of −4.
+outside +6 to +35 mV (swapped or repeated readings; the designed value is +20 mV), or when the
+code falls outside −32 to +31. It never clamps. For example, readings of V_O = 1.002 V,
+V_PTAT = 56.0 mV and V_REF = 1.022 V at code 0 give an LSB of 1.56 mV and a new code of −4. The
+tester reads VPTAT, V_O and then VREF, so that the pin sits near VREF when the VREF gate closes.
 
 Results
 -------
 
 The figures of every row at each corner are in the results table of README.md, from the CI run
-of commit 10ee672. The two plots below come from the runs of the tc and startup benches at tt in
-that sign-off (doc/plots.py typed them out from the run folders).
+named there, with the drawn core extracted. The plots below were typed out by doc/plots.py from
+that run's folders.
 
 .. image:: vref_temperature.png
 
-At tt the trim readings give code 0, which is also the code with the lowest box TC, and VREF moves
-0.22 mV from -40 to 125 C (1.32 ppm/C).
-
 .. image:: startup.png
 
-VREF overshoots to about 1.4 V while the core and the summer come up on the slower ramps, and
-settles within the 1% band well before t0 + 100 us at tt. The start-up at ff_hot gave no figure,
-because the operating point that sets the final values did not converge there.
+On the 10 us ramp VREF settles without overshoot. On the 100 us and 1 ms ramps it overshoots by
+up to 34% while VDD is still below about 2.6 V, because the V-to-I's current lags, which misses
+the project's own 10% row (open list). It settles long before t0 + 100 us.
+
+.. image:: layout.png
+
+The drawn core measures about 170,800 um2 (signoff's area figure); it passes the kit's DRC and
+matches its schematic in LVS.
 
 Device stress
 -------------
 
-Analog devices stay under 3.0 V. Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V
-their gates see up to 3.6 V, above the 3.3 V that the process specification allows for hv MOS.
-The stress bench lists every hv MOS above 3.3 V in each state (enabled, disabled, each test
-selection, start-up).
-
-The stress bench's figures (the largest voltage across any hv MOS in each state, and the count
-of devices above 3.3 V) are printed by every sign-off run, with the device list in the run's
-stress_table.txt. They are not copied here, because the start-up state shows two internal nodes
-near 9 V that are not traced yet (see the open list), so that state's list is not trusted.
+Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates see up to 3.6 V,
+above the 3.3 V that the process specification allows for hv MOS. The stress bench lists every hv
+MOS above 3.3 V in each state (enabled, disabled, each test selection, start-up) in the run's
+stress_table.txt, and counts the analog devices whose gate oxide sees more than 3.3 V in a DC
+state. That count is 0 at tt. With EN low at 3.6 V it is not (a schematic run counted 35), and the
+stress bench gives no figure at ss_cold and ff_hot yet, so this stands on the open list. The
+start-up state shows inner nodes of long stacks near 9 V, which the design notes trace to the
+model rather than the circuit.
 
 Open items
 ----------
 
-Every item of signoff/pending is open. The main ones are the drawn core, the Python model, the
-flow run of bgr_ctrl, and the supply rejection at 10 kHz, which the core op-amp misses because its
-Miller capacitor ties the mirror gate to a ground-referenced node above the loop bandwidth.
+Every item of signoff/pending is open. The main ones are the Python model, the flow run of
+bgr_ctrl, the VREF overshoot on slow ramps, the analog gate oxide with EN low at 3.6 V, and
+simulator stops on the Q3 node in some mismatch samples and in the ss_cold start-up with the
+100 us ramp.

@@ -39,7 +39,9 @@ Supply rejection of the core
    gate capacitance into A and B. INP stays on B, and the output is taken from M2's folded
    branch, so the loop sign is that of the first cut.
 
-   The psrr bench now gives 60.2 dB at 10 kHz at tt, 57.1 dB at ff_hot and 28.4 dB at ss_cold.
+   With the first cut's V-to-I and the schematic core, the psrr bench gave 60.2 dB at 10 kHz at tt,
+   57.1 dB at ff_hot and 28.4 dB at ss_cold. With the amplifier V-to-I and the extracted core it
+   gives 69.0 dB at tt, 70.8 dB at ss_cold and 61.7 dB at ff_hot (CI run of commit e995226).
    The share of each supply pin comes from benches/psrr_paths.sp, which wires the blocks as
    bgr_top does but feeds each block's VDD pin through a source of its own, so one AC run puts the
    ripple on one block alone. It has no signoff entry yet and was run with ngspice on the kit
@@ -131,7 +133,11 @@ VREF overshoot on slow ramps (open)
    bgr_vtoi only reaches its final value once VDD passes about 2.6 V. A two-diode clamp on V_SG of
    M0 was tried and changed the peak from 27.5% to 26.9%, so it was not kept. The startup bench
    gives 27.5% at tt with the 1 ms ramp and 23.1% and 12.8% at ff_hot with the 100 us and 1 ms
-   ramps, all while VDD is below 2.6 V, against 10% at most, and it fails those runs. At ss_cold
+   ramps, all while VDD is below 2.6 V, against 10% at most. The startup bench prints the
+   overshoot for the row startup_overshoot instead of failing the run, so the other start-up
+   figures of those ramps still count. With the extracted core (CI run of commit e995226) the
+   overshoot is 34.5% at tt and 22.2% at ff_hot with the 1 ms ramp, 26.0% at ff_hot with 100 us
+   and 29.4% at ss_cold with 1 ms. At ss_cold
    with the 1 ms ramp the transient stops at 486 us with 'timestep too small' on a QA instance
    while VDD passes 1.46 V, so that corner gives no figure yet.
 

@@ -141,8 +141,8 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - Folded cascode first stage with the same PMOS pair, PMOS second stage from VDD with an NMOS
        sink, Miller capacitor from PG to the first-stage output.
-     - psrr bench at every corner with the extracted core (met, see README); per-path shares in the
-       design notes, from schematic runs before the V-to-I was replaced.
+     - Covered. The psrr bench at every corner with the extracted core (met, see README); per-path
+       shares in the design notes, from schematic runs before the V-to-I was replaced.
    * - 11
      - The start-up left a zero-current DC point in one mismatch sample, its 3 uA PG pull-down
        barely beat the op-amp's pull-up, the chain overshot six-fold after a 10 us ramp and at
@@ -150,10 +150,11 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - The start-up pulls the first-stage output to VDD with three times the opposing current,
        and releases, raising VOK, at half of a threshold current taken from bgr_bias.
-     - startup bench at every corner and ramp, with the rows startup_fall_back and
+     - Not yet. The startup bench at every corner and ramp, with the rows startup_fall_back and
        startup_overshoot; make startup-mismatch over the 30 samples at the 10 us ramp (28
        started once, 2 stopped in the simulator at 2.96 us). The overshoot on slow ramps is
-       open.
+       open. The 10 us ramp starts once at every corner, but VREF overshoots by up to 34% on
+       the slower ramps.
    * - 12
      - Four of 30 samples were refused by the trim code, because the npn13G2 card draws each
        instance's area with a 10% sigma whatever its Nx, and V_REF - V_O spread by 3.7 mV sigma
@@ -161,29 +162,32 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - Q2 and Q3 of four unit instances each, V_REF - V_O near +20 mV, and a window that covers the
        corners and 5 sigma of the measured spread.
-     - tc bench over the mismatch run (see README for the samples accepted); tests/test_trim.py at
-       the window's edges.
+     - Not yet. The tc bench over the mismatch run (see README for the samples accepted);
+       tests/test_trim.py at the window's edges. Every sample with a figure is accepted (16.8
+       to 24.8 mV), but 11 of 30 give no figure.
    * - 13
      - No figure at some corners: the ff_hot start-up's operating point and the ss_cold trim bench's
        first point did not converge, and the tc and trim benches disagreed by 39 mV at ss_cold.
      - serious
      - Final values that exist at every corner with the working-state check kept, and the
        disagreement traced.
-     - every bench at every corner: the trim bench now steps its codes in a transient and gives
-       figures at ss_cold, the start-up bench takes its final values from the ramp. Cause of
-       the 39 mV gap written in the design notes (the trim bench's stalled sweep).
+     - Not yet. Every bench at every corner: the trim bench now steps its codes in a transient and
+       gives figures at ss_cold, the start-up bench takes its final values from the ramp.
+       Cause of the 39 mV gap written in the design notes (the trim bench's stalled sweep).
+       The ss_cold start-up with the 100 us ramp and the stress bench at ss_cold and ff_hot
+       still give no figure.
    * - 14
      - CI took 42 minutes on 8 cores before the drawn core, the model and the flow.
      - serious
      - Box TC in steps under 5 K, no fresh operating point where a sweep can go on, each bench
        capped at 10 minutes, and the top bench on KLU with a 50 ns step limit.
-     - the CI log's time (README).
+     - Not yet. The CI log's time (README). The CI run of commit e995226 took 37 minutes.
    * - 15
      - The input pair's well on VDD couples about a quarter of its 800 um2 gate capacitance into A
        and B, which limits PSRR to 45 to 53 dB at 10 kHz once PG is fixed.
      - serious
      - The pair's well is tied to TAIL.
-     - psrr bench at every corner (met).
+     - Covered. The psrr bench at every corner (met).
    * - 16
      - With a PMOS second stage, a zero-current state can hold PG at VDD with 15 to 150 uA, which no
        small PG pull-down beats, and the first cut's bias-absent clamp would force that state with
@@ -191,53 +195,58 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - The start-up and the clamp pull the first-stage output to VDD, so that the second stage's
        own NMOS sink pulls PG down against only the first stage's current.
-     - startup bench at every corner; stress bench with EN low (the row stress_analog_oxide is open,
-       and the EN-low operating point at ff_hot did not converge in a schematic run).
+     - Not yet. The startup bench at every corner; stress bench with EN low (the row stress_analog_oxide
+       is open, and the EN-low operating point at ff_hot did not converge in a schematic
+       run). The EN-low operating point at ff_hot did not converge in a schematic run.
    * - 17
      - With four-unit Q2 and Q3 the summer's pair 1 kept only about 0.06 V of V_SD at 125 C.
      - serious
      - The summer is resized for 0.2 V or more at ff_hot, printed by the trim bench.
-     - trim bench prints summer_vsd_min_v at every corner (0.28 V or more).
+     - Covered. The trim bench prints summer_vsd_min_v at every corner (0.27 V or more).
    * - 18
      - A start-up threshold made by a stack of long NMOS moves from 17 to 130% of its aim across the
        ranges, so the start-up releases too early at one crossing and never at another.
      - serious
      - The threshold current comes from bgr_bias, which tracks I_PTAT.
-     - startup bench prints vok_core_ratio (0.51 to 0.55 at the three corners, schematic). The
-       release ratio at the crossings is not run yet (crossings on the open list).
+     - Not yet. The startup bench prints vok_core_ratio (0.54 to 0.60 on the 10 us ramp at the three
+       corners, CI run of commit e995226).
+       The release ratio at the crossings is not run yet (crossings on the open list). On the
+       1 ms ramp VOK rises while the core current is near zero.
    * - 19
      - Swapping A and B at the op-amp to fix the new loop sign would leave the comment wrong and the
        planted fault's patch would no longer apply.
      - minor
      - INP stays on B and the output is taken from M2's folded branch.
-     - the fault kuijk_inputs_swapped, now caught by the drawn core's LVS.
+     - Covered. The fault kuijk_inputs_swapped, now caught by the drawn core's LVS.
    * - 20
      - A single QA with the 10% area sigma gives about 15 mV sigma at VREF before trim.
      - minor
      - Two QA and sixteen QB unit instances.
-     - tc bench over the mismatch run prints the untrimmed error (README).
+     - Covered. The tc bench over the mismatch run prints the untrimmed error (README). The untrimmed
+       sigma is 14.7 mV over 19 samples, above the 11 mV planned.
    * - 21
      - A +30 mV offset would stretch the summer's input to 46 mV at 125 C and its ratio error to
        about 0.9 mV.
      - minor
      - +20 mV.
-     - trim bench prints vref_minus_vo_mv (19.3 to 19.4 mV at tt and ss_cold).
+     - Covered. The trim bench prints vref_minus_vo_mv (19.3 to 19.4 mV at tt and ss_cold).
    * - 22
      - The CI budget was cut from a run that lacked the drawn core, the model and the flow.
      - minor
      - The drawn core's checks are timed in the whole run, and each bench is capped at 10 minutes.
-     - the CI log's time; the drawn core's DRC, LVS, extraction and loop bench take about 1 minute.
+     - Not yet. The CI log's time; the drawn core's DRC, LVS, extraction and loop bench take about 1
+       minute. The CI run of commit e995226 took 37 minutes.
    * - 23
      - With ss MOS and typical passives the tc bench gave 36 ppm/C after trim, because
        V_SG,p - V_GS,n of the V-to-I's followers sat inside I3 and moved with the MOS corner.
      - serious
      - An amplifier forces V_O across R6 through a pass device.
-     - benches/vtoi_tb.sp at every corner (I3 within 0.02% of V_O/R6) and the tc bench at ss_cold
-       (box TC met).
+     - Covered. benches/vtoi_tb.sp at every corner (I3 within 0.02% of V_O/R6) and the tc bench at
+       ss_cold (box TC met).
    * - 24
      - A window of the designed offset plus 5 sigma of mismatch alone refuses good parts at process
        corners, which move V_REF - V_O by 10 mV or more.
      - serious
      - The window covers every corner and 5 sigma of mismatch, with its low end above +3 mV.
-     - bgr/trim.py's window (6 to 35 mV) from the corners and 5 sigma of the mismatch run; tests at
-       its edges.
+     - Covered. bgr/trim.py's window (6 to 35 mV) from the corners and 5 sigma of the mismatch run;
+       tests at its edges.
