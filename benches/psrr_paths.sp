@@ -36,7 +36,7 @@ xbias vdd_bias 0 en stup ib_core ib_vtoi ib_sum ib_buf vbn bgr_bias
 xstartup vdd_startup 0 en stup vbn stage1 isense vok bgr_startup
 xcore vdd_core 0 en ib_core pg stage1 isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_core
 xtrim vdd_rest 0 iptat_o vbe2 v_o trim0 trim1 trim2 trim3 trim4 trim5 bgr_trim
-xvtoi vdd_vtoi 0 en v_o ib_vtoi vbe3 bgr_vtoi
+xvtoi vdd_vtoi 0 en v_o ib_vtoi vbe3 vtoi_c vtoi_c bgr_vtoi
 xsummer vdd_summer 0 en vbe2 vbe3 v_o vref_i ib_sum bgr_summer
 xbuffer vdd_buffer 0 en vref_i vref ib_buf bgr_buffer
 xmux vdd_rest 0 v_o vptat vref atest sel_h0 sel_h1 sel_h2 sel_hb0 sel_hb1 sel_hb2 bgr_testmux

@@ -9,20 +9,21 @@ subcircuit on the kit's npn13G2, sg13_hv MOS, rppd and cap_cmim devices, and the
 synthesisable SystemVerilog run inside ngspice through d_cosim under Icarus.
 
 ```
- bgr_bias (constant gm) ----------------------------------------------> IB of every block
- bgr_startup --> PG, STUP                       VOK --> bgr_dnshift --> bgr_ctrl --> READY
- bgr_core: bgr_kuijk (bgr_opamp, QA, QB x8, R1, R2A, R2B) --> IPTAT_O --> bgr_trim --> V_O
-           Q2 at VBE2 (bottom of the trim chain), Q3 at VBE3, MT --> R_T --> VPTAT
- V_O --> bgr_vtoi --> I3 into Q3
+ bgr_bias (constant gm) ----------------------------------------------> IB of every block, VBN
+ bgr_startup --> STAGE1 pull-up, STUP kick      VOK --> bgr_dnshift --> bgr_ctrl --> READY
+ bgr_core: bgr_kuijk, drawn (bgr_opamp, QA x2, QB x16, R1, R2A, R2B) --> IPTAT_O --> bgr_trim --> V_O
+           Q2 x4 at VBE2 (bottom of the trim chain), Q3 x4 at VBE3, MT --> R_T --> VPTAT
+ V_O --> bgr_vtoi (amplifier, follower onto R6, cascoded mirror) --> I3 into Q3
  VBE2, VBE3, V_O --> bgr_summer --> VREF_I --> bgr_buffer --> VREF
  V_O, VPTAT, VREF --> bgr_testmux --> ATEST      (selects from bgr_ctrl through bgr_lvlshift)
  EN, TRIM[5:0]: static VDD-level pins
 ```
 
-The reference is about 1.01 V rather than 1.2 V because the kit's npn13G2 card scales NF with
+The reference is about 1.016 V rather than 1.2 V because the kit's npn13G2 card scales NF with
 temperature (TNF) but keeps the nominal NF inside IS(T), which lowers the extrapolated V_GO to
-about 1.01 V. VREF_TARGET is VREF at 27 C at the nominal code on a typical part. The datasheet is
-doc/datasheet.rst.
+about 1.01 V. VREF_TARGET is VREF at 27 C at the nominal code on a typical part. The core (npn
+array, Kuijk op-amp and core resistors) is drawn by layout/bgr_core.py with the kit's PCells, and
+every whole-circuit bench simulates its extracted netlist. The datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -67,23 +68,31 @@ Two commands do everything on a fresh machine, from the project's root:
     bash .ci/run            # installs what it needs, then the unit tests, sign-off and the open list
     make main               # the typical-corner whole-circuit run (VREF with the logic acting) and the trim
 
-`make check` is the test command: the unit tests (pytest), then `signoff run` on every
-configuration in signoff/, then the list in signoff/pending. `make main` needs the Python
-packages of requirements.txt, which .ci/run installs into build/venv.
+`make check` is the test command: it builds the control logic and the drawn core (layout, then
+its extraction), runs the project's own rule count on the layout (layout/rules.py: LU.b and the
+wide-metal spacing rules), the unit tests (pytest), then `signoff run` on every configuration in
+signoff/ (bgr.toml, kind models, for the whole reference, and bgr_core.toml, kind analog, for the
+drawn core), then prints the list in signoff/pending. `make main` needs the Python packages of
+requirements.txt, which .ci/run installs into build/venv. Longer runs are make targets outside CI:
+`make startup-mismatch` (start-up over the 30 mismatch samples) and `make crossings` (the short
+benches at the crossings of the ranges).
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and
-d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, which judges every
-bench against the specification's rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the open list, signoff/pending, which CI prints.
+d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in the
+Python that $PYTHON_EXE names, and `signoff`, which judges every bench against the specification's
+rows and runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending,
+which CI prints.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written subcircuits; bgr_trim.sp is typed out by gen_trim.py |
+| layout/ | the drawn core's script (bgr_core.py), the extraction step that keeps the npn units' self-heating off (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
-| benches/ | the sign-off benches (plain ngspice decks, the tc command bench and their post scripts) and the block benches used while designing |
+| benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
 | bgr/ | product code: the trim code (trim.py), the measurements and the netlist reader |
 | tests/ | unit tests, their inputs (cases/), the logic bench (logic/) and planted faults (faults/) |
-| signoff/ | the configuration, the copy of the locked rows and the open list |
+| signoff/ | the two configurations, the copies of the locked rows and the open list |
 | doc/ | datasheet, design notes and the design review table |
