@@ -295,6 +295,33 @@ False unknown in the Icarus bench
    $isunknown on a concatenation reported 1 for known values in Icarus 13. The bench uses a
    reduction XOR, which is x whenever any bit is x or z.
 
+Drawn core
+----------
+
+The core is drawn by layout/bgr_core.py as rows of the kit's PCells, each row with a routing
+channel above it: Metal2 stubs rise from sources and drains onto Metal3 tracks of their nets, and
+Metal4 spines join a net's tracks left of the rows. The npn units are copies of the fixed cell in
+sg13g2_pr.gds, 26 units in common centroid inside a ring of 28 dummies, with substrate ties
+between the rows. R2A/R2B and R1/R_T are interleaved 10 um units with end dummies, the op-amp's
+input pair is a cross-coupled quad with dummies, and every port is labelled on Metal3 in the top
+cell.
+
+Op-amp drawn twice
+   The first layout held the first-cut op-amp while the folded cascode was being sized. Its rows
+   were redrawn from the folded cascode's netlist once that settled, and the NMOS folding sinks
+   of 40 um length widened the cell from about 98,000 to 170,800 um2.
+
+Ideal wire loads refused by LVS
+   LVS fails a schematic that holds the kit's cparasitic elements, which bgr_kuijk and bgr_opamp
+   carried as estimated wire loads. A drawn block gets its wiring from the extraction, so both
+   cells lost their wire loads in the same change that gave signoff/bgr.toml the layout key.
+
+Loop bench without the start-up
+   The drawn core alone has a zero-current solution. A resistor pull-down on PG left the extracted
+   core at zero current at ss_cold (100 Mohm) and at tt (30 Mohm), so benches/core_loop.sp copies
+   bgr_startup's scheme with three small transistors that pull the first-stage output up while
+   the sensed current is low, and the run checks that this pull is off once the core runs.
+
 Whole circuit
 -------------
 
