@@ -303,7 +303,7 @@ channel above it: Metal2 stubs rise from sources and drains onto Metal3 tracks o
 Metal4 spines join a net's tracks left of the rows. The npn units are copies of the fixed cell in
 sg13g2_pr.gds, 26 units in common centroid inside a ring of 28 dummies, with substrate ties
 between the rows. R2A/R2B and R1/R_T are interleaved 10 um units with end dummies, the op-amp's
-input pair is a cross-coupled quad with dummies, and every port is labelled on Metal3 in the top
+input pair is a cross-coupled quad with dummies, and every port is labelled on metal in the top
 cell.
 
 Op-amp drawn twice
@@ -319,7 +319,7 @@ Ideal wire loads refused by LVS
 Loop bench without the start-up
    The drawn core alone has a zero-current solution. A resistor pull-down on PG left the extracted
    core at zero current at ss_cold (100 Mohm) and at tt (30 Mohm), so benches/core_loop.sp copies
-   bgr_startup's scheme with three small transistors that pull the first-stage output up while
+   bgr_startup's scheme with a few small transistors that pull the first-stage output up while
    the sensed current is low, and the run checks that this pull is off once the core runs.
 
 Whole circuit
