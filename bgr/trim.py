@@ -15,10 +15,11 @@ V_O_RANGE = (0.90, 1.15)
 V_REF_RANGE = (0.90, 1.15)
 V_PTAT_RANGE = (0.045, 0.065)
 # V_REF - V_O is a designed +20 mV. The window spans the nominal part at the three corners
-# (20.2 to 20.4 mV, tc bench) widened by 5 sigma of the mismatch run (2.8 mV over 19 samples at
-# tt, tc bench in the CI run of commit e995226 on 2026-12-24 06:55 UTC), and its low end stays well
-# above 0 so that swapped (about -20 mV) and repeated (0 mV) readings fall outside it.
-OFFSET_RANGE = (0.006, 0.035)
+# (20.2 to 20.4 mV, tc bench) widened by 5 sigma of the mismatch run (3.08 mV over the 24 samples
+# with a figure at tt, tc bench in the CI run of commit fec42e5 on 2026-12-24 07:52 UTC), and its
+# low end stays above +3 mV so that swapped (about -20 mV) and repeated (0 mV) readings fall
+# outside it.
+OFFSET_RANGE = (0.0045, 0.036)
 
 
 class TrimError(ValueError):

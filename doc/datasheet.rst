@@ -80,7 +80,7 @@ and 1 Mohm. The new code is
 with R_LSB/R_T = 0.02868 (one w=1 um, l=1.2 um rppd unit over five w=1 um, l=10 um units) and
 k_v = 0.971, the share of a V_O step that reaches VREF. bgr/trim.py computes it and raises an error
 that names the reading when a reading is not finite or out of its window, when V_REF − V_O lies
-outside +6 to +35 mV (swapped or repeated readings; the designed value is +20 mV), or when the
+outside +4.5 to +36 mV (swapped or repeated readings; the designed value is +20 mV), or when the
 code falls outside −32 to +31. It never clamps. For example, readings of V_O = 1.002 V,
 V_PTAT = 56.0 mV and V_REF = 1.022 V at code 0 give an LSB of 1.56 mV and a new code of −4. The
 tester reads VPTAT, V_O and then VREF, so that the pin sits near VREF when the VREF gate closes.

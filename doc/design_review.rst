@@ -163,8 +163,8 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - Q2 and Q3 of four unit instances each, V_REF - V_O near +20 mV, and a window that covers the
        corners and 5 sigma of the measured spread.
      - Not yet. The tc bench over the mismatch run (see README for the samples accepted);
-       tests/test_trim.py at the window's edges. Every sample with a figure is accepted (16.8
-       to 24.8 mV), but 11 of 30 give no figure.
+       tests/test_trim.py at the window's edges. Every sample with a figure is accepted (14.7
+       to 24.8 mV), but 6 of 30 give no figure (CI run of commit fec42e5).
    * - 13
      - No figure at some corners: the ff_hot start-up's operating point and the ss_cold trim bench's
        first point did not converge, and the tc and trim benches disagreed by 39 mV at ss_cold.
@@ -181,7 +181,7 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - Box TC in steps under 5 K, no fresh operating point where a sweep can go on, each bench
        capped at 10 minutes, and the top bench on KLU with a 50 ns step limit.
-     - Not yet. The CI log's time (README). The CI run of commit e995226 took 37 minutes.
+     - Not yet. The CI log's time (README). The CI run of commit fec42e5 took 37 minutes.
    * - 15
      - The input pair's well on VDD couples about a quarter of its 800 um2 gate capacitance into A
        and B, which limits PSRR to 45 to 53 dB at 10 kHz once PG is fixed.
@@ -235,7 +235,7 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - minor
      - The drawn core's checks are timed in the whole run, and each bench is capped at 10 minutes.
      - Not yet. The CI log's time; the drawn core's DRC, LVS, extraction and loop bench take about 1
-       minute. The CI run of commit e995226 took 37 minutes.
+       minute. The CI run of commit fec42e5 took 37 minutes.
    * - 23
      - With ss MOS and typical passives the tc bench gave 36 ppm/C after trim, because
        V_SG,p - V_GS,n of the V-to-I's followers sat inside I3 and moved with the MOS corner.
@@ -248,5 +248,5 @@ runs of the tc bench with the MOS and passive corners taken apart.
        corners, which move V_REF - V_O by 10 mV or more.
      - serious
      - The window covers every corner and 5 sigma of mismatch, with its low end above +3 mV.
-     - Covered. bgr/trim.py's window (6 to 35 mV) from the corners and 5 sigma of the mismatch run;
+     - Covered. bgr/trim.py's window (4.5 to 36 mV) from the corners and 5 sigma of the mismatch run;
        tests at its edges.

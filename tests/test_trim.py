@@ -109,4 +109,4 @@ def test_offset_window_edges(offset, accepted):
 
 def test_offset_window_edges_are_the_designed_ones():
     # catches a window put back to the first cut's or given in mV
-    assert trim.OFFSET_RANGE == pytest.approx((0.006, 0.035))
+    assert trim.OFFSET_RANGE == pytest.approx((0.0045, 0.036))

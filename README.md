@@ -27,39 +27,42 @@ every whole-circuit bench simulates its extracted netlist. The datasheet is doc/
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads). Nothing is
-extracted yet, so no figure is from a layout, and the model is not built yet. Only a SIGNOFF PASS
-is signed off. The CI run below ended in SIGNOFF FAIL because the trim bench gave no figure at
-ss_cold for trim_step, which was not on the open list then. The row is on signoff/pending now, and
-every other miss of that run was already on it.
-
-All figures are from the schematic, in the CI run of `.ci/run` on commit 10ee672 (2026-12-24,
-started 00:53 UTC, fresh clone, empty HOME). Its full table is build/signoff/bgr/spec/table.md of
-such a run. A dash means the run gave no figure there; the open list says why.
+The figures below are from the CI run of `.ci/run` on commit fec42e5 (2026-12-24, started 07:52
+UTC, fresh clone, empty HOME), which ended SIGNOFF OPEN for bgr.toml (every miss on the open list)
+and SIGNOFF PASS for bgr_core.toml. It took 37 minutes, over the 25 allowed (ci_time on the open
+list). In every whole-circuit figure the drawn core (bgr_kuijk with its op-amp) is its extracted
+netlist and every other block is its schematic with estimated wire loads. Nothing comes from the
+model, which is not built yet. A dash means the run gave no figure there; the open list says why.
+Only a SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0113 V | 0.018 V | 1.0077 V | met at tt and ff_hot, open at ss_cold |
-| Box TC after trim, -40 to 125 C (25 ppm/C, extracted core) | 1.32 ppm/C | 32.9 ppm/C | 0.96 ppm/C | open (no extracted core, ss_cold) |
-| Best code and its VREF at tt (tc bench, code forced) | code 0, 1.01135 V, 1.32 ppm/C | | | |
-| VREF after trim minus target (±3 mV), nominal runs | +0.35 mV | +0.57 mV | +0.70 mV | open (mismatch run incomplete) |
-| Trim span down / up at 27 C (40 mV each) | 49.2 / 47.7 mV | - (no operating point) | 50.0 / 48.5 mV | open at ss_cold |
-| Largest trim step at 27 C (2.0 mV) | 1.54 mV | - (no operating point) | 1.57 mV | open at ss_cold |
-| PSRR, lowest from DC to 10 kHz (50 dB) | 20.6 dB | 18.4 dB | 22.4 dB | open |
-| PSRR at 1 MHz (30 dB, stretch) | 31.6 dB | 30.9 dB | 30.5 dB | printed |
-| Start-up, 10 us ramp: core / bias within 1% (100 us) | 13.5 / 9.6 us | 62.8 / 61.1 us | - | open at ff_hot |
-| Start-up, 1 ms ramp: core within 1% (100 us) | 91.3 us | 0.75 us | - | open at ff_hot |
-| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0009% | 0.0003% | - | open at ff_hot |
-| Largest npn V_CE, start-up included (1.2 V) | 0.76 V | 0.84 V | - | open at ff_hot |
-| VREF shift with the test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.006 mV | 0.025 mV | 0.003 mV | met |
-| Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.003 mV (core not started) | 0.016 mV | met |
-| Supply current, 3.3 V, 27 C (80 uA) | 50.0 uA | | | met |
-| Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 58.8 / 58.8 deg | 60.0 / 60.0 deg | 54.6 / 54.6 deg | met |
-| Phase margin of the summer loop, 2 pF / 30 pF (45 deg) | 63.9 / 63.8 deg | 66.4 / 66.3 deg | 62.3 / 62.2 deg | met |
-| Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | 93.5 / 74.9 deg | 89.1 / 68.9 deg | met |
+| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0161 V | 1.0191 V | 1.0125 V | met |
+| Box TC after trim, -40 to 125 C (25 ppm/C) | 5.34 ppm/C | 7.45 ppm/C | 5.49 ppm/C | met |
+| Worst box TC over the mismatch run (50 ppm/C) | 18.96 ppm/C, 24 of 30 samples | | | open (6 samples give no figure) |
+| VREF after trim minus target over the mismatch run (±3 mV) | -0.77 to +1.05 mV, 24 of 30 | | | open (as above) |
+| PSRR, lowest from DC to 10 kHz (50 dB) | 69.0 dB | 70.8 dB | 61.7 dB | met |
+| PSRR at 1 MHz (30 dB, stretch) | 29.1 dB | 28.4 dB | 29.4 dB | printed |
+| Trim span down / up at 27 C (40 mV each) | 49.0 / 47.6 mV | 48.3 / 46.9 mV | 49.9 / 48.4 mV | met |
+| Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.53 mV | 1.56 mV | met |
+| Start-up, 10 us ramp: core / bias within 1% (100 us) | 12.3 / 3.7 us | 13.4 / 4.7 us | 5.4 / 1.9 us | open (ss_cold 100 us ramp gives no figure) |
+| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0001% | 0.0000% (10 us, 1 ms) | 0.013% | open (as above) |
+| VREF overshoot at start-up (10%, own row) | 34.5% (1 ms) | 29.4% (1 ms) | 26.0% (100 us) | open |
+| Largest npn V_CE, start-up included (1.2 V) | 0.69 V | 0.78 V | 0.56 V | open (as above) |
+| VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0054 mV | 0.0049 mV | 0.0164 mV | met |
+| Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.015 mV | 0.016 mV | met |
+| Supply current, 3.3 V, 27 C (80 uA) | 52.3 uA | | | met |
+| Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 73.8 / 73.8 deg | 77.5 / 77.5 deg | 68.1 / 68.1 deg | met |
+| Phase margin of the summer loop, 2 pF / 30 pF (45 deg) | 64.9 / 64.9 deg | 67.3 / 67.3 deg | 61.7 / 61.7 deg | met |
+| Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | 93.5 / 74.9 deg | 89.2 / 69.0 deg | met |
+| Drawn core alone, extracted: loop phase margin (45 deg) | signed off by bgr_core.toml, DRC 0, LVS match | | | met |
+| Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | - | - | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Model against transistors, flow slack and routing | - | - | - | not built |
 
+The faults are caught: the buffer's swapped inputs fail vref_typical (VREF 0.004 V), and the drawn
+core's LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
+schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
 ## Set-up and use
 
