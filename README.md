@@ -55,7 +55,7 @@ Only a SIGNOFF PASS is signed off.
 | Phase margin of the core loop, 2 pF / 30 pF (45 deg) | 73.8 / 73.8 deg | 77.5 / 77.5 deg | 68.1 / 68.1 deg | met |
 | Phase margin of the summer loop, 2 pF / 30 pF (45 deg) | 64.9 / 64.9 deg | 67.3 / 67.3 deg | 61.7 / 61.7 deg | met |
 | Phase margin of the buffer, 2 pF / 30 pF (45 deg) | 92.1 / 72.8 deg | 93.5 / 74.9 deg | 89.2 / 69.0 deg | met |
-| Drawn core alone, extracted: loop phase margin (45 deg) | signed off by bgr_core.toml, DRC 0, LVS match | | | met |
+| Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | 72.5 deg | 80.5 deg | 62.7 deg | met |
 | Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | - | - | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Model against transistors, flow slack and routing | - | - | - | not built |
