@@ -28,8 +28,8 @@ iprobe 0 amp dc 0 ac {iac}
 
 * kick
 * The core also has a zero-current solution, which the pseudo-transient operating point found at
-* ss_cold. As in bgr_startup, PG is pulled down by about 3 uA while the sensed current is low,
-* and the pull-down is off once the core runs, so it does not load the loop.
+* ss_cold. As in bgr_startup, the first-stage output STAGE1 is pulled up while the sensed current
+* is low, and the pull is off once the core runs, so it does not load the loop.
 xsense_p down isense vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xsense_n down isense 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 xok_p vok down vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
