@@ -141,6 +141,11 @@ VREF overshoot on slow ramps (open)
    with the 1 ms ramp the transient stops at 486 us with 'timestep too small' on a QA instance
    while VDD passes 1.46 V, so that corner gives no figure yet.
 
+   A revised V-to-I was tried on its own branch: a PMOS pass device and an NMOS-input amplifier,
+   which carry I3 to its final value from VDD near 1.45 V. Its one startup run at tt with the 1 ms
+   ramp gave an overshoot of 7.7%. It is not in the product yet, because its corners, its
+   vtoi_tb figures and the whole CI were not run on it.
+
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
    fixed-seed samples. Its command was run once, on one core instead of two, and 28 samples start
@@ -151,6 +156,41 @@ Start-up over the mismatch set (partly open)
    us, with VDD near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The
    same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
    near-zero current) is not traced yet.
+
+Operating points that end in NaN at the Q3 node (open)
+   Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
+   In samples 14 and 22 the readings transient stops about 3 us after the V_O gate closes onto the
+   meter's 10 pF, which was left at VPTAT (55 mV). V_O drops with it, the V-to-I's amplifier runs
+   to its rail (out1 at 0.05 V), and the run stops with 'timestep too small' on a Q3 unit as the
+   amplifier comes back into regulation (sample 14's deck, run by hand to 25 us). In samples 15,
+   16 and 25 the pseudo-transient operating point itself fails, and every node of sample 25 ends
+   at NaN, with a Q3 unit named first. These runs were made by hand on the CI run's decks:
+
+   - chgtol=1e-13: sample 14's readings run past the stop; sample 25's operating point still fails.
+   - reltol=1e-3, or a 10 ns step limit: sample 14 runs past the stop (50 s and 67 s).
+   - rshunt=1e12 (1 pA/V on every node): sample 14 runs past the stop, sample 25's operating point
+     still fails. A signoff sim run of the startup bench at ss_cold with the 100 us ramp and this
+     option ran through, with every start-up row met (overshoot 2.3%, settle error 0%).
+   - The Q3 units' area draw switched off (mm_ok=0) in sample 25: the operating point still fails.
+   - Nodesets of all 944 node voltages, taken from a supply-ramp transient of sample 25 (which
+     starts in 21 s and gives VREF 1.0196 V at 30 us): the operating point still ends at NaN, after
+     7.6 minutes.
+
+   A plain Newton operating point fails at the nominal part too, so the benches rely on the
+   pseudo-transient. Sample 25 starts from a ramp, so the next step is to take the tc bench's
+   27 C state from a supply ramp and to add rshunt=1e12 to the benches, then run the whole CI.
+   Neither is in the benches yet.
+
+Crossings of the ranges
+   ``make crossings`` was run once on commit ed441d7 (schematic core, the configuration
+   benches/crossings/bgr_crossings.toml, 2026-12-24, 10:36 to 11:12 UTC). The stability bench
+   met every row at all four crossings (pm_core 70.4 to 81.2 deg, pm_summer 61.3 to 67.4 deg,
+   pm_buffer 67.6 deg and up). At ss_cold_high every row was met (psrr 58.3 dB, trim spans 48.3
+   and 46.9 mV, step 1.52 mV, testload 0.004 mV). At ff_hot_low psrr (61.7 dB) and testload
+   (0.016 mV) were met and the trim bench's operating point failed. At ff_wcs and ss_bcs the
+   operating points of psrr, trim and testload failed ('Transient op failed, timestep too
+   small', a QA unit named at ss_bcs). No block was changed for them yet, so the trim bench at
+   ff_hot_low and the three benches at ff_wcs and ss_bcs give no figure.
 
 Trim, V-to-I and summer
 -----------------------
