@@ -141,10 +141,13 @@ VREF overshoot on slow ramps (open)
    with the 1 ms ramp the transient stops at 486 us with 'timestep too small' on a QA instance
    while VDD passes 1.46 V, so that corner gives no figure yet.
 
-   A revised V-to-I was tried on its own branch: a PMOS pass device and an NMOS-input amplifier,
-   which carry I3 to its final value from VDD near 1.45 V. Its one startup run at tt with the 1 ms
-   ramp gave an overshoot of 7.7%. It is not in the product yet, because its corners, its
-   vtoi_tb figures and the whole CI were not run on it.
+   A revised V-to-I was tried on a branch of its own: an NMOS-input amplifier driving a PMOS pass
+   device into R6, with its twin into Q3, which carries I3 to its final value from VDD near
+   1.45 V. Its signoff sim runs of the startup bench (extracted core, one run each) gave an
+   overshoot of 7.69% at tt, 5.88% at ff_hot and 2.63% at ss_cold with the 1 ms ramp, and 15.9%
+   at ff_hot with 100 us, where the core current runs about 30% high at VDD = 1.8 to 1.9 V. It
+   is not in the product yet, because the mismatch set, the psrr, tc and trim benches and the
+   whole CI were not run on it.
 
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
@@ -170,7 +173,12 @@ Operating points that end in NaN at the Q3 node (open)
    - reltol=1e-3, or a 10 ns step limit: sample 14 runs past the stop (50 s and 67 s).
    - rshunt=1e12 (1 pA/V on every node): sample 14 runs past the stop, sample 25's operating point
      still fails. A signoff sim run of the startup bench at ss_cold with the 100 us ramp and this
-     option ran through, with every start-up row met (overshoot 2.3%, settle error 0%).
+     option (extracted core) ran through, and its printed rows were met (overshoot 2.3%, settle
+     error 0%, no fall-back counted). Its waveform shows more than the rows do: the core chain
+     rises to 0.094 V at VDD = 2.03 V, swings to -0.106 V 0.3 us later and starts again from
+     VDD = 2.12 V, and VREF dips from 0.745 V to 0.682 V near VDD = 2.26 V before it settles.
+     This happens below the 3.0 V supply range and before the core reaches 90% of its final
+     current, where the bench's fall-back count starts, so the count does not see it.
    - The Q3 units' area draw switched off (mm_ok=0) in sample 25: the operating point still fails.
    - Nodesets of all 944 node voltages, taken from a supply-ramp transient of sample 25 (which
      starts in 21 s and gives VREF 1.0196 V at 30 us): the operating point still ends at NaN, after
