@@ -16,8 +16,8 @@ vvo vo_source 0 dc {vo}
 rvo vo_source v_o 100k
 xw_vo v_o 0 cparasitic c=30f
 
-* block on its own supply meter, its loop opened by a Tian probe between the follower source
-* and the amplifier input
+* block on its own supply meter, its loop opened by a Tian probe between the pass device's drain
+* (R6) and the amplifier input
 vidd vdd vdd_vtoi dc 0
 xvtoi vdd_vtoi 0 en v_o ib_vtoi i3_out vc vfb bgr_vtoi
 vprobe vc vfb dc 0 ac {vac}
@@ -84,24 +84,20 @@ xrr_36 rr_35 0 0 rppd w=1u l=50u b=0
 .control
 * operating point at the corner's temperature, for the headroom figures
 op
-let vsd_pair = v(xvtoi.tail) - v(xvtoi.out1)
-let vsd_tail = v(vdd) - v(xvtoi.tail)
+let vds_tail = v(xvtoi.tail)
+let vds_pair = v(xvtoi.c2) - v(xvtoi.tail)
 let vsd_load = v(vdd) - v(xvtoi.g)
-let vds_follower = v(xvtoi.nd) - v(vc)
-let vsd_mirror = v(vdd) - v(xvtoi.xa)
-let vsd_mirror_cascode = v(xvtoi.xa) - v(xvtoi.ga)
+let vsd_pass = v(vdd) - v(xvtoi.xp)
+let vsd_pass_cascode = v(xvtoi.xp) - v(vc)
 let vsd_out = v(vdd) - v(xvtoi.xo)
 let vsd_out_cascode = v(xvtoi.xo) - v(vbe3)
-let vds_stage2 = v(xvtoi.g)
-echo "vtoi_vsd_pair_v = $&vsd_pair"
-echo "vtoi_vsd_tail_v = $&vsd_tail"
+echo "vtoi_vds_tail_v = $&vds_tail"
+echo "vtoi_vds_pair_v = $&vds_pair"
 echo "vtoi_vsd_load_v = $&vsd_load"
-echo "vtoi_vds_follower_v = $&vds_follower"
-echo "vtoi_vsd_mirror_v = $&vsd_mirror"
-echo "vtoi_vsd_mirror_cascode_v = $&vsd_mirror_cascode"
+echo "vtoi_vsd_pass_v = $&vsd_pass"
+echo "vtoi_vsd_pass_cascode_v = $&vsd_pass_cascode"
 echo "vtoi_vsd_out_v = $&vsd_out"
 echo "vtoi_vsd_out_cascode_v = $&vsd_out_cascode"
-echo "vtoi_vds_stage2_v = $&vds_stage2"
 let idd_vtoi = i(vidd) * 1e6
 echo "vtoi_idd_ua = $&idd_vtoi"
 

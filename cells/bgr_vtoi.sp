@@ -1,32 +1,39 @@
-* V_O forced across R6, the follower current mirrored into Q3
+* V_O forced across R6 by an NMOS-input amplifier and a PMOS pass device; the pass device's
+* twin copies its current into Q3. Every path from VDD to ground holds at most a PMOS, its
+* low-voltage cascode and R6 or Q3, so I3 reaches its final value from VDD near 1.4 V at tt.
 .subckt bgr_vtoi VDD VSS EN V_O IB VBE3 VC VFB
 
 * enable
 XMEP enb EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; logic inverter
 XMEN enb EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
-* bias from IB, 0.5 uA per finger
+* bias from IB, 0.5 uA per finger; V_SG of the diode (about 1.0 V) also sets the cascode gates
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=4u ng=4  ; 2 uA diode
-XMT tail IB VDD VDD sg13_hv_pmos w=4u l=4u ng=4  ; 2 uA tail
-XMPL g IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA second-stage load
+XMBN nb IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the NMOS diode
+XMND nb nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; tail reference, same density as the tail
+XMT tail nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; 1 uA tail, about 0.2 V of V_DS sat
+XMBC nc IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the cascode bias diode
+XMNC nc nc nm VSS sg13_hv_nmos w=2u l=4u ng=1  ; two diodes, near 1.6 V, so the pair keeps about 0.4 V of V_DS
+XMNM nm nm VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
-* input pair, well at the tail
-XM1 d1 VFB tail tail sg13_hv_pmos w=20u l=2u ng=2  ; near weak inversion, tail stays 1.2 V below VDD at ss_cold
-XM2 out1 V_O tail tail sg13_hv_pmos w=20u l=2u ng=2  ; 40 um2, 0.7 mV sigma is 0.07% of I3
-XML1 d1 d1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; about 0.2 V overdrive, out1 near 0.7 V
-XML2 out1 d1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* NMOS input pair: its gates near 1.0 V leave the tail about 0.4 V, so no headroom is taken from VDD
+XM1 c1 VFB tail VSS sg13_hv_nmos w=20u l=2u ng=2  ; weak inversion, 40 um2, 1.1 mV sigma is 0.1% of I3
+XM2 c2 V_O tail VSS sg13_hv_nmos w=20u l=2u ng=2
+XMC1 d1 nc c1 VSS sg13_hv_nmos w=10u l=1u ng=1  ; cascodes, their sources the low-impedance nodes that take Cc
+XMC2 g nc c2 VSS sg13_hv_nmos w=10u l=1u ng=1
+XML1 d1 d1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; 0.5 uA at the pass device's current density, so g sits at its V_SG
+XML2 g d1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
-* second stage
-XM5 g out1 VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; same density as the load, no systematic offset
-XCC cz out1 cap_cmim w=37u l=37u  ; 2 pF Miller
-XRZ1 g rz1 VSS rppd w=1u l=50u b=0  ; 65 kohm, zero into the left half plane
-XRZ2 rz1 rz2 VSS rppd w=1u l=50u b=0
-XRZ3 rz2 rz3 VSS rppd w=1u l=50u b=0
-XRZ4 rz3 rz4 VSS rppd w=1u l=50u b=0
-XRZ5 rz4 cz VSS rppd w=1u l=50u b=0
+* Miller compensation from VC into the cascode source c2 (current buffer): c2 is ground
+* referenced, so Cc carries no supply ripple into the pass device's current and I3
+XCC c2 VC cap_cmim w=37u l=37u  ; 2 pF, loop crossing near 1 MHz
+XCG g VDD cap_cmim w=26u l=26u  ; 1 pF: lowers the loop gain past the buffer zero (gain margin), and g follows VDD at 1 MHz
 
-* follower, VC across R6
-XMN nd g VC VSS sg13_hv_nmos w=10u l=1u ng=2  ; 1/gm near 15 kohm keeps the VC pole above 10 MHz
+* pass device into R6, and its twin into Q3, both with a low-voltage cascode on IB
+XMP xp g VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; 32 um2 for matching with MO
+XMCP VC IB xp VDD sg13_hv_pmos w=16u l=1u ng=2  ; low V_SG, so MP keeps about 0.25 V
+XMO xo g VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; I3 out, 1:1
+XMCO VBE3 IB xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCP, so MO sees the V_SD of MP
 XR6_1 VC r6_1 VSS rppd w=1u l=50u b=0  ; 36 units, about 470 kohm, V_REF - V_O near +20 mV
 XR6_2 r6_1 r6_2 VSS rppd w=1u l=50u b=0
 XR6_3 r6_2 r6_3 VSS rppd w=1u l=50u b=0
@@ -64,27 +71,18 @@ XR6_34 r6_33 r6_34 VSS rppd w=1u l=50u b=0
 XR6_35 r6_34 r6_35 VSS rppd w=1u l=50u b=0
 XR6_36 r6_35 VSS VSS rppd w=1u l=50u b=0
 
-* cascoded mirror into Q3
-* The triode PMOS between the mirror gates sets the cascode gate about 0.3 V
-* below the mirror gate, which keeps both cascodes in saturation without a
-* separate bias branch.
-XMR nd enb ga VDD sg13_hv_pmos w=1u l=4.5u ng=1  ; 0.3 V at 2 uA at ss_cold, where 9 um starved the follower
-XMA xa ga VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; follower current in, 32 um2 for matching
-XMCA ga nd xa VDD sg13_hv_pmos w=16u l=1u ng=2  ; low V_SG, so MA keeps 0.3 V
-XMO xo ga VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; I3 out, 1:1
-XMCO VBE3 nd xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCA, so MO sees the V_DS of MA
-
-* power down
+* power down: IB and g to VDD turn off the bias, the cascodes and the pass device, nb to ground the tail
 XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; small switches, rail-to-rail gates
-XMS2 ga EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMS3 g enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMS2 g EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMS3 nb enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 XCW1 tail VSS cparasitic c=3f
 XCW2 d1 VSS cparasitic c=3f
-XCW3 out1 VSS cparasitic c=3f
-XCW4 g VSS cparasitic c=3f
+XCW3 g VSS cparasitic c=3f
+XCW8 c2 VSS cparasitic c=3f
+XCW9 nc VSS cparasitic c=3f
+XCW4 xp VSS cparasitic c=3f
 XCW5 VC VSS cparasitic c=3f
-XCW6 nd VSS cparasitic c=3f
-XCW7 ga VSS cparasitic c=3f
+XCW6 xo VSS cparasitic c=3f
+XCW7 nb VSS cparasitic c=3f
 .ends bgr_vtoi
-

@@ -15,8 +15,8 @@ I_PTAT = dV_BE / R1, about 4 uA per leg at 27 C. Its op-amp is a folded cascode 
 PMOS input pair in weak inversion and a PMOS output stage from VDD, so the mirror gate PG follows
 the supply above the loop bandwidth. A cascoded PMOS mirror drives one I_PTAT through the trim
 chain R_O into Q2 (four units), so V_O = V_BE2 + I_PTAT·R_O(k). The V-to-I converter forces V_O
-across the rppd resistor R6 with an amplifier and an NMOS follower, and a cascoded mirror copies
-the follower current I3 into Q3 (four units). Because R1 and R6 are both rppd, their temperature
+across the rppd resistor R6 with an NMOS-input amplifier and a PMOS pass device, and the pass
+device's cascoded twin copies its current I3 into Q3 (four units). Because R1 and R6 are both rppd, their temperature
 coefficient cancels in I_PTAT/I3 and the difference V_BE2 − V_BE3 is mainly V_T·ln T. The summer
 adds G·(V_BE2 − V_BE3) to V_O with G = 1.1, set by the 11:10 ratio of its two degenerated PMOS
 pairs, and this cancels the T·ln T curvature of V_BE2. The unity-gain buffer drives VREF. The core

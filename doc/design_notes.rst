@@ -125,21 +125,70 @@ Slow op-amp wake-up
    startup bench counts a fall-back only after the core current has reached 90% of its final
    value.
 
-VREF overshoot on slow ramps (open)
+VREF overshoot on slow ramps (partly open)
    With 100 us and 1 ms ramps the start-up releases while VDD is near 1.2 V, and the core
-   regulates from about 1.8 V on, with its current 4% above final at most. VREF still overshoots,
-   because V_BE3 lags. At tt with the 1 ms ramp V_BE3 is 0.581 V at VDD = 1.85 V against 0.659 V
-   at the end, so the summer adds G times an extra 78 mV and VREF peaks at 1.217 V. I3 of
-   bgr_vtoi only reaches its final value once VDD passes about 2.6 V. A two-diode clamp on V_SG of
-   M0 was tried and changed the peak from 27.5% to 26.9%, so it was not kept. The startup bench
-   gives 27.5% at tt with the 1 ms ramp and 23.1% and 12.8% at ff_hot with the 100 us and 1 ms
-   ramps, all while VDD is below 2.6 V, against 10% at most. The startup bench prints the
-   overshoot for the row startup_overshoot instead of failing the run, so the other start-up
-   figures of those ramps still count. With the extracted core (CI run of commit e995226) the
-   overshoot is 34.5% at tt and 22.2% at ff_hot with the 1 ms ramp, 26.0% at ff_hot with 100 us
-   and 29.4% at ss_cold with 1 ms. At ss_cold
-   with the 1 ms ramp the transient stops at 486 us with 'timestep too small' on a QA instance
-   while VDD passes 1.46 V, so that corner gives no figure yet.
+   regulates from about 1.8 V on. With the extracted core (CI run of commit e995226, and again
+   fec42e5) the startup bench gave 34.5% at tt and 22.2% at ff_hot with the 1 ms ramp, 26.0% at
+   ff_hot with 100 us and 29.4% at ss_cold with 1 ms, against 10% at most; the 10 us ramp met it
+   everywhere. The startup bench prints the overshoot for the row startup_overshoot instead of
+   failing the run, so the other start-up figures of those ramps still count.
+
+   Cause in bgr_vtoi. At tt with the 1 ms ramp (signoff sim, work tree of ed441d7) V_BE3 was
+   0.575 V at VDD = 1.8 V against 0.649 V final, I3 0.13 uA against 2.14 uA, and VREF peaked at
+   1.366 V at VDD = 1.93 V: the summer output VREF_I sat near VDD (1.79 V at VDD = 1.8 V) while
+   V_BE2 - V_BE3 was four times its final value, and came into regulation only at VDD = 2.0 V.
+   A DC sweep of VDD on benches/vtoi_tb.sp (ideal 2 uA bias, V_O = 0.995 V) showed I3 final only
+   above VDD = 2.85 V and 6% of final at 1.8 V. The limit was the follower's drain path: the
+   triode PMOS between the mirror gates has its gate at ground and its source at VDD - V_SG(MA),
+   so its drive falls with VDD and it starved the follower (0.13 uA at VDD = 1.8 V with the
+   amplifier output at VDD), while the follower itself needs V_C + V_GS (about 1.9 V) on its gate.
+
+   Attempt 1 (kept in outline): a PMOS pass device. bgr_vtoi now has an NMOS input pair (gates
+   near 1.0 V, tail near 0.35 V, so the pair takes no headroom from VDD) with a PMOS mirror load,
+   whose output g drives the gates of a PMOS pass device MP into R6 and of its twin MO into Q3,
+   each with a low-voltage cascode whose gate is the IB diode (V_SD of MP and MO about 0.22 V at
+   tt). The sweep then gave I3 final from 3.6 V down to 1.45 V, and the loop ran. Its Miller
+   capacitor from g to V_C carried the supply ripple (g follows VDD, V_C does not) into the pass
+   device's current but not into MO's, so vtoi_tb gave only 56.7 dB at 10 kHz against 86.7 dB
+   before. Not kept in that form.
+
+   Attempt 2: the compensation capacitor (2 pF) runs from V_C into the source c2 of an NMOS
+   cascode on M2's drain (current-buffer compensation). c2 is ground referenced, so Cc carries no
+   supply ripple. The cascode gates (nc) come from a 1 uA stack of two NMOS diodes (about 1.8 V).
+   vtoi_tb at tt: 100 dB at 10 kHz, 90 dB loop gain at DC and 100 deg by the bench's figure, but
+   the buffer's zero near the crossing keeps the loop gain flat near -5 dB from 3 to 10 MHz, and
+   the phase passes -180 deg near 12 MHz with only about 6.5 dB of gain margin. A 65 kohm series
+   resistor with Cc made it worse (23 deg).
+
+   Attempt 3 (the cell): as attempt 2 with 1 pF from g to VDD. Gain margin about 8.6 dB at tt,
+   8.3 dB at ss_cold and 8.7 dB at ff_hot (phase -180 deg near 5.5 MHz), and g follows VDD at high
+   frequency. vtoi_tb (ngspice on the kit's corner .lib lines, as signoff's header):
+
+   ========  ======  ======  ==========  ======  =========  ==========  =======
+   Corner    PM deg  fc MHz  loop DC dB  PSRR    I3 error   I3 at 27 C  IDD uA
+                                         10 kHz  max %      uA
+   ========  ======  ======  ==========  ======  =========  ==========  =======
+   tt        70.4    1.00    90.4        100.3   0.011      2.1401      9.27
+   ss_cold   68.9    1.09    --          99.8    0.007      1.9464      8.90
+   ff_hot    72.0    0.86    --          92.1    0.024      2.3766      9.67
+   ========  ======  ======  ==========  ======  =========  ==========  =======
+
+   I3 at 27 C at tt moved from 2.13999 to 2.14008 uA (+0.004%), so V_REF - V_O (+19 mV at tt)
+   stays; the summer error at 27 C is 0.005 mV as before. The headroom figures at tt: tail
+   0.35 V, MP and MO 0.22 V (0.20 V at ss_cold, 0.26 V at ff_hot), the cascodes 2.1 and 2.4 V.
+   The startup bench (signoff sim, extracted core) now gives 7.69% at tt with the 1 ms ramp
+   (build/su_new_tt_1m), 5.88% at ff_hot with 1 ms (build/su_new_ff_1m) and 15.9% at ff_hot with
+   100 us (build/su_new_ff_100u). At tt V_BE3 is within 1 mV of final from VDD = 1.84 V on; the
+   peak (1.094 V at VDD = 1.84 V) comes with V_O 5% above final and the summer still 21 mV off.
+   At ff_hot with 100 us V_BE3 is final from VDD = 1.7 V, but the core current runs 30% above its
+   final value at VDD = 1.8 to 1.9 V (0.666 V across the chain against 0.511 V), and VREF peaks at
+   1.166 V: the rest of that overshoot is the core's, not the V-to-I's, and stays open.
+   At ss_cold with the 1 ms ramp the run now goes through and gives 2.63% (build/su_new_ss_1m).
+   The 10 us ramp at tt gives 0.007% (build/su_new_tt_10u); the 10 us ramp at the other corners
+   and the mismatch set were not rerun with this cell.
+   The stress bench at ff_hot counts six bgr_vtoi devices in the EN-low state (IB at VDD on the
+   gates of XMBN, XMBC, XMCP and XMCO over grounded drains; nc low under g at VDD on XMC1 and
+   XMC2), with 3.4 to 3.6 V gate-drain, beside 31 such devices of the other blocks.
 
    A revised V-to-I was tried on a branch of its own: an NMOS-input amplifier driving a PMOS pass
    device into R6, with its twin into Q3, which carries I3 to its final value from VDD near

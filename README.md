@@ -13,7 +13,7 @@ synthesisable SystemVerilog run inside ngspice through d_cosim under Icarus.
  bgr_startup --> STAGE1 pull-up, STUP kick      VOK --> bgr_dnshift --> bgr_ctrl --> READY
  bgr_core: bgr_kuijk, drawn (bgr_opamp, QA x2, QB x16, R1, R2A, R2B) --> IPTAT_O --> bgr_trim --> V_O
            Q2 x4 at VBE2 (bottom of the trim chain), Q3 x4 at VBE3, MT --> R_T --> VPTAT
- V_O --> bgr_vtoi (amplifier, follower onto R6, cascoded mirror) --> I3 into Q3
+ V_O --> bgr_vtoi (amplifier, PMOS pass device into R6, its twin) --> I3 into Q3
  VBE2, VBE3, V_O --> bgr_summer --> VREF_I --> bgr_buffer --> VREF
  V_O, VPTAT, VREF --> bgr_testmux --> ATEST      (selects from bgr_ctrl through bgr_lvlshift)
  EN, TRIM[5:0]: static VDD-level pins
