@@ -39,27 +39,22 @@ def circuit():
     ])
 
 
-# Pseudo-transient settings for a fresh operating point, tried in turn; the first one serves
-# nearly always, and the others only change its step and ramp.
-OPTRAN = ["optran 1 1 1 50n 100u 20u", "optran 1 1 1 30n 150u 40u", "optran 1 1 1 80n 100u 10u"]
+# Pseudo-transient start for a fresh operating point. Two other step and ramp settings were
+# once tried in turn after a failure; over the CI run of commit fec42e5 and a 30-sample run of
+# the pass-device V-to-I no sample needed them, and each failing sample spent minutes in them.
+OPTRAN = "optran 1 1 1 50n 100u 20u"
 
 
 def run(folder, name, control):
-    for attempt, optran in enumerate(OPTRAN):
-        deck = folder / f"{name}.sp"
-        deck.write_text(circuit() + f"\n.control\n{optran}\n" + control + "\n.endc\n.end\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-        text = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(text)
-        # singular-matrix warnings come from ngspice's gmin stepping and are no failure by themselves
-        failed = done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small)", text, re.I)
-        if not failed:
-            if attempt:
-                print(f"note: {name} needed pseudo-transient setting {attempt + 1}", file=sys.stderr)
-            return done.stdout
-        if "Transient op failed" not in text:
-            break
-    sys.exit(f"tc: ngspice failed in {name}, see {folder / (name + '.log')}")
+    deck = folder / f"{name}.sp"
+    deck.write_text(circuit() + f"\n.control\n{OPTRAN}\n" + control + "\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    # singular-matrix warnings come from ngspice's gmin stepping and are no failure by themselves
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small)", text, re.I):
+        sys.exit(f"tc: ngspice failed in {name}, see {deck.with_suffix('.log')}")
+    return done.stdout
 
 
 def values(text, name):
@@ -78,10 +73,11 @@ def read_at_27(folder, code):
     # VPTAT first, then V_O, so that the pin sits near VREF when the VREF gate closes: closing it
     # onto the meter's 10 pF at VPTAT pulled VREF down to 0.58 V and stopped the run in some samples
     windows = {"v_ptat": (15e-6, 20e-6), "v_o": (35e-6, 40e-6), "v_ref": (55e-6, 60e-6)}
+    # VREF before trim comes from the transient's first microsecond, before any gate closes
     lines = [f"alterparam code={code}", "alterparam ton1=1u", "alterparam toff1=20u", "alterparam ton0=21u",
              "alterparam toff0=40u", "alterparam ton2=41u", "alterparam toff2=60u", "alterparam tmeter=41u",
-             "reset", "option temp=27", "op", "let vref_true = v(vref)", "echo vref_true = $&vref_true",
-             "tran 0.1u 60u 0 0.05u", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)"]
+             "reset", "option temp=27", "tran 0.1u 60u 0 0.05u", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
+             "meas tran vref_true avg v(vref) from=0.2u to=0.9u"]
     for name, (start, stop) in windows.items():
         lines += [f"meas tran {name} avg v(atest) from={start} to={stop}", f"meas tran chain_{name} min chain from={start} to={stop}"]
     text = run(folder, f"readings_{code}", "\n".join(lines))
