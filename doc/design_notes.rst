@@ -332,18 +332,19 @@ Trim chain re-centred
    The trim bench gives k_v = 0.971 at tt and ff_hot (VREF span over V_O span), so K_V is 0.971, and
    R_LSB/R_T did not move.
 
-First point of a temperature sweep (open)
-   At tt the tc bench's sweep at the best code (-1) gives 5.3 ppm/C against the 2.3 ppm/C that
-   the sweeps at -16 and +15 predict. The fresh operating point at 27 C reads 1.01458 V, and the
-   first steps of the two sweeps jump to 1.01494 V at 26 C and 1.01423 V at 28 C, after which
-   both run smoothly. A fresh operating point at 26 C gives 1.01458 V again, so the fresh points
-   agree with each other and each sweep leaves them for a second solution in its first step. In
-   that step the core's PTAT drop grows by only 73% of the following steps (in 1 K and in 5 K
-   steps alike). The V-to-I and summer follow the core there. A deck that ran op at 26 C and then
-   its dc temp sweep from 26 to 24 C stepped smoothly from the fresh point (1.014581, 1.014578,
-   1.014576 V), so running op before each sweep is the first thing to try in the tc bench. The
-   cause has not been traced further, and the box TC after trim carries the jump (6.0 ppm/C at
-   code 0).
+First point of a temperature sweep
+   With the follower V-to-I the tc bench's sweep at the best code (-1) gave 5.3 ppm/C at tt
+   against the 2.3 ppm/C that the sweeps at -16 and +15 predicted. The fresh operating point at
+   27 C read 1.01458 V, and the first steps of the two sweeps jumped to 1.01494 V at 26 C and
+   1.01423 V at 28 C, after which both ran smoothly. In that step the core's PTAT drop grew by
+   only 73% of the following steps, and the V-to-I and summer followed the core.
+
+   With the pass-device V-to-I the jump is gone (signoff sim of the tc bench at tt, commit
+   6f6e2bc). At code 0 the box TC is 5.36 ppm/C with or without the 27 C point, and at the best
+   code (-1) it is 2.08 ppm/C with it and 2.06 ppm/C without it, where the sweeps at -16 and +15
+   predict 2.11 ppm/C. The fresh 27 C point lies 0.035 mV above the line through its neighbours,
+   which is the curvature of VREF near its peak. The jump was traced no further, because the
+   circuit it came from is no longer in the design.
 
 tc and trim benches apart at ss_cold
    The tc bench read 1.024 V at code 0 and 27 C at ss_cold, and the trim bench 0.985 V. The tc
