@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from bgr import measure, trim  # noqa: E402
 
-# Steps of at most 5 K that start at 27 C and land on both ends: 14 steps down, 20 up
-SWEEPS = (("down", -40, 14), ("up", 125, 20))
+# One sweep down from 125 C in 1 K steps, which lands on 27 C and on both ends
+SWEEP_START, SWEEP_STOP, SWEEP_STEP = 125, -40, -1
 CHAIN_DROP_MIN = 0.2   # V across the R_O chain; below it the core has no PTAT current
 
 # ATEST meters: V_O and VPTAT are read with 100 Mohm and 10 pF, VREF with 1 Mohm switched in beside them
@@ -44,8 +44,13 @@ def circuit():
 # the pass-device V-to-I no sample needed them, and each failing sample spent minutes in them.
 OPTRAN = "optran 1 1 1 50n 100u 20u"
 
+# Step limits of the readings transient, the second only after a stop. In one mismatch sample the
+# Q3 units stopped the 50 ns run with 'timestep too small' 4.7 us after the supply ramp, and the
+# 20 ns run went through.
+READING_STEPS = ("0.05u", "0.02u")
 
-def run(folder, name, control):
+
+def run(folder, name, control, retry_on_step=False):
     deck = folder / f"{name}.sp"
     deck.write_text(circuit() + f"\n.control\n{OPTRAN}\n" + control + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
@@ -53,6 +58,8 @@ def run(folder, name, control):
     (folder / f"{name}.log").write_text(text)
     # singular-matrix warnings come from ngspice's gmin stepping and are no failure by themselves
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small)", text, re.I):
+        if retry_on_step and re.search(r"Timestep too small", text, re.I):
+            return None
         sys.exit(f"tc: ngspice failed in {name}, see {deck.with_suffix('.log')}")
     return done.stdout
 
@@ -65,56 +72,59 @@ def values(text, name):
 
 
 def read_at_27(folder, code):
-    """The three test-pin readings at 27 C, taken as a tester does: each selection held 20 us.
+    """The three test-pin readings at 27 C, taken as a tester does after power-up.
 
-    The step is held to 50 ns: with 0.5 us the extracted core's Q3 units stopped the run with
-    'timestep too small' 0.9 us after the VREF gate closed onto the meter.
+    VDD ramps from 0 V over 10 us with every node starting at 0 V, so no DC operating point is
+    needed, and the part rests until 40 us before the first selection. Each selection is held
+    for 15 to 20 us, about what V_O needs after the meter's 10 pF kicks it. The step is held to 50 ns
+    or less: with 0.5 us the extracted core's Q3 units stopped the run with 'timestep too small'
+    0.9 us after the VREF gate closed onto the meter.
     """
     # VPTAT first, then V_O, so that the pin sits near VREF when the VREF gate closes: closing it
     # onto the meter's 10 pF at VPTAT pulled VREF down to 0.58 V and stopped the run in some samples
-    windows = {"v_ptat": (15e-6, 20e-6), "v_o": (35e-6, 40e-6), "v_ref": (55e-6, 60e-6)}
-    # VREF before trim comes from the transient's first microsecond, before any gate closes
-    lines = [f"alterparam code={code}", "alterparam ton1=1u", "alterparam toff1=20u", "alterparam ton0=21u",
-             "alterparam toff0=40u", "alterparam ton2=41u", "alterparam toff2=60u", "alterparam tmeter=41u",
-             "reset", "option temp=27", "tran 0.1u 60u 0 0.05u", "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
-             "meas tran vref_true avg v(vref) from=0.2u to=0.9u"]
-    for name, (start, stop) in windows.items():
-        lines += [f"meas tran {name} avg v(atest) from={start} to={stop}", f"meas tran chain_{name} min chain from={start} to={stop}"]
-    text = run(folder, f"readings_{code}", "\n".join(lines))
+    windows = {"v_ptat": (60e-6, 65e-6), "v_o": (81e-6, 86e-6), "v_ref": (100e-6, 105e-6)}
+    for step in READING_STEPS:
+        lines = [f"alterparam code={code}", "alterparam ramp=1", "alterparam tramp=10u",
+                 "alterparam ton1=50u", "alterparam toff1=65u", "alterparam ton0=66u", "alterparam toff0=86u",
+                 "alterparam ton2=87u", "alterparam toff2=105u", "alterparam tmeter=87u",
+                 "reset", "option temp=27", f"tran 0.1u 105u 0 {step} uic",
+                 "let chain = v(xtop.iptat_o) - v(xtop.vbe2)",
+                 "meas tran vref_true avg v(vref) from=40u to=49u", "meas tran chain_rest min chain from=40u to=49u"]
+        for name, (start, stop) in windows.items():
+            lines += [f"meas tran {name} avg v(atest) from={start} to={stop}",
+                      f"meas tran chain_{name} min chain from={start} to={stop}"]
+        name = f"readings_{code}" if step == READING_STEPS[0] else f"readings_{code}_step_{step}"
+        text = run(folder, name, "\n".join(lines), retry_on_step=step != READING_STEPS[-1])
+        if text is not None:
+            break
+        print(f"note: the readings stopped with 'timestep too small' at a {step} step limit", file=sys.stderr)
     # The meter's own 10 pF kicks V_O as each gate closes, so the core is judged in the reading windows.
-    if min(values(text, f"chain_{name}")[0] for name in windows) < CHAIN_DROP_MIN:
+    if min(values(text, f"chain_{name}")[0] for name in [*windows, "rest"]) < CHAIN_DROP_MIN:
         sys.exit("tc: no PTAT current while reading at 27 C")
     return {name: values(text, name)[0] for name in windows} | {"vref_true": values(text, "vref_true")[0]}
 
 
 def sweep(folder, code):
-    """VREF from -40 to 125 C at one code, from two DC sweeps that start at 27 C and step away.
+    """VREF from 125 to -40 C at one code, in one DC sweep.
 
-    Only the first point of each sweep needs a fresh operating point; the rest follow it.
+    Only the 125 C point needs a fresh operating point, and 27 C is reached by stepping.
     """
-    tables = []
-    for name, stop, steps in SWEEPS:
-        step = (stop - 27) / steps
-        control = "\n".join([
-            f"alterparam code={code}", "reset", f"dc temp 27 {stop} {step:.12g}",
-            "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "set height=1000000",
-            f"print v(vref) chain > sweep_{name}.txt"])
-        run(folder, f"sweep_{name}_{code}", control)
-        rows = []
-        for line in (folder / f"sweep_{name}.txt").read_text().splitlines():
-            words = line.split()
-            if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
-                rows.append([float(word) for word in words[1:]])
-        table = np.array(rows)
-        count = steps + 1
-        if table.shape != (count, 3) or abs(table[0, 0] - 27) > 1e-6 or abs(table[-1, 0] - stop) > 1e-3:
-            sys.exit(f"tc: the {name} sweep at code {code} gave {len(rows)} points, not {count} from 27 to {stop} C")
-        tables.append(table)
-    table = np.concatenate(tables)
+    control = "\n".join([
+        f"alterparam code={code}", "reset", f"dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}",
+        "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "set height=1000000",
+        "print v(vref) chain > sweep.txt"])
+    run(folder, f"sweep_{code}", control)
+    rows = []
+    for line in (folder / "sweep.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and re.fullmatch(r"\d+", words[0]):
+            rows.append([float(word) for word in words[1:]])
+    table = np.array(rows)
+    count = round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1
+    if table.shape != (count, 3) or abs(table[0, 0] - SWEEP_START) > 1e-6 or abs(table[-1, 0] - SWEEP_STOP) > 1e-6:
+        sys.exit(f"tc: the sweep at code {code} gave {len(rows)} points, not {count} from {SWEEP_START} to {SWEEP_STOP} C")
     if table[:, 2].min() < CHAIN_DROP_MIN:
         sys.exit(f"tc: no PTAT current at code {code}, {table[table[:, 2].argmin(), 0]:g} C")
-    if abs(tables[0][0, 1] - tables[1][0, 1]) > 20e-6:
-        sys.exit(f"tc: the two sweeps at code {code} start from different states at 27 C")
     return table[:, 0], table[:, 1]
 
 
