@@ -209,7 +209,7 @@ Start-up over the mismatch set (partly open)
    same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
    near-zero current) is not traced yet.
 
-Operating points that end in NaN at the Q3 node (open)
+Operating points that end in NaN at the Q3 node (partly open)
    Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
    In samples 14 and 22 the readings transient stops about 3 us after the V_O gate closes onto the
    meter's 10 pF, which was left at VPTAT (55 mV). V_O drops with it, the V-to-I's amplifier runs
@@ -237,6 +237,25 @@ Operating points that end in NaN at the Q3 node (open)
    pseudo-transient. Sample 25 starts from a ramp, so the next step is to take the tc bench's
    27 C state from a supply ramp and to add rshunt=1e12 to the benches, then run the whole CI.
    Neither is in the benches yet.
+
+   The tc bench now needs no operating point at 27 C. Its readings come from a transient that
+   ramps VDD from 0 V over 10 us with every node at 0 V (uic), rests until 40 us and then holds
+   each selection for 15 to 20 us, and VREF before trim is read in the rest. Its temperature
+   data come from one DC sweep from 125 C down to -40 C in 1 K steps, so only the 125 C point is
+   a fresh operating point and 27 C is reached by stepping. With the pass-device V-to-I the old
+   bench lost samples 5, 22, 25 and 29 (signoff sim of tc at tt over the 30 samples, commit
+   a5ed4bb), each with a pseudo-transient operating point at 27 C that failed. Sample 22 fails at
+   27 C also from nodesets of its converged ramp, and also along a DC sweep of VDD from 0 V,
+   while its operating point at 125 C converges at once. With the new bench all four give
+   figures (tc.py run by hand on their decks). Over the 30 samples (signoff sim of tc at tt on
+   the work tree between commits 6f6e2bc and 39355e5, sample 14 by hand with 39355e5) every
+   sample gives a figure: the worst box TC after trim is 19.87 ppm/C (sample 9), VREF after trim
+   lies within -0.65 to +0.82 mV of target, and the untrimmed VREF has a sigma of 16.2 mV.
+   Sample 14's readings stopped with 'timestep too small' on a Q3 unit 4.7 us after the ramp at
+   the 50 ns step limit, and went through at 20 ns, so the bench repeats the readings at 20 ns
+   after such a stop. At tt the readings agree with the old bench's within 1 uV, and the finer
+   temperature grid gives 5.50 ppm/C at code 0 against 5.36 ppm/C in 5 K steps. The cause of the
+   failing operating points at 27 C is not found yet.
 
 Crossings of the ranges
    ``make crossings`` was run once on commit ed441d7 (schematic core, the configuration
