@@ -179,8 +179,9 @@ runs of the tc bench with the MOS and passive corners taken apart.
    * - 14
      - CI took 42 minutes on 8 cores before the drawn core, the model and the flow.
      - serious
-     - Box TC in steps under 5 K, no fresh operating point where a sweep can go on, each bench
-       capped at 10 minutes, and the top bench on KLU with a 50 ns step limit.
+     - Box TC in 1 K steps, a grid that holds the 5 K one, in one sweep from 125 C with one fresh
+       operating point, each bench capped at 10 minutes, the top bench on KLU with a 50 ns step
+       limit, and the longest benches started first.
      - Not yet. The CI log's time (README). The CI run of commit fec42e5 took 37 minutes.
    * - 15
      - The input pair's well on VDD couples about a quarter of its 800 um2 gate capacitance into A
