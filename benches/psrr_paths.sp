@@ -33,7 +33,7 @@ vpin_rest vdd vdd_rest dc 0 ac {ac_rest}
 
 * blocks as in bgr_top
 xbias vdd_bias 0 en stup ib_core ib_vtoi ib_sum ib_buf vbn bgr_bias
-xstartup vdd_startup 0 en stup vbn stage1 isense vok bgr_startup
+xstartup vdd_startup 0 en stup vbn pg stage1 isense vok bgr_startup
 xcore vdd_core 0 en ib_core pg stage1 isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_core
 xtrim vdd_rest 0 iptat_o vbe2 v_o trim0 trim1 trim2 trim3 trim4 trim5 bgr_trim
 xvtoi vdd_vtoi 0 en v_o ib_vtoi vbe3 vtoi_c vtoi_c bgr_vtoi

@@ -22,7 +22,7 @@ rsel2 sel2 0 1k
 
 * blocks as in bgr_top
 xbias vdd 0 en stup ib_core ib_vtoi ib_sum ib_buf vbn bgr_bias
-xstartup vdd 0 en stup vbn stage1 isense vok bgr_startup
+xstartup vdd 0 en stup vbn pg stage1 isense vok bgr_startup
 xcore vdd 0 en ib_core amp pg stage1 isense iptat_o vbe2 vbe3 vptat ptest_h ptest_hb bgr_kuijk
 xtrim vdd 0 iptat_o vbe2 v_o trim0 trim1 trim2 trim3 trim4 trim5 bgr_trim
 xvtoi vdd 0 en v_o ib_vtoi vbe3 vtoi_c vtoi_c bgr_vtoi

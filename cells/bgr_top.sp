@@ -3,7 +3,7 @@
 
 * bias and start-up
 xbias VDD VSS EN STUP IB_CORE IB_VTOI IB_SUM IB_BUF VBN bgr_bias
-xstartup VDD VSS EN STUP VBN STAGE1 ISENSE VOK bgr_startup
+xstartup VDD VSS EN STUP VBN PG STAGE1 ISENSE VOK bgr_startup
 
 * PTAT core, trim chain, V-to-I
 xcore VDD VSS EN IB_CORE PG STAGE1 ISENSE IPTAT_O VBE2 VBE3 VPTAT PTEST_H PTEST_HB bgr_core
