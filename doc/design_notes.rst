@@ -71,9 +71,9 @@ Supply rejection of the core
 Start-up on the first-stage output
    With a PMOS output stage a PG pull-down would have to beat tens of microamps. The start-up
    instead holds STAGE1 near VDD while the sensed core current is low, so the output stage is off
-   and its own sink pulls PG down. It releases, and VOK rises, once the quarter-unit sense leg
-   beats a threshold sink mirrored from VBN of bgr_bias, which carries half the sense current at
-   its working point and tracks I_PTAT. The DC point left by the first cut's PG pull-down and
+   and its own sink pulls PG down. It releases once the quarter-unit sense leg beats a threshold
+   sink mirrored from VBN of bgr_bias, which carries about half the sense current at its working
+   point and tracks I_PTAT. VOK has a condition of its own (see VOK on starved legs). The DC point left by the first cut's PG pull-down and
    op-amp clamp is gone, because the pull and the clamp now act on the same node in the same
    direction.
 
@@ -125,7 +125,7 @@ Slow op-amp wake-up
    startup bench counts a fall-back only after the core current has reached 90% of its final
    value.
 
-VREF overshoot on slow ramps (partly open)
+VREF overshoot on slow ramps
    With 100 us and 1 ms ramps the start-up releases while VDD is near 1.2 V, and the core
    regulates from about 1.8 V on. With the extracted core (CI run of commit e995226, and again
    fec42e5) the startup bench gave 34.5% at tt and 22.2% at ff_hot with the 1 ms ramp, 26.0% at
@@ -182,7 +182,8 @@ VREF overshoot on slow ramps (partly open)
    peak (1.094 V at VDD = 1.84 V) comes with V_O 5% above final and the summer still 21 mV off.
    At ff_hot with 100 us V_BE3 is final from VDD = 1.7 V, but the core current runs 30% above its
    final value at VDD = 1.8 to 1.9 V (0.666 V across the chain against 0.511 V), and VREF peaks at
-   1.166 V: the rest of that overshoot is the core's, not the V-to-I's, and stays open.
+   1.166 V. That rest of the overshoot is the core's, not the V-to-I's (see Core current above its
+   final value after the legs' headroom returns).
    At ss_cold with the 1 ms ramp the run now goes through and gives 2.63% (build/su_new_ss_1m).
    The 10 us ramp at tt gives 0.007% (build/su_new_tt_10u); the 10 us ramp at the other corners
    and the mismatch set were not rerun with this cell.
@@ -190,13 +191,94 @@ VREF overshoot on slow ramps (partly open)
    gates of XMBN, XMBC, XMCP and XMCO over grounded drains; nc low under g at VDD on XMC1 and
    XMC2), with 3.4 to 3.6 V gate-drain, beside 31 such devices of the other blocks.
 
-   A revised V-to-I was tried on a branch of its own: an NMOS-input amplifier driving a PMOS pass
-   device into R6, with its twin into Q3, which carries I3 to its final value from VDD near
-   1.45 V. Its signoff sim runs of the startup bench (extracted core, one run each) gave an
-   overshoot of 7.69% at tt, 5.88% at ff_hot and 2.63% at ss_cold with the 1 ms ramp, and 15.9%
-   at ff_hot with 100 us, where the core current runs about 30% high at VDD = 1.8 to 1.9 V. It
-   is not in the product yet, because the mismatch set, the psrr, tc and trim benches and the
-   whole CI were not run on it.
+Core current above its final value after the legs' headroom returns
+   Each core leg is M0 under a PMOS cascode whose gate sits at VCASC (about 0.9 V), so the legs
+   carry their working current only once VDD passes VCASC + V_SG of the cascode + V_DSsat of M0,
+   about 1.72 V at ff_hot. Below that the op-amp sees too little current and drives PG to VSS and
+   STAGE1 to within 0.15 V of VDD. In the startup bench at ff_hot with the 100 us ramp
+   (build/su_base_ff_100u, work tree of a5ed4bb, with a copy of its deck that also records A, B,
+   the op-amp's inner nodes and the current of MO) PG sat at 0.02 V up to VDD = 1.72 V, where B
+   crossed A, and then needed about 8 us to climb the 1 V back to its working point, because it
+   moves only at the first stage's slew rate through the 2.4 pF Miller capacitor. VDD rose by
+   0.3 V in that time, the core current ran to 1.30 times its final value and VREF peaked at
+   1.166 V (15.9%). The bias and the start-up were not the cause: the bias was at 95% of its final
+   current from VDD = 1.3 V, and the start-up had released at 1.31 V.
+
+   bgr_startup now clamps the wind-up. A replica of the sense leg (2.5/5 um, gate on PG) carries
+   what the legs would carry at this PG, against three threshold units from VBN, 1.34 times the
+   sense leg's working current. Over the three corners the threshold unit carries 0.438 (ss_cold,
+   read at VDD = 2.55 V), 0.447 (tt) and 0.451 (ff_hot) of the sense leg's working current, so the
+   clamp level moves by 3% at most. The excess goes into a stacked NMOS diode, and a 4:1 stacked mirror pulls STAGE1
+   down with it, so PG stays near its working point and STAGE1 stays where the output stage
+   conducts, and the op-amp takes over as soon as the legs have headroom. With the clamp the
+   ff_hot 100 us ramp gives an overshoot of 1.26%, the core current peaking 3% above final.
+
+   A single 4/2 um mirror device leaked too much. While the clamp is off, the replica leaves the
+   threshold sinks in triode and OVER rests near 0.2 V at ff_hot, and the mirror's subthreshold
+   current into STAGE1 lowered the core current by 0.18% and VREF by 0.9 mV there. Stacking the
+   diode and the mirror took the core current back to its value without the clamp (6.128 uA in MO).
+
+VOK on starved legs
+   On the 1 ms ramp VOK rose at 0.14% of the final core current (build/su_base_tt_1m, tt). The
+   threshold was not the cause, since the bias was at 91% of its final current when VOK rose
+   (VDD = 1.19 V). The sense leg has no cascode, and its drain sits on ISENSE, so it carries what
+   M0 would carry at this PG while the cascoded legs still have no headroom. VOK now needs a second
+   condition: a leg replica in bgr_startup (the sense leg's size under a cascode at the legs'
+   density, its gate from an NMOS diode at the density of the core's cascode bias) must carry 0.6
+   of the sense leg's working current, so it starves at the same VDD as the legs. The start-up
+   pull is still released by the sense leg alone, because the core has to leave its zero state
+   while the legs are starved. VOK now rises at 0.61 to 0.77 of the final core current on every
+   ramp and corner of the table below.
+
+Start-up runs with the clamp
+   signoff sim of the startup bench, extracted core, work tree of commit e450877, one run each
+   (build/su_v2_<corner>_<ramp>):
+
+   ========  ======  ========  ========  ========  =======  =========  =========  =========
+   Corner    Ramp    Settle    Core      Bias      npn_vce  Overshoot  VOK core   Fall-backs
+                     error %   start us  start us  V        %          ratio
+   ========  ======  ========  ========  ========  =======  =========  =========  =========
+   tt        10 us   0.00001   12.96     3.75      0.685    0.008      0.701      0
+   tt        100 us  0.00001   0         0         0.686    0.034      0.657      0
+   tt        1 ms    0.0001    0         0         0.685    0.293      0.617      0
+   ss_cold   10 us   0         13.63     4.73      0.771    0          0.705      0
+   ss_cold   100 us  0         0         0         0.771    0.012      0.678      0
+   ss_cold   1 ms    0         0         0         0.771    0.277      0.630      0
+   ff_hot    10 us   0.00017   5.76      1.91      0.558    0.008      0.767      0
+   ff_hot    100 us  0.00016   0         0         0.555    1.258      0.627      0
+   ff_hot    1 ms    0.0126    0         42.88     0.554    0.247      0.611      0
+   ========  ======  ========  ========  ========  =======  =========  =========  =========
+
+   Before the clamp the 1 ms ramp gave 7.69% at tt (build/su_base_tt_1m), 5.88% at ff_hot and
+   2.63% at ss_cold. The ss_cold run with the 100 us ramp, which stopped at 101 us with 'timestep
+   too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with and without the
+   clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives 68.7 dB at 10 kHz at
+   tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop at tt
+   (build/stab_v2_tt); the stability bench was not rerun without the clamp for comparison.
+
+   At ff_hot with the 10 us ramp the core current rings after the release, from 0.90 to 0.49 of
+   its final value and back to 1.11, as it did before the clamp (a copy of the bench deck on the
+   cells of a5ed4bb). The ring stays below the 90% at which the bench starts its fall-back count,
+   but VOK, which now follows the leg replica, drops for about 1 us at the dip. This is not mended
+   yet.
+
+Chain voltage before the core starts (open)
+   At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
+   VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
+   (build/su_v2_ss_100u). The same swing shows after the 10 us ramp at ss_cold (0.187 V, then
+   -0.145 V) and at tt (0.209 V, then -0.090 V, also before the clamp), at tt with 100 us (0.153 V,
+   then -0.075 V) and at ff_hot with 10 us (0.231 V, then 0.002 V). It is not a start that falls
+   back. A copy of the bench deck that records the current of the output leg MO shows MO carrying
+   under 5 pA up to VDD = 2.0 V, and from VDD = 2.05 V the current rises once, with no dip larger
+   than 1.4% of its value at the end of that run (80 us). The swing is charge from the summer. At
+   ss_cold the bias starts only near VDD = 1.95 V, and its summer sink then lifts tail2 of the
+   summer's second pair, which is also the well of the 800 um2 PMOS whose gate is V_O, by about
+   1.1 V within about a microsecond (a copy of the deck of build/su_base_ss_100u). With MO and Q2
+   still off the chain has no DC path, so V_O and IPTAT_O follow the well up and then down as
+   tail2 settles. After the real start VREF rises to 0.74 V near VDD = 2.15 V, dips to 0.69 V and
+   then settles, which is not traced yet. The fix of the swing belongs in bgr_summer_amp or in the
+   order in which its bias arrives (the summer's sink held off until the start-up releases, then
+   turned on over some microseconds), and neither is made yet.
 
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
@@ -227,7 +309,8 @@ Operating points that end in NaN at the Q3 node (open)
      rises to 0.094 V at VDD = 2.03 V, swings to -0.106 V 0.3 us later and starts again from
      VDD = 2.12 V, and VREF dips from 0.745 V to 0.682 V near VDD = 2.26 V before it settles.
      This happens below the 3.0 V supply range and before the core reaches 90% of its final
-     current, where the bench's fall-back count starts, so the count does not see it.
+     current, where the bench's fall-back count starts, so the count does not see it. The mirror
+     carries no current during that swing (see Chain voltage before the core starts).
    - The Q3 units' area draw switched off (mm_ok=0) in sample 25: the operating point still fails.
    - Nodesets of all 944 node voltages, taken from a supply-ramp transient of sample 25 (which
      starts in 21 s and gives VREF 1.0196 V at 30 us): the operating point still ends at NaN, after

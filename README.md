@@ -10,7 +10,7 @@ synthesisable SystemVerilog run inside ngspice through d_cosim under Icarus.
 
 ```
  bgr_bias (constant gm) ----------------------------------------------> IB of every block, VBN
- bgr_startup --> STAGE1 pull-up, STUP kick      VOK --> bgr_dnshift --> bgr_ctrl --> READY
+ bgr_startup --> STAGE1 pull-up and clamp, STUP kick   VOK --> bgr_dnshift --> bgr_ctrl --> READY
  bgr_core: bgr_kuijk, drawn (bgr_opamp, QA x2, QB x16, R1, R2A, R2B) --> IPTAT_O --> bgr_trim --> V_O
            Q2 x4 at VBE2 (bottom of the trim chain), Q3 x4 at VBE3, MT --> R_T --> VPTAT
  V_O --> bgr_vtoi (amplifier, PMOS pass device into R6, its twin) --> I3 into Q3
