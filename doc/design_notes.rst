@@ -296,6 +296,15 @@ Start-up over the mismatch set (partly open)
    same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
    near-zero current) is not traced yet.
 
+   With the clamp and the leg replica (``make startup-mismatch``'s command with the output in
+   build/su_v2_mismatch, work tree of commit 859c00b, two runs at a time, 25.5 minutes) 29 samples
+   give figures and all of them are met: no start falls back, the core is within 1% of final
+   12.7 to 13.2 us after t0, the bias 3.6 to 4.0 us after t0, the settle error is 0.00001%, the
+   VREF overshoot 0.012% at most, the largest npn V_CE 0.693 V, and VOK rises at 0.63 to 0.79 of
+   the final core current. VREF at t0 + 1 ms spreads from 0.995 to 1.045 V untrimmed. Sample 20
+   stops at 15.3 us with 'timestep too small' on a Q3 unit, while its core is just starting after
+   the chain swing described under Chain voltage before the core starts, so it gives no figure.
+
 Operating points that end in NaN at the Q3 node (open)
    Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
    In samples 14 and 22 the readings transient stops about 3 us after the V_O gate closes onto the
