@@ -208,9 +208,9 @@ Core current above its final value after the legs' headroom returns
    what the legs would carry at this PG, against three threshold units from VBN, 1.34 times the
    sense leg's working current. Over the three corners the threshold unit carries 0.438 (ss_cold,
    read at VDD = 2.55 V), 0.447 (tt) and 0.451 (ff_hot) of the sense leg's working current, so the
-   clamp level moves by 3% at most. The excess goes into a stacked NMOS diode, and a 4:1 stacked mirror pulls STAGE1
-   down with it, so PG stays near its working point and STAGE1 stays where the output stage
-   conducts, and the op-amp takes over as soon as the legs have headroom. With the clamp the
+   clamp level moves by 3% at most. The excess goes into a stacked NMOS diode, and a 4:1 stacked
+   mirror pulls STAGE1 down with it, so PG stays near its working point and STAGE1 stays where the
+   output stage conducts, and the op-amp takes over as soon as the legs have headroom. With the clamp the
    ff_hot 100 us ramp gives an overshoot of 1.26%, the core current peaking 3% above final.
 
    A single 4/2 um mirror device leaked too much. While the clamp is off, the replica leaves the
@@ -250,7 +250,8 @@ Start-up runs with the clamp
    ========  ======  ========  ========  ========  =======  =========  =========  =========
 
    Before the clamp the 1 ms ramp gave 7.69% at tt (build/su_base_tt_1m), 5.88% at ff_hot and
-   2.63% at ss_cold. The ss_cold run with the 100 us ramp, which stopped at 101 us with 'timestep
+   2.63% at ss_cold (build/su_new_ff_1m and build/su_new_ss_1m, as above), and the 100 us ramp
+   15.9% at ff_hot (build/su_base_ff_100u). The ss_cold run with the 100 us ramp, which stopped at 101 us with 'timestep
    too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with and without the
    clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives 68.7 dB at 10 kHz at
    tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop at tt
@@ -281,7 +282,7 @@ Chain voltage before the core starts (open)
    1.1 V within about a microsecond (a copy of the deck of build/su_base_ss_100u). With MO and Q2
    still off the chain has no DC path, so V_O and IPTAT_O follow the well up and then down as
    tail2 settles. After the real start VREF rises to 0.74 V near VDD = 2.15 V, dips to 0.69 V and
-   then settles, which is not traced yet. The fix of the swing belongs in bgr_summer_amp or in the
+   then settles (build/su_base_ss_100u), which is not traced yet. The fix of the swing belongs in bgr_summer_amp or in the
    order in which its bias arrives (the summer's sink held off until the start-up releases, then
    turned on over some microseconds), and neither is made yet.
 
