@@ -73,9 +73,9 @@ Start-up on the first-stage output
    instead holds STAGE1 near VDD while the sensed core current is low, so the output stage is off
    and its own sink pulls PG down. It releases once the quarter-unit sense leg beats a threshold
    sink mirrored from VBN of bgr_bias, which carries about half the sense current at its working
-   point and tracks I_PTAT. VOK has a condition of its own (see VOK on starved legs). The DC point left by the first cut's PG pull-down and
-   op-amp clamp is gone, because the pull and the clamp now act on the same node in the same
-   direction.
+   point and tracks I_PTAT. VOK has a condition of its own (see VOK on starved legs). The DC point
+   left by the first cut's PG pull-down and op-amp clamp is gone, because the pull and the clamp
+   now act on the same node in the same direction.
 
    A pull all the way to VDD failed at tt after a 10 us ramp. On release STAGE1 had to fall about
    0.7 V before the output stage conducted, and the Miller capacitor dragged PG down with it, so
@@ -210,8 +210,9 @@ Core current above its final value after the legs' headroom returns
    read at VDD = 2.55 V), 0.447 (tt) and 0.451 (ff_hot) of the sense leg's working current, so the
    clamp level moves by 3% at most. The excess goes into a stacked NMOS diode, and a 4:1 stacked
    mirror pulls STAGE1 down with it, so PG stays near its working point and STAGE1 stays where the
-   output stage conducts, and the op-amp takes over as soon as the legs have headroom. With the clamp the
-   ff_hot 100 us ramp gives an overshoot of 1.26%, the core current peaking 3% above final.
+   output stage conducts, and the op-amp takes over as soon as the legs have headroom. With the
+   clamp the ff_hot 100 us ramp gives an overshoot of 1.26%, the core current peaking 3% above
+   final.
 
    A single 4/2 um mirror device leaked too much. While the clamp is off, the replica leaves the
    threshold sinks in triode and OVER rests near 0.2 V at ff_hot, and the mirror's subthreshold
@@ -249,18 +250,18 @@ Start-up runs with the clamp
    ff_hot    1 ms    0.0126    0         42.88     0.554    0.247      0.611      0
    ========  ======  ========  ========  ========  =======  =========  =========  =========
 
-   Before the clamp the 1 ms ramp gave 7.69% at tt (build/su_base_tt_1m), 5.88% at ff_hot and
-   2.63% at ss_cold (build/su_new_ff_1m and build/su_new_ss_1m, as above), and the 100 us ramp
-   15.9% at ff_hot (build/su_base_ff_100u). The ss_cold run with the 100 us ramp, which stopped at 101 us with 'timestep
-   too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with and without the
-   clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives 68.7 dB at 10 kHz at
-   tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop at tt
+   Before the clamp the 1 ms ramp gave 7.69% at tt (build/su_base_tt_1m), 5.88% at ff_hot and 2.63%
+   at ss_cold (build/su_new_ff_1m and build/su_new_ss_1m, as above), and the 100 us ramp 15.9% at
+   ff_hot (build/su_base_ff_100u). The ss_cold run with the 100 us ramp, which stopped at 101 us
+   with 'timestep too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with
+   and without the clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives
+   68.7 dB at 10 kHz at tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop at tt
    (build/stab_v2_tt) against 73.8 deg on its deck with the start-up cell of a5ed4bb, because the
    two replicas add 25 um2 of gate to PG. The idd bench at tt (build/idd_v2_tt) printed 54.6 uA
-   enabled, against 52.3 uA from the same transient with the start-up cell of a5ed4bb, but gave
-   no figure: its EN-low operating point ran into the 10-minute limit. That operating point alone,
-   run by hand on the bench's deck, had not converged after 15 minutes with either start-up cell,
-   so the stall is not from this change, and it is not traced yet.
+   enabled, against 52.3 uA from the same transient with the start-up cell of a5ed4bb, but gave no
+   figure: its EN-low operating point ran into the 10-minute limit. That operating point alone, run
+   by hand on the bench's deck, had not converged after 15 minutes with either start-up cell, so
+   the stall is not from this change, and it is not traced yet.
 
    At ff_hot with the 10 us ramp the core current rings after the release, from 0.90 to 0.49 of
    its final value and back to 1.11, as it did before the clamp (a copy of the bench deck on the
@@ -278,13 +279,13 @@ Chain voltage before the core starts (open)
    under 5 pA up to VDD = 2.0 V, and from VDD = 2.05 V the current rises once, with no dip larger
    than 1.4% of its value at the end of that run (80 us). The swing is charge from the summer. At
    ss_cold the bias starts only near VDD = 1.95 V, and its summer sink then lifts tail2 of the
-   summer's second pair, which is also the well of the 800 um2 PMOS whose gate is V_O, by about
-   1.1 V within about a microsecond (a copy of the deck of build/su_base_ss_100u). With MO and Q2
-   still off the chain has no DC path, so V_O and IPTAT_O follow the well up and then down as
-   tail2 settles. After the real start VREF rises to 0.74 V near VDD = 2.15 V, dips to 0.69 V and
-   then settles (build/su_base_ss_100u), which is not traced yet. The fix of the swing belongs in bgr_summer_amp or in the
-   order in which its bias arrives (the summer's sink held off until the start-up releases, then
-   turned on over some microseconds), and neither is made yet.
+   summer's second pair, which is also the well of the 800 um2 PMOS whose gate is V_O, by about 1.1
+   V within about a microsecond (a copy of the deck of build/su_base_ss_100u). With MO and Q2 still
+   off the chain has no DC path, so V_O and IPTAT_O follow the well up and then down as tail2
+   settles. After the real start VREF rises to 0.74 V near VDD = 2.15 V, dips to 0.69 V and then
+   settles (build/su_base_ss_100u), which is not traced yet. The fix of the swing belongs in
+   bgr_summer_amp or in the order in which its bias arrives (the summer's sink held off until the
+   start-up releases, then turned on over some microseconds), and neither is made yet.
 
 Start-up over the mismatch set (partly open)
    ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
