@@ -256,8 +256,8 @@ Start-up runs with the clamp
    with 'timestep too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with
    and without the clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives
    68.7 dB at 10 kHz at tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop
-   at tt (build/stab_v2_tt) against 73.8 deg on its deck with the start-up cell of a5ed4bb, because the
-   two replicas add 25 um2 of gate to PG. The idd bench at tt (build/idd_v2_tt) printed 54.6 uA
+   at tt (build/stab_v2_tt) against 73.8 deg on its deck with the start-up cell of a5ed4bb, because
+   the two replicas add 25 um2 of gate to PG. The idd bench at tt (build/idd_v2_tt) printed 54.6 uA
    enabled, against 52.3 uA from the same transient with the start-up cell of a5ed4bb, but gave no
    figure: its EN-low operating point ran into the 10-minute limit. That operating point alone, run
    by hand on the bench's deck, had not converged after 15 minutes with either start-up cell, so
