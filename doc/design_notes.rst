@@ -12,7 +12,8 @@ No operating point from Newton
    still did not find the loop's working point, even from node sets. The silent transient fallback
    then returned states with VDD at 0 V. The core npn instances run with selft=0 (a few uW in the
    array, under 10 mK of rise), and every bench asks ngspice for a pseudo-transient operating
-   point (optran) and checks the PTAT current it gets.
+   point (optran) and checks the PTAT current it gets. The Newton failure that remained was later
+   traced to the 28 dummy npn units (see Dummy npn units stall Newton).
 
 Relaxation oscillation at start-up
    In the first cut a 15 uA pull on PG and a 15 uA kick into the bias loop restarted the core after
@@ -112,11 +113,21 @@ No operating point with EN low
    With the bias off, TAIL and the input pair's wells (about 1600 um2) float, and the idd bench's
    EN-low operating point did not converge (gmin and source stepping failed). The bias-absent
    clamp now pulls TAIL to VSS as well as STAGE1 to VDD, so nothing puts the supply on an analog
-   V_SG with EN low. The idd bench gives 51.8 uA enabled and 45 pA disabled at tt. At ff_hot the
-   EN-low operating point still does not converge (the idd and stress benches stop there), while
-   the first cut's converges (27 nA). Pulling D1 and D2 to VSS as well made it converge (22 nA)
-   but made the tt start-up after the 10 us ramp stop at 3 us with 'timestep too small' on a Q2
-   instance, so those two switches were taken out again and the ff_hot case stays open.
+   V_SG with EN low. The idd bench gave 51.8 uA enabled and 45 pA disabled at tt. Pulling D1 and
+   D2 to VSS as well made the ff_hot point converge but stopped the tt start-up after the 10 us
+   ramp at 3 us with 'timestep too small' on a Q2 instance, so those two switches were taken out
+   again.
+
+   With the V-to-I's PMOS pass device the EN-low point converged at ff_hot (20 nA, signoff sim of
+   the idd bench on commit a5ed4bb) but no longer at tt or ss_cold: every step of ngspice's
+   ladder failed, and the idd and stress benches ran past their 10 minutes. In power-down the
+   pass device's and its twin's drains (xp, xo), the amplifier's tail and cascode sources, the
+   summer's tails and node x, and the buffer's IB input and tail are held by off channels alone,
+   whose conductance PSP puts at 1e-15 S. Starting every npn unit at zero (see Dummy npn units
+   stall Newton) did not help, nor did switches on xp, xo, tail, c1 and c2 of bgr_vtoi (still
+   failing after 10 minutes at tt, hand runs of the idd deck). A 1 pS path from every node to
+   ground (option rshunt=1e12) made the tt point converge by gmin stepping in 6 s, and it is now
+   an option of both configurations (see Leakage path on every node).
 
 Slow op-amp wake-up
    After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
@@ -332,10 +343,48 @@ Operating points that end in NaN at the Q3 node (partly open)
      starts in 21 s and gives VREF 1.0196 V at 30 us): the operating point still ends at NaN, after
      7.6 minutes.
 
-   A plain Newton operating point fails at the nominal part too, so the benches rely on the
-   pseudo-transient. Sample 25 starts from a ramp, so the next step is to take the tc bench's
-   27 C state from a supply ramp and to add rshunt=1e12 to the benches, then run the whole CI.
-   Neither is in the benches yet.
+   A plain Newton operating point fails at the nominal part too, because of the dummy npn units
+   (next note), so the benches rely on gmin stepping and the pseudo-transient. rshunt=1e12 is now
+   an option of both configurations. The tc mismatch set has not been run with it, and the tc
+   bench's 27 C state is still a fresh operating point, not a supply ramp.
+
+Dummy npn units stall Newton (open)
+   ngspice starts every VBIC junction of a DC analysis at its critical voltage, and from there an
+   npn13G2 unit that carries no current does not converge. A single unit with C at 1 V and B, E
+   at 0 V ran 886 iterations without converging (hbt_bcs, 27 C, gmin and source stepping off),
+   with B at 0.6 V it converged in 6. Taking the card's intrinsic collector resistance RCI (the
+   quasi-saturation model) out made every bias converge in 5 iterations, and starting the unit
+   with the instance flag off (junctions at 0 V) in 3. Looser tolerances (vntol 1 mV, abstol
+   1 nA), gmin of 1e-10 and 5000 iterations did not help. A lone unit still reaches its point
+   through gmin or source stepping.
+
+   The core holds 28 dummy units with all four pins on VSS, so every whole-circuit Newton start
+   carries 28 units at zero current. In the trim bench's deck at ff_hot_low (schematic core,
+   hand runs of the deck that signoff wrote), Newton alone from nodesets of all 789 node voltages
+   of a converged supply ramp (VREF 1.01354 V) failed with the dummies and converged without
+   them, to the same VREF. The usual ladder (Newton, gmin stepping, source stepping, then the
+   pseudo-transient) failed after 184 s with them, converged by gmin stepping in 5.6 s without
+   them, and in 8.4 s with every npn unit started off. This is why a plain Newton fails even for
+   the nominal part, and why nodesets of a converged state did not help the tc bench's samples.
+
+   A dummy whose four pins share one net has no voltage across any junction, so leaving it out
+   of a simulated netlist changes no figure. That belongs to the drawn core's netlists and is not
+   made yet: the copy that layout/extracted.py writes should drop every npn13G2 instance whose
+   four pins are one net, and the schematic core that the crossings' runs simulate needs the same
+   (LVS keeps the dummies). The benches reach their points without it since the leakage path
+   below was added.
+
+Leakage path on every node
+   Both configurations run ngspice with rshunt=1e12, a 1 pS conductance from every node to
+   ground. In silicon every node has junction or well leakage of this order at the hot corner,
+   and in the model the nodes held by off channels alone (EN low, the dummies' inner nodes, the
+   start-up stacks) have only PSP's 1e-15 S, which leaves gmin stepping nothing to land on. With
+   the option, the operating points that failed at the crossings converge by gmin stepping, and
+   the EN-low points at tt and ss_cold converge in seconds. At tt it moved psrr at 10 kHz from
+   68.032 to 68.035 dB and the test-load shift from 0.0053 to 0.0058 mV, and left idd at
+   52.31 uA (signoff sim runs before and after the change, 2026-12-24). The disabled current
+   that the idd bench prints is now the shunts' own current (2.5 nA at tt), not the circuit's
+   leakage, so it is not a measure of the circuit in that state.
 
    The tc bench now needs no operating point at 27 C. Its readings come from a transient that
    ramps VDD from 0 V over 10 us with every node at 0 V (uic), rests until 40 us and then holds
@@ -364,8 +413,16 @@ Crossings of the ranges
    and 46.9 mV, step 1.52 mV, testload 0.004 mV). At ff_hot_low psrr (61.7 dB) and testload
    (0.016 mV) were met and the trim bench's operating point failed. At ff_wcs and ss_bcs the
    operating points of psrr, trim and testload failed ('Transient op failed, timestep too
-   small', a QA unit named at ss_bcs). No block was changed for them yet, so the trim bench at
-   ff_hot_low and the three benches at ff_wcs and ss_bcs give no figure.
+   small', a QA unit named at ss_bcs).
+
+   The failing runs were repeated with signoff sim on commit a5ed4bb (PMOS-pass V-to-I,
+   2026-12-24 15:37 to 16:10 UTC). At ff_wcs psrr (58.2 dB), trim (spans 48.3 and 46.9 mV, step
+   1.52 mV) and testload (0.015 mV) now gave figures, and so did trim at ss_bcs (spans 49.9 and
+   48.4 mV, step 1.57 mV). Trim at ff_hot_low and psrr and testload at ss_bcs still stopped with
+   'Transient op failed, timestep too small'. With rshunt=1e12 (see Leakage path on every node)
+   all three converge: trim at ff_hot_low gives spans of 49.9 and 48.4 mV and a step of
+   1.56 mV (107 s), psrr at ss_bcs 61.3 dB at 10 kHz (23 s) and testload at ss_bcs 0.0046 mV
+   (39 s). The whole ``make crossings`` has not been run again.
 
 Trim, V-to-I and summer
 -----------------------
