@@ -1,8 +1,11 @@
-"""Copy of the drawn core's extracted netlist with npn13G2 self-heating off, as in the schematic.
+"""Copy of the drawn core's extracted netlist for simulation: npn13G2 self-heating off, dummies out.
 
 The layout carries no instance parameters, so the extracted npn13G2 units come back with the
 card's selft=1, and the thermal nodes of the array make the whole-circuit operating points fail
 (NaN in the temperature limiter). The schematic runs them with selft=0 for the same reason.
+A dummy unit whose four pins share one net carries no current and changes no node, but ngspice
+starts its junctions at their critical voltage, from which it does not converge, so every
+whole-circuit Newton start failed with the array's dummies in. LVS still sees them.
 """
 
 import re
@@ -11,12 +14,17 @@ from pathlib import Path
 
 
 def without_self_heating(text):
-    lines, count = [], 0
+    lines, count, dummies = [], 0, 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and any(word.lower() == "npn13g2" for word in words):
             if any(word.lower().startswith("selft=") for word in words):
                 raise ValueError(f"already sets selft: {line!r}")
+            if len(words) < 6 or words[5].lower() != "npn13g2":
+                raise ValueError(f"not an instance with four pins: {line!r}")
+            if len({pin.lower() for pin in words[1:5]}) == 1:
+                dummies += 1
+                continue
             line += " selft=0"
             count += 1
         lines.append(line)
@@ -24,16 +32,16 @@ def without_self_heating(text):
         raise ValueError("no npn13G2 instance found")
     if not re.search(r"(?im)^\.subckt\s+\S+", text) or not re.search(r"(?im)^\.ends", text):
         raise ValueError("no complete .subckt")
-    return "\n".join(lines) + "\n", count
+    return "\n".join(lines) + "\n", count, dummies
 
 
 def main(source, target):
     try:
-        text, count = without_self_heating(Path(source).read_text())
+        text, count, dummies = without_self_heating(Path(source).read_text())
     except (OSError, ValueError) as error:
         sys.exit(f"extracted: {source}: {error}")
     Path(target).write_text(text)
-    print(f"wrote {target}: {count} npn13G2 units with selft=0")
+    print(f"wrote {target}: {count} npn13G2 units with selft=0, {dummies} dummies left out")
 
 
 if __name__ == "__main__":

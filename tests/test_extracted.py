@@ -9,16 +9,19 @@ spec.loader.exec_module(extracted)
 
 NETLIST = """.subckt bgr_kuijk VDD VSS A
 X1 A A VSS VSS npn13g2 nx=1
+X3 VSS VSS VSS VSS npn13g2 nx=1
+X4 vss VSS VSS VSS npn13g2 nx=1
 X2 A VDD VSS VSS sg13_hv_pmos w=1u l=1u ng=1
 C1 A VSS 1f
 .ends bgr_kuijk
 """
 
 
-def test_every_npn_unit_gets_selft_and_nothing_else_changes():
-    text, count = extracted.without_self_heating(NETLIST)
-    assert count == 1
+def test_every_npn_unit_gets_selft_dummies_go_and_nothing_else_changes():
+    text, count, dummies = extracted.without_self_heating(NETLIST)
+    assert (count, dummies) == (1, 2)
     assert "X1 A A VSS VSS npn13g2 nx=1 selft=0" in text
+    assert "X3 " not in text and "X4 " not in text
     assert "X2 A VDD VSS VSS sg13_hv_pmos w=1u l=1u ng=1\n" in text
     assert "C1 A VSS 1f" in text
 
@@ -27,6 +30,8 @@ def test_every_npn_unit_gets_selft_and_nothing_else_changes():
     NETLIST.replace("npn13g2", "npn13g2_other"),
     NETLIST.replace("nx=1", "nx=1 selft=1"),
     NETLIST.replace(".ends bgr_kuijk", ""),
+    NETLIST.replace("X1 A A VSS VSS npn13g2", "X1 A A VSS npn13g2"),
+    NETLIST.replace("X1 A A VSS VSS npn13g2", "X1 VSS VSS VSS VSS npn13g2"),
     "",
 ])
 def test_netlists_it_cannot_mend_are_refused(text):
