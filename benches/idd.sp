@@ -5,6 +5,11 @@ idd bench: supply current from a transient, enabled, test mode off
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 
+* 1 pS from every node to ground, about a node's junction leakage. Nodes held by off channels
+* alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
+* configuration, because it stops the start-up bench's 1 ms ramp at tt.
+.options rshunt=1e12
+
 .control
 * no Newton start from zero for the core loop: operating points come from a pseudo-transient
 optran 1 1 1 50n 100u 20u

@@ -4,6 +4,12 @@ stress bench: largest voltage across every hv MOS in each state
 .include $ROOT/cells/bgr_buffer.sp
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
+
+* 1 pS from every node to ground, about a node's junction leakage. Nodes held by off channels
+* alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
+* configuration, because it stops the start-up bench's 1 ms ramp at tt.
+.options rshunt=1e12
+
 .param rmeter=1meg
 
 .control

@@ -4,6 +4,12 @@ trim bench: VREF at 27 C over every code
 .include $ROOT/cells/bgr_buffer.sp
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
+
+* 1 pS from every node to ground, about a node's junction leakage. Nodes held by off channels
+* alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
+* configuration, because it stops the start-up bench's 1 ms ramp at tt.
+.options rshunt=1e12
+
 .param code=0
 
 .save v(vref) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vbe2) v(codestep)

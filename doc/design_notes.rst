@@ -126,8 +126,8 @@ No operating point with EN low
    whose conductance PSP puts at 1e-15 S. Starting every npn unit at zero (see Dummy npn units
    stall Newton) did not help, nor did switches on xp, xo, tail, c1 and c2 of bgr_vtoi (still
    failing after 10 minutes at tt, hand runs of the idd deck). A 1 pS path from every node to
-   ground (option rshunt=1e12) made the tt point converge by gmin stepping in 6 s, and it is now
-   an option of both configurations (see Leakage path on every node).
+   ground (option rshunt=1e12) made the tt point converge by gmin stepping in 6 s, and the
+   benches that need an operating point now set it (see Leakage path on every node).
 
 Slow op-amp wake-up
    After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
@@ -345,8 +345,9 @@ Operating points that end in NaN at the Q3 node (partly open)
 
    A plain Newton operating point fails at the nominal part too, because of the dummy npn units
    (next note), so the benches rely on gmin stepping and the pseudo-transient. rshunt=1e12 is now
-   an option of both configurations. The tc mismatch set has not been run with it, and the tc
-   bench's 27 C state is still a fresh operating point, not a supply ramp.
+   set by the benches that need an operating point, not by tc.py. The tc mismatch set has not
+   been run here, and the tc bench's 27 C state is still a fresh operating point, not a supply
+   ramp.
 
 Dummy npn units stall Newton
    ngspice starts every VBIC junction of a DC analysis at its critical voltage, and from there an
@@ -623,16 +624,20 @@ Dummy npn units stall Newton
    below was added.
 
 Leakage path on every node
-   Both configurations run ngspice with rshunt=1e12, a 1 pS conductance from every node to
-   ground. In silicon every node has junction or well leakage of this order at the hot corner,
-   and in the model the nodes held by off channels alone (EN low, the dummies' inner nodes, the
-   start-up stacks) have only PSP's 1e-15 S, which leaves gmin stepping nothing to land on. With
-   the option, the operating points that failed at the crossings converge by gmin stepping, and
-   the EN-low points at tt and ss_cold converge in seconds. At tt it moved psrr at 10 kHz from
-   68.032 to 68.035 dB and the test-load shift from 0.0053 to 0.0058 mV, and left idd at
-   52.31 uA (signoff sim runs before and after the change, 2026-12-24). The disabled current
-   that the idd bench prints is now the shunts' own current (2.5 nA at tt), not the circuit's
-   leakage, so it is not a measure of the circuit in that state.
+   The benches that need an operating point (psrr, trim, testload, idd, stress) run ngspice with
+   rshunt=1e12, a 1 pS conductance from every node to ground. In silicon every node has junction
+   or well leakage of this order at the hot corner, and in the model the nodes held by off
+   channels alone (EN low, the dummies' inner nodes) have only PSP's 1e-15 S, which leaves gmin
+   stepping nothing to land on. With the option the operating points that failed at the
+   crossings converge by gmin stepping, and so do the EN-low points at tt and ss_cold. At tt it
+   moved psrr at 10 kHz from 68.032 to 68.035 dB, the test-load shift from 0.0053 to 0.0058 mV
+   and the trim span down from 49.034 to 49.032 mV, and left idd at 52.31 uA (signoff sim runs
+   before and after the change, 2026-12-24). The disabled current that the idd bench prints is
+   now the shunts' own current (2.5 nA at tt), not the circuit's leakage.
+
+   The option is not in the configurations. With it the start-up bench's 1 ms ramp at tt stopped
+   at 362 us (VDD near 1.2 V) with 'timestep too small' on a Q3 unit, and the same deck without
+   it ran through (hand run, 203 s).
 
    The tc bench now needs no operating point at 27 C. Its readings come from a transient that
    ramps VDD from 0 V over 10 us with every node at 0 V (uic), rests until 40 us and then holds
@@ -670,7 +675,8 @@ Crossings of the ranges
    'Transient op failed, timestep too small'. With rshunt=1e12 (see Leakage path on every node)
    all three converge: trim at ff_hot_low gives spans of 49.9 and 48.4 mV and a step of
    1.56 mV (107 s), psrr at ss_bcs 61.3 dB at 10 kHz (23 s) and testload at ss_bcs 0.0046 mV
-   (39 s). The whole ``make crossings`` has not been run again.
+   (39 s), and psrr and testload at ff_hot_low give 61.7 dB and 0.016 mV. The whole
+   ``make crossings`` has not been run again.
 
 Trim, V-to-I and summer
 -----------------------
