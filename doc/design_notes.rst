@@ -344,10 +344,28 @@ Operating points that end in NaN at the Q3 node (partly open)
      7.6 minutes.
 
    A plain Newton operating point fails at the nominal part too, because of the dummy npn units
-   (next note), so the benches rely on gmin stepping and the pseudo-transient. rshunt=1e12 is now
-   set by the benches that need an operating point, not by tc.py. The tc mismatch set has not
-   been run here, and the tc bench's 27 C state is still a fresh operating point, not a supply
-   ramp.
+   (next note), so the benches rely on gmin stepping and the pseudo-transient. The benches that
+   need an operating point set rshunt=1e12 (see Leakage path on every node).
+
+   The tc bench now needs no operating point at 27 C. Its readings come from a transient that
+   ramps VDD from 0 V over 10 us with every node at 0 V (uic), rests until 40 us and then holds
+   each selection for 15 to 20 us, and VREF before trim is read in the rest. Its temperature
+   data come from one DC sweep from 125 C down to -40 C in 1 K steps, so only the 125 C point is
+   a fresh operating point and 27 C is reached by stepping. With the pass-device V-to-I the old
+   bench lost samples 5, 22, 25 and 29 (signoff sim of tc at tt over the 30 samples, commit
+   a5ed4bb), each with a pseudo-transient operating point at 27 C that failed. Sample 22 fails at
+   27 C also from nodesets of its converged ramp, and also along a DC sweep of VDD from 0 V,
+   while its operating point at 125 C converges at once. With the new bench all four give
+   figures (tc.py run by hand on their decks). Over the 30 samples (signoff sim of tc at tt on
+   the work tree between commits 6f6e2bc and 39355e5, sample 14 by hand with 39355e5) every
+   sample gives a figure: the worst box TC after trim is 19.87 ppm/C (sample 9), VREF after trim
+   lies within -0.65 to +0.82 mV of target, and the untrimmed VREF has a sigma of 16.2 mV.
+   Sample 14's readings stopped with 'timestep too small' on a Q3 unit 4.7 us after the ramp at
+   the 50 ns step limit, and went through at 20 ns, so the bench repeats the readings at 20 ns
+   after such a stop. At tt the readings agree with the old bench's within 1 uV, and the finer
+   temperature grid gives 5.50 ppm/C at code 0 against 5.36 ppm/C in 5 K steps. The dummy npn
+   units of the next note stall Newton in every whole-circuit start. Whether they alone explain
+   these samples' failing points at 27 C was not checked, because the bench no longer needs them.
 
 Dummy npn units stall Newton
    ngspice starts every VBIC junction of a DC analysis at its critical voltage, and from there an
@@ -376,253 +394,6 @@ Dummy npn units stall Newton
    and 6a98110, both with the leakage path below), and its two operating points took 22 s
    against 29 s. The schematic core, which the crossings simulate, still holds its dummies.
 
-Leakage path on every node).
-
-Slow op-amp wake-up
-   After a ramp the 2 uA tail charges TAIL, the pair's gate capacitance and its wells for several
-   microseconds before the pair conducts, and the displacement current through the gates pushes
-   0.1 to 0.3 uA into A and B. The chain shows a short blip before the core starts, so the
-   startup bench counts a fall-back only after the core current has reached 90% of its final
-   value.
-
-VREF overshoot on slow ramps
-   With 100 us and 1 ms ramps the start-up releases while VDD is near 1.2 V, and the core
-   regulates from about 1.8 V on. With the extracted core (CI run of commit e995226, and again
-   fec42e5) the startup bench gave 34.5% at tt and 22.2% at ff_hot with the 1 ms ramp, 26.0% at
-   ff_hot with 100 us and 29.4% at ss_cold with 1 ms, against 10% at most; the 10 us ramp met it
-   everywhere. The startup bench prints the overshoot for the row startup_overshoot instead of
-   failing the run, so the other start-up figures of those ramps still count.
-
-   Cause in bgr_vtoi. At tt with the 1 ms ramp (signoff sim, work tree of ed441d7) V_BE3 was
-   0.575 V at VDD = 1.8 V against 0.649 V final, I3 0.13 uA against 2.14 uA, and VREF peaked at
-   1.366 V at VDD = 1.93 V: the summer output VREF_I sat near VDD (1.79 V at VDD = 1.8 V) while
-   V_BE2 - V_BE3 was four times its final value, and came into regulation only at VDD = 2.0 V.
-   A DC sweep of VDD on benches/vtoi_tb.sp (ideal 2 uA bias, V_O = 0.995 V) showed I3 final only
-   above VDD = 2.85 V and 6% of final at 1.8 V. The limit was the follower's drain path: the
-   triode PMOS between the mirror gates has its gate at ground and its source at VDD - V_SG(MA),
-   so its drive falls with VDD and it starved the follower (0.13 uA at VDD = 1.8 V with the
-   amplifier output at VDD), while the follower itself needs V_C + V_GS (about 1.9 V) on its gate.
-
-   Attempt 1 (kept in outline): a PMOS pass device. bgr_vtoi now has an NMOS input pair (gates
-   near 1.0 V, tail near 0.35 V, so the pair takes no headroom from VDD) with a PMOS mirror load,
-   whose output g drives the gates of a PMOS pass device MP into R6 and of its twin MO into Q3,
-   each with a low-voltage cascode whose gate is the IB diode (V_SD of MP and MO about 0.22 V at
-   tt). The sweep then gave I3 final from 3.6 V down to 1.45 V, and the loop ran. Its Miller
-   capacitor from g to V_C carried the supply ripple (g follows VDD, V_C does not) into the pass
-   device's current but not into MO's, so vtoi_tb gave only 56.7 dB at 10 kHz against 86.7 dB
-   before. Not kept in that form.
-
-   Attempt 2: the compensation capacitor (2 pF) runs from V_C into the source c2 of an NMOS
-   cascode on M2's drain (current-buffer compensation). c2 is ground referenced, so Cc carries no
-   supply ripple. The cascode gates (nc) come from a 1 uA stack of two NMOS diodes (about 1.8 V).
-   vtoi_tb at tt: 100 dB at 10 kHz, 90 dB loop gain at DC and 100 deg by the bench's figure, but
-   the buffer's zero near the crossing keeps the loop gain flat near -5 dB from 3 to 10 MHz, and
-   the phase passes -180 deg near 12 MHz with only about 6.5 dB of gain margin. A 65 kohm series
-   resistor with Cc made it worse (23 deg).
-
-   Attempt 3 (the cell): as attempt 2 with 1 pF from g to VDD. Gain margin about 8.6 dB at tt,
-   8.3 dB at ss_cold and 8.7 dB at ff_hot (phase -180 deg near 5.5 MHz), and g follows VDD at high
-   frequency. vtoi_tb (ngspice on the kit's corner .lib lines, as signoff's header):
-
-   ========  ======  ======  ==========  ======  =========  ==========  =======
-   Corner    PM deg  fc MHz  loop DC dB  PSRR    I3 error   I3 at 27 C  IDD uA
-                                         10 kHz  max %      uA
-   ========  ======  ======  ==========  ======  =========  ==========  =======
-   tt        70.4    1.00    90.4        100.3   0.011      2.1401      9.27
-   ss_cold   68.9    1.09    --          99.8    0.007      1.9464      8.90
-   ff_hot    72.0    0.86    --          92.1    0.024      2.3766      9.67
-   ========  ======  ======  ==========  ======  =========  ==========  =======
-
-   I3 at 27 C at tt moved from 2.13999 to 2.14008 uA (+0.004%), so V_REF - V_O (+19 mV at tt)
-   stays; the summer error at 27 C is 0.005 mV as before. The headroom figures at tt: tail
-   0.35 V, MP and MO 0.22 V (0.20 V at ss_cold, 0.26 V at ff_hot), the cascodes 2.1 and 2.4 V.
-   The startup bench (signoff sim, extracted core) now gives 7.69% at tt with the 1 ms ramp
-   (build/su_new_tt_1m), 5.88% at ff_hot with 1 ms (build/su_new_ff_1m) and 15.9% at ff_hot with
-   100 us (build/su_new_ff_100u). At tt V_BE3 is within 1 mV of final from VDD = 1.84 V on; the
-   peak (1.094 V at VDD = 1.84 V) comes with V_O 5% above final and the summer still 21 mV off.
-   At ff_hot with 100 us V_BE3 is final from VDD = 1.7 V, but the core current runs 30% above its
-   final value at VDD = 1.8 to 1.9 V (0.666 V across the chain against 0.511 V), and VREF peaks at
-   1.166 V. That rest of the overshoot is the core's, not the V-to-I's (see Core current above its
-   final value after the legs' headroom returns).
-   At ss_cold with the 1 ms ramp the run now goes through and gives 2.63% (build/su_new_ss_1m).
-   The 10 us ramp at tt gives 0.007% (build/su_new_tt_10u); the 10 us ramp at the other corners
-   and the mismatch set were not rerun with this cell.
-   The stress bench at ff_hot counts six bgr_vtoi devices in the EN-low state (IB at VDD on the
-   gates of XMBN, XMBC, XMCP and XMCO over grounded drains; nc low under g at VDD on XMC1 and
-   XMC2), with 3.4 to 3.6 V gate-drain, beside 31 such devices of the other blocks.
-
-Core current above its final value after the legs' headroom returns
-   Each core leg is M0 under a PMOS cascode whose gate sits at VCASC (about 0.9 V), so the legs
-   carry their working current only once VDD passes VCASC + V_SG of the cascode + V_DSsat of M0,
-   about 1.72 V at ff_hot. Below that the op-amp sees too little current and drives PG to VSS and
-   STAGE1 to within 0.15 V of VDD. In the startup bench at ff_hot with the 100 us ramp
-   (build/su_base_ff_100u, work tree of a5ed4bb, with a copy of its deck that also records A, B,
-   the op-amp's inner nodes and the current of MO) PG sat at 0.02 V up to VDD = 1.72 V, where B
-   crossed A, and then needed about 8 us to climb the 1 V back to its working point, because it
-   moves only at the first stage's slew rate through the 2.4 pF Miller capacitor. VDD rose by
-   0.3 V in that time, the core current ran to 1.30 times its final value and VREF peaked at
-   1.166 V (15.9%). The bias and the start-up were not the cause: the bias was at 95% of its final
-   current from VDD = 1.3 V, and the start-up had released at 1.31 V.
-
-   bgr_startup now clamps the wind-up. A replica of the sense leg (2.5/5 um, gate on PG) carries
-   what the legs would carry at this PG, against three threshold units from VBN, 1.34 times the
-   sense leg's working current. Over the three corners the threshold unit carries 0.438 (ss_cold,
-   read at VDD = 2.55 V), 0.447 (tt) and 0.451 (ff_hot) of the sense leg's working current, so the
-   clamp level moves by 3% at most. The excess goes into a stacked NMOS diode, and a 4:1 stacked
-   mirror pulls STAGE1 down with it, so PG stays near its working point and STAGE1 stays where the
-   output stage conducts, and the op-amp takes over as soon as the legs have headroom. With the
-   clamp the ff_hot 100 us ramp gives an overshoot of 1.26%, the core current peaking 3% above
-   final.
-
-   A single 4/2 um mirror device leaked too much. While the clamp is off, the replica leaves the
-   threshold sinks in triode and OVER rests near 0.2 V at ff_hot, and the mirror's subthreshold
-   current into STAGE1 lowered the core current by 0.18% and VREF by 0.9 mV there. Stacking the
-   diode and the mirror took the core current back to its value without the clamp (6.128 uA in MO).
-
-VOK on starved legs
-   On the 1 ms ramp VOK rose at 0.14% of the final core current (build/su_base_tt_1m, tt). The
-   threshold was not the cause, since the bias was at 91% of its final current when VOK rose
-   (VDD = 1.19 V). The sense leg has no cascode, and its drain sits on ISENSE, so it carries what
-   M0 would carry at this PG while the cascoded legs still have no headroom. VOK now needs a second
-   condition: a leg replica in bgr_startup (the sense leg's size under a cascode at the legs'
-   density, its gate from an NMOS diode at the density of the core's cascode bias) must carry 0.6
-   of the sense leg's working current, so it starves at the same VDD as the legs. The start-up
-   pull is still released by the sense leg alone, because the core has to leave its zero state
-   while the legs are starved. VOK now rises at 0.61 to 0.77 of the final core current on every
-   ramp and corner of the table below.
-
-Start-up runs with the clamp
-   signoff sim of the startup bench, extracted core, work tree of commit e450877, one run each
-   (build/su_v2_<corner>_<ramp>):
-
-   ========  ======  ========  ========  ========  =======  =========  =========  =========
-   Corner    Ramp    Settle    Core      Bias      npn_vce  Overshoot  VOK core   Fall-backs
-                     error %   start us  start us  V        %          ratio
-   ========  ======  ========  ========  ========  =======  =========  =========  =========
-   tt        10 us   0.00001   12.96     3.75      0.685    0.008      0.701      0
-   tt        100 us  0.00001   0         0         0.686    0.034      0.657      0
-   tt        1 ms    0.0001    0         0         0.685    0.293      0.617      0
-   ss_cold   10 us   0         13.63     4.73      0.771    0          0.705      0
-   ss_cold   100 us  0         0         0         0.771    0.012      0.678      0
-   ss_cold   1 ms    0         0         0         0.771    0.277      0.630      0
-   ff_hot    10 us   0.00017   5.76      1.91      0.558    0.008      0.767      0
-   ff_hot    100 us  0.00016   0         0         0.555    1.258      0.627      0
-   ff_hot    1 ms    0.0126    0         42.88     0.554    0.247      0.611      0
-   ========  ======  ========  ========  ========  =======  =========  =========  =========
-
-   Before the clamp the 1 ms ramp gave 7.69% at tt (build/su_base_tt_1m), 5.88% at ff_hot and 2.63%
-   at ss_cold (build/su_new_ff_1m and build/su_new_ss_1m, as above), and the 100 us ramp 15.9% at
-   ff_hot (build/su_base_ff_100u). The ss_cold run with the 100 us ramp, which stopped at 101 us
-   with 'timestep too small' on a Q3 unit in the CI run of commit fec42e5, now runs through, with
-   and without the clamp (build/su_base_ss_100u, 0.014%). With the clamp the psrr bench gives
-   68.7 dB at 10 kHz at tt (build/psrr_v2_tt), and the stability bench 72.6 deg for the core loop
-   at tt (build/stab_v2_tt) against 73.8 deg on its deck with the start-up cell of a5ed4bb, because
-   the two replicas add 25 um2 of gate to PG. The idd bench at tt (build/idd_v2_tt) printed 54.6 uA
-   enabled, against 52.3 uA from the same transient with the start-up cell of a5ed4bb, but gave no
-   figure: its EN-low operating point ran into the 10-minute limit. That operating point alone, run
-   by hand on the bench's deck, had not converged after 15 minutes with either start-up cell, so
-   the stall is not from this change, and it is not traced yet.
-
-   At ff_hot with the 10 us ramp the core current rings after the release, from 0.90 to 0.49 of
-   its final value and back to 1.11, as it did before the clamp (a copy of the bench deck on the
-   cells of a5ed4bb). The ring stays below the 90% at which the bench starts its fall-back count,
-   but VOK, which now follows the leg replica, drops for about 1 us at the dip. This is not mended
-   yet.
-
-Chain voltage before the core starts (open)
-   At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
-   VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
-   (build/su_v2_ss_100u). The same swing shows after the 10 us ramp at ss_cold (0.187 V, then
-   -0.145 V) and at tt (0.209 V, then -0.090 V, also before the clamp), at tt with 100 us (0.153 V,
-   then -0.075 V) and at ff_hot with 10 us (0.231 V, then 0.002 V). It is not a start that falls
-   back. A copy of the bench deck that records the current of the output leg MO shows MO carrying
-   under 5 pA up to VDD = 2.0 V, and from VDD = 2.05 V the current rises once, with no dip larger
-   than 1.4% of its value at the end of that run (80 us). The swing is charge from the summer. At
-   ss_cold the bias starts only near VDD = 1.95 V, and its summer sink then lifts tail2 of the
-   summer's second pair, which is also the well of the 800 um2 PMOS whose gate is V_O, by about 1.1
-   V within about a microsecond (a copy of the deck of build/su_base_ss_100u). With MO and Q2 still
-   off the chain has no DC path, so V_O and IPTAT_O follow the well up and then down as tail2
-   settles. After the real start VREF rises to 0.74 V near VDD = 2.15 V, dips to 0.69 V and then
-   settles (build/su_base_ss_100u), which is not traced yet. The fix of the swing belongs in
-   bgr_summer_amp or in the order in which its bias arrives (the summer's sink held off until the
-   start-up releases, then turned on over some microseconds), and neither is made yet.
-
-Start-up over the mismatch set (partly open)
-   ``make startup-mismatch`` runs the startup bench after the 10 us ramp at tt over the 30
-   fixed-seed samples. Its command was run once, on one core instead of two, and 28 samples start
-   once without falling back, with the core within 1% of final 11.0 to 12.0 us after t0, a settle
-   error of 0.000%, a VREF overshoot of 0.001% and VOK rising at 0.51 to 0.60 of the final core
-   current. VREF at t0 + 1 ms spreads from 0.946 to 1.002 V untrimmed. Sample 10, which had a
-   zero-current DC point in the first cut, starts like the others. Samples 16 and 27 stop at 2.96
-   us, with VDD near 1 V, with 'timestep too small' on a QA instance, so they give no figure. The
-   same stop ends the ss_cold run with the 1 ms ramp, and its cause (the npn13G2 instance at
-   near-zero current) is not traced yet.
-
-   With the clamp and the leg replica (``make startup-mismatch``'s command with the output in
-   build/su_v2_mismatch, work tree of commit 859c00b, two runs at a time, 25.5 minutes) 29 samples
-   give figures and all of them are met: no start falls back, the core is within 1% of final
-   12.7 to 13.2 us after t0, the bias 3.6 to 4.0 us after t0, the settle error is 0.00001%, the
-   VREF overshoot 0.012% at most, the largest npn V_CE 0.693 V, and VOK rises at 0.63 to 0.79 of
-   the final core current. VREF at t0 + 1 ms spreads from 0.995 to 1.045 V untrimmed. Sample 20
-   stops at 15.3 us with 'timestep too small' on a Q3 unit, while its core is just starting after
-   the chain swing described under Chain voltage before the core starts, so it gives no figure.
-
-Operating points that end in NaN at the Q3 node (partly open)
-   Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
-   In samples 14 and 22 the readings transient stops about 3 us after the V_O gate closes onto the
-   meter's 10 pF, which was left at VPTAT (55 mV). V_O drops with it, the V-to-I's amplifier runs
-   to its rail (out1 at 0.05 V), and the run stops with 'timestep too small' on a Q3 unit as the
-   amplifier comes back into regulation (sample 14's deck, run by hand to 25 us). In samples 15,
-   16 and 25 the pseudo-transient operating point itself fails, and every node of sample 25 ends
-   at NaN, with a Q3 unit named first. These runs were made by hand on the CI run's decks:
-
-   - chgtol=1e-13: sample 14's readings run past the stop; sample 25's operating point still fails.
-   - reltol=1e-3, or a 10 ns step limit: sample 14 runs past the stop (50 s and 67 s).
-   - rshunt=1e12 (1 pA/V on every node): sample 14 runs past the stop, sample 25's operating point
-     still fails. A signoff sim run of the startup bench at ss_cold with the 100 us ramp and this
-     option (extracted core) ran through, and its printed rows were met (overshoot 2.3%, settle
-     error 0%, no fall-back counted). Its waveform shows more than the rows do: the core chain
-     rises to 0.094 V at VDD = 2.03 V, swings to -0.106 V 0.3 us later and starts again from
-     VDD = 2.12 V, and VREF dips from 0.745 V to 0.682 V near VDD = 2.26 V before it settles.
-     This happens below the 3.0 V supply range and before the core reaches 90% of its final
-     current, where the bench's fall-back count starts, so the count does not see it. The mirror
-     carries no current during that swing (see Chain voltage before the core starts).
-   - The Q3 units' area draw switched off (mm_ok=0) in sample 25: the operating point still fails.
-   - Nodesets of all 944 node voltages, taken from a supply-ramp transient of sample 25 (which
-     starts in 21 s and gives VREF 1.0196 V at 30 us): the operating point still ends at NaN, after
-     7.6 minutes.
-
-   A plain Newton operating point fails at the nominal part too, because of the dummy npn units
-   (next note), so the benches rely on gmin stepping and the pseudo-transient. rshunt=1e12 is now
-   an option of both configurations. The tc mismatch set has not been run with it, and the tc
-   bench's 27 C state is still a fresh operating point, not a supply ramp.
-
-Dummy npn units stall Newton
-   ngspice starts every VBIC junction of a DC analysis at its critical voltage, and from there an
-   npn13G2 unit that carries no current does not converge. A single unit with C at 1 V and B, E
-   at 0 V ran 886 iterations without converging (hbt_bcs, 27 C, gmin and source stepping off),
-   with B at 0.6 V it converged in 6. Taking the card's intrinsic collector resistance RCI (the
-   quasi-saturation model) out made every bias converge in 5 iterations, and starting the unit
-   with the instance flag off (junctions at 0 V) in 3. Looser tolerances (vntol 1 mV, abstol
-   1 nA), gmin of 1e-10 and 5000 iterations did not help. A lone unit still reaches its point
-   through gmin or source stepping.
-
-   The core holds 28 dummy units with all four pins on VSS, so every whole-circuit Newton start
-   carries 28 units at zero current. In the trim bench's deck at ff_hot_low (schematic core,
-   hand runs of the deck that signoff wrote), Newton alone from nodesets of all 789 node voltages
-   of a converged supply ramp (VREF 1.01354 V) failed with the dummies and converged without
-   them, to the same VREF. The usual ladder (Newton, gmin stepping, source stepping, then the
-   pseudo-transient) failed after 184 s with them, converged by gmin stepping in 5.6 s without
-   them, and in 8.4 s with every npn unit started off. This is why a plain Newton fails even for
-   the nominal part, and why nodesets of a converged state did not help the tc bench's samples.
-
-   A dummy whose four pins share one net has no voltage across any junction, so leaving it out
-   of a simulated netlist changes no figure. That belongs to the drawn core's netlists and is not
-   made yet: the copy that layout/extracted.py writes should drop every npn13G2 instance whose
-   four pins are one net, and the schematic core that the crossings' runs simulate needs the same
-   (LVS keeps the dummies). The benches reach their points without it since the leakage path
-   below was added.
-
 Leakage path on every node
    The benches that need an operating point (psrr, trim, testload, idd, stress) run ngspice with
    rshunt=1e12, a 1 pS conductance from every node to ground. In silicon every node has junction
@@ -638,25 +409,6 @@ Leakage path on every node
    The option is not in the configurations. With it the start-up bench's 1 ms ramp at tt stopped
    at 362 us (VDD near 1.2 V) with 'timestep too small' on a Q3 unit, and the same deck without
    it ran through (hand run, 203 s).
-
-   The tc bench now needs no operating point at 27 C. Its readings come from a transient that
-   ramps VDD from 0 V over 10 us with every node at 0 V (uic), rests until 40 us and then holds
-   each selection for 15 to 20 us, and VREF before trim is read in the rest. Its temperature
-   data come from one DC sweep from 125 C down to -40 C in 1 K steps, so only the 125 C point is
-   a fresh operating point and 27 C is reached by stepping. With the pass-device V-to-I the old
-   bench lost samples 5, 22, 25 and 29 (signoff sim of tc at tt over the 30 samples, commit
-   a5ed4bb), each with a pseudo-transient operating point at 27 C that failed. Sample 22 fails at
-   27 C also from nodesets of its converged ramp, and also along a DC sweep of VDD from 0 V,
-   while its operating point at 125 C converges at once. With the new bench all four give
-   figures (tc.py run by hand on their decks). Over the 30 samples (signoff sim of tc at tt on
-   the work tree between commits 6f6e2bc and 39355e5, sample 14 by hand with 39355e5) every
-   sample gives a figure: the worst box TC after trim is 19.87 ppm/C (sample 9), VREF after trim
-   lies within -0.65 to +0.82 mV of target, and the untrimmed VREF has a sigma of 16.2 mV.
-   Sample 14's readings stopped with 'timestep too small' on a Q3 unit 4.7 us after the ramp at
-   the 50 ns step limit, and went through at 20 ns, so the bench repeats the readings at 20 ns
-   after such a stop. At tt the readings agree with the old bench's within 1 uV, and the finer
-   temperature grid gives 5.50 ppm/C at code 0 against 5.36 ppm/C in 5 K steps. The cause of the
-   failing operating points at 27 C is not found yet.
 
 Crossings of the ranges
    ``make crossings`` was run once on commit ed441d7 (schematic core, the configuration
