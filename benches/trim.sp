@@ -9,6 +9,10 @@ trim bench: VREF at 27 C over every code
 * alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
 * configuration, because it stops the start-up bench's 1 ms ramp at tt.
 .options rshunt=1e12
+* A charge tolerance 100 times the default: with 1e-14 the walk stopped with 'timestep too small'
+* on a Q3 unit at its first code step at ff_hot, and the spans and steps at ss_cold moved by
+* 0.01 mV or less with it.
+.options chgtol=1e-12
 
 .param code=0
 
