@@ -410,6 +410,19 @@ Leakage path on every node
    at 362 us (VDD near 1.2 V) with 'timestep too small' on a Q3 unit, and the same deck without
    it ran through (hand run, 203 s).
 
+Trim walk stopped on a Q3 unit
+   With the leakage path and the dummies left out, the trim bench's code walk stopped with
+   'timestep too small' on a Q3 unit at its first code step at ff_hot (20.003 us), and without
+   the leakage path it stopped at ss_cold instead (62 us), while the other corner ran through
+   (signoff sim runs of the trim bench at ff_hot and ss_cold, work trees of commit d827173). Trim
+   bits with 2 ns edges in place of the floor() steps of the harness carried ss_cold but stopped
+   ff_hot at 20.003 us with the leakage path and at 110 us without it. Code steps of 500 ns in
+   place of 10 ns made every corner stop near 32 us, and itl4=100 changed nothing. A charge
+   tolerance of 1e-12 (chgtol, 100 times ngspice's default) with the leakage path carried both
+   corners (ff_hot spans 49.867 and 48.382 mV, step 1.562 mV; ss_cold 48.320 and 46.882 mV, step
+   1.517 mV against 1.526 mV with the default), and tt gave 49.032 and 47.573 mV, step 1.536 mV,
+   as before. The trim bench now sets it. Why the Q3 units alone stop is not found.
+
 Crossings of the ranges
    ``make crossings`` was run once on commit ed441d7 (schematic core, the configuration
    benches/crossings/bgr_crossings.toml, 2026-12-24, 10:36 to 11:12 UTC). The stability bench
