@@ -35,7 +35,9 @@ def circuit():
         f'.include "{ROOT}/cells/bgr_buffer.sp"',
         f'.include "{ROOT}/cells/bgr_summer.sp"',
         f'.include "{ROOT}/benches/include/harness.sp"',
-        ".option method=gear reltol=1e-4",
+        # 1 pS from every node, as in the other benches with an operating point: without it the
+        # fresh point at 125 C took minutes by gmin stepping
+        ".option method=gear reltol=1e-4 rshunt=1e12",
     ])
 
 

@@ -92,7 +92,7 @@ which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written subcircuits; bgr_trim.sp is typed out by gen_trim.py |
-| layout/ | the drawn core's script (bgr_core.py), the extraction step that keeps the npn units' self-heating off (extracted.py), the project's own rule count (rules.py) and the layout picture |
+| layout/ | the drawn core's script (bgr_core.py), the simulated copy of the extraction, with the npn units' self-heating off and the dummies left out (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
 | benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
 | bgr/ | product code: the trim code (trim.py), the measurements and the netlist reader |
