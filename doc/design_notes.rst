@@ -395,7 +395,7 @@ Dummy npn units stall Newton
    against 29 s. The schematic core, which the crossings simulate, still holds its dummies.
 
 Leakage path on every node
-   The benches that need an operating point (psrr, trim, testload, idd, stress) run ngspice with
+   The benches that need an operating point (psrr, trim, testload, idd, stress, tc) run ngspice with
    rshunt=1e12, a 1 pS conductance from every node to ground. In silicon every node has junction
    or well leakage of this order at the hot corner, and in the model the nodes held by off
    channels alone (EN low, the dummies' inner nodes) have only PSP's 1e-15 S, which leaves gmin
@@ -409,6 +409,10 @@ Leakage path on every node
    The option is not in the configurations. With it the start-up bench's 1 ms ramp at tt stopped
    at 362 us (VDD near 1.2 V) with 'timestep too small' on a Q3 unit, and the same deck without
    it ran through (hand run, 203 s).
+   In the CI run of commit 1e321e5, whose tc bench did not set it, the tc bench's fresh point at
+   125 C took minutes by gmin stepping in every sample, where the same samples with the option
+   took about 30 s (signoff sim of tc over the 30 samples with the option in the configuration,
+   commit bbe1018 and the start-up change), so tc.py sets it too.
 
 Trim walk stopped on a Q3 unit
    With the leakage path and the dummies left out, the trim bench's code walk stopped with
