@@ -88,7 +88,7 @@ tester reads VPTAT, V_O and then VREF, so that the pin sits near VREF when the V
 Results
 -------
 
-The figures of every row at each corner are in the results table of README.md, from the CI run
+The figures of every row at each corner are in the results table of the README, from the CI run
 named there, with the drawn core extracted. The plots below were typed out by doc/plots.py from
 that run's folders.
 

@@ -60,7 +60,7 @@ Only a SIGNOFF PASS is signed off.
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Model against transistors, flow slack and routing | - | - | - | not built |
 
-The faults are caught: the buffer's swapped inputs fail vref_typical (VREF 0.004 V), and the drawn
+The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD, 0.0 dB at tt), and the drawn
 core's LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
 schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
