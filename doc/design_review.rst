@@ -150,11 +150,12 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - The start-up pulls the first-stage output to VDD with three times the opposing current,
        and releases, raising VOK, at half of a threshold current taken from bgr_bias.
-     - Not yet. The startup bench at every corner and ramp, with the rows startup_fall_back and
-       startup_overshoot; make startup-mismatch over the 30 samples at the 10 us ramp (28
-       started once, 2 stopped in the simulator at 2.96 us). The overshoot on slow ramps is
-       open. The 10 us ramp starts once at every corner, but VREF overshoots by up to 34% on
-       the slower ramps.
+     - Partly. The startup bench at every corner and ramp, with the rows startup_fall_back and
+       startup_overshoot: with the over-current clamp no run with a figure falls back and the
+       overshoot is 0.3% at most (CI run named in the README), but at ss_cold the 100 us and
+       1 ms ramps stop in the simulator on a Q3 unit (open list). make startup-mismatch's
+       command over the 30 samples at the 10 us ramp: 29 started once and met every row, sample
+       20 stopped in the simulator at 15.3 us (design notes).
    * - 12
      - Four of 30 samples were refused by the trim code, because the npn13G2 card draws each
        instance's area with a 10% sigma whatever its Nx, and V_REF - V_O spread by 3.7 mV sigma
@@ -196,9 +197,9 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - The start-up and the clamp pull the first-stage output to VDD, so that the second stage's
        own NMOS sink pulls PG down against only the first stage's current.
-     - Not yet. The startup bench at every corner; stress bench with EN low (the row stress_analog_oxide
-       is open, and the EN-low operating point at ff_hot did not converge in a schematic
-       run). The EN-low operating point at ff_hot did not converge in a schematic run.
+     - Partly. The startup bench at every corner. The stress bench with EN low now reaches its
+       operating point at every corner (leakage path, design notes), and counts 0 analog devices
+       above 3.3 V at tt and ss_cold and 44 at ff_hot, so the row stress_analog_oxide is open.
    * - 17
      - With four-unit Q2 and Q3 the summer's pair 1 kept only about 0.06 V of V_SD at 125 C.
      - serious
@@ -209,10 +210,9 @@ runs of the tc bench with the MOS and passive corners taken apart.
        ranges, so the start-up releases too early at one crossing and never at another.
      - serious
      - The threshold current comes from bgr_bias, which tracks I_PTAT.
-     - Not yet. The startup bench prints vok_core_ratio (0.54 to 0.60 on the 10 us ramp at the three
-       corners, CI run of commit e995226).
-       The release ratio at the crossings is not run yet (crossings on the open list). On the
-       1 ms ramp VOK rises while the core current is near zero.
+     - Partly. The startup bench prints vok_core_ratio, 0.61 to 0.77 on every ramp and corner
+       with a figure since VOK also waits for a replica of a cascoded core leg (design notes,
+       VOK on starved legs). The release ratio at the crossings is not run yet.
    * - 19
      - Swapping A and B at the op-amp to fix the new loop sign would leave the comment wrong and the
        planted fault's patch would no longer apply.
@@ -235,8 +235,9 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - The CI budget was cut from a run that lacked the drawn core, the model and the flow.
      - minor
      - The drawn core's checks are timed in the whole run, and each bench is capped at 10 minutes.
-     - Not yet. The CI log's time; the drawn core's DRC, LVS, extraction and loop bench take about 1
-       minute. The CI run of commit fec42e5 took 37 minutes.
+     - Covered for what is built. The CI run of commit 35da8b6 took 18 minutes on 8 cores; the
+       drawn core's DRC, LVS, extraction and loop bench take about 1 minute. The model and the
+       flow are not built, so they are not in that time.
    * - 23
      - With ss MOS and typical passives the tc bench gave 36 ppm/C after trim, because
        V_SG,p - V_GS,n of the V-to-I's followers sat inside I3 and moved with the MOS corner.
