@@ -96,12 +96,15 @@ that run's folders.
 
 .. image:: startup.png
 
-VREF settles long before t0 + 100 us on every ramp and overshoots its final value by 0.3% at
-most in the runs with a figure. The start-up holds the op-amp's first-stage output high until
+VREF settles long before t0 + 100 us on every ramp and overshoots its final value by 1.3% at
+most in the runs with a figure (ff_hot, 100 us ramp). The start-up holds the op-amp's first-stage output high until
 the sensed core current passes half its working value, and an over-current clamp keeps the
 op-amp from winding up while VDD is too low for the core's cascoded legs. VOK rises once the
 core current is past 0.6 of its final value. At ss_cold the 100 us and 1 ms ramps stop in the
-simulator on a Q3 unit, so they give no figure (open list).
+simulator on a Q3 unit, so they give no figure (open list). VREF does not rise monotonically. On the 10 us ramp at tt
+it reaches 0.78 V at 14 us, falls back to 0.42 V at 18 us and then settles by about 25 us, and
+the 100 us ramp shows a smaller dip near 65 us (CI run of commit 0cbcfb1). This dip is not traced
+yet and is on the open list.
 
 .. image:: layout.png
 

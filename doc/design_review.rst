@@ -152,7 +152,7 @@ runs of the tc bench with the MOS and passive corners taken apart.
        and releases, raising VOK, at half of a threshold current taken from bgr_bias.
      - Partly. The startup bench at every corner and ramp, with the rows startup_fall_back and
        startup_overshoot: with the over-current clamp no run with a figure falls back and the
-       overshoot is 0.3% at most (CI run named in the README), but at ss_cold the 100 us and
+       overshoot is 1.3% at most (CI run named in the README), but at ss_cold the 100 us and
        1 ms ramps stop in the simulator on a Q3 unit (open list). make startup-mismatch's
        command over the 30 samples at the 10 us ramp: 29 started once and met every row, sample
        20 stopped in the simulator at 15.3 us (design notes).
@@ -235,7 +235,7 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - The CI budget was cut from a run that lacked the drawn core, the model and the flow.
      - minor
      - The drawn core's checks are timed in the whole run, and each bench is capped at 10 minutes.
-     - Covered for what is built. The CI run of commit 35da8b6 took 18 minutes on 8 cores; the
+     - Covered for what is built. The CI run of commit 0cbcfb1 took 19 minutes on 8 cores; the
        drawn core's DRC, LVS, extraction and loop bench take about 1 minute. The model and the
        flow are not built, so they are not in that time.
    * - 23
