@@ -58,7 +58,8 @@ means the run gave no figure there; the open list says why. Only a SIGNOFF PASS 
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Model against transistors, flow slack and routing | - | - | - | not built |
 
-The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD, 0.0 dB at tt), and the drawn
+The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD: 0.0 dB at tt in a
+signoff sim of psrr on a patched copy of commit a5ed4bb, and the fault check of the CI run passed), and the drawn
 core's LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
 schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
