@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic flow crossings startup-mismatch clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ test: layout
 
 logic: rtl
 	bash tests/logic/run_logic.sh
+
+# bgr_ctrl through the stock OpenROAD flow to detailed routing, timed after routing; work in build/flow
+flow:
+	bash flow/run.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
