@@ -591,6 +591,60 @@ False unknown in the Icarus bench
    $isunknown on a concatenation reported 1 for known values in Icarus 13. The bench uses a
    reduction XOR, which is x whenever any bit is x or z.
 
+Control logic through OpenROAD
+------------------------------
+
+bgr_ctrl goes through the OpenROAD flow scripts' stock flow for ihp-sg13g2 (flow/config.mk) to
+detailed routing, and the flow repairs timing at the standard cells' slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners. Then OpenSTA times the routed block (flow/timing.tcl) on the wires
+that OpenRCX extracts, with every cell and wire delay derated by 5%: late arrivals are multiplied
+by 1.05 and early ones by 0.95, on clock and data paths alike. The kit's extraction rules have one
+RC corner, so both cell corners share one extraction. The constraints are:
+
+=========  ============================================================================
+Port       Constraint
+=========  ============================================================================
+CLK        10 MHz, 0.5 ns uncertainty for setup and 0.1 ns for hold
+TM, VOK    10 ns max delay to the synchronisers' first flops, no hold check
+RST_N      false path
+outputs    20 ns output delay, 20 fF load
+=========  ============================================================================
+
+TM and VOK get a max delay rather than a false path so that the two TM bits reach their
+synchronisers close together. RST_N asserts asynchronously and its release is not synchronised.
+After a release only the synchronisers' first flops and the gap counter's low bit can change on
+the first clock edge, and each of them tolerates taking that edge one clock late, so recovery and
+removal are not timed.
+
+In the signoff sim run of the flow bench on commit 43be1e2 the worst setup slack is 9.534 ns, on
+the max delay from TM[0] at the fast corner, and the worst hold slack is 0.081 ns, from
+tm_meta[1] to tm_sync[1] at the fast corner (0.097 ns with no derate, timed by hand on the same
+routed database). The detailed router leaves no violation (27 after its first iteration). The
+whole run takes about a minute on one core, 22 s of it in global and detailed routing.
+
+Hold buffers for a setup uncertainty
+   The first constraints gave the clock 0.5 ns of uncertainty for setup and hold alike. Hold
+   repair then put 62 delay cells on 21 endpoints, and the cell area grew from 1,823 to
+   2,996 um2 (flow run by hand before commit 43be1e2). Jitter does not enter a hold check, which
+   launches and captures on the same edge, and the tree's skew is propagated once it is built, so
+   the hold uncertainty is now 0.1 ns. Five hold buffers remain.
+
+Fillers left out of the router's count
+   The stock flow places its fillers after detailed routing, so the router's violation count,
+   which the flow bench reports, would not cover them. flow/fill.tcl places them ahead of detailed
+   routing instead, and the stock fill step then finds no free site.
+
+Planted READY timer fault
+   The fault ready_count_kept leaves the READY count uncleared while VOK is low. The logic bench
+   at first caught it only by the order of its checks: the short timer's check passed, because
+   VOK had not been high before, and the long timer's check saw READY after 1,008 clocks instead
+   of 1,026, because its count kept the clocks of the short check (one failure in the planted run
+   of `signoff run --only faults` made just before commit 43be1e2, with the same patch and bench).
+   The bench now runs the short timer's check again after its count has filled, where the fault
+   raises READY 3 clocks after VOK instead of 18 (two failures on a patched copy, run by hand).
+   The clean run that the faults check starts after its planted runs covers every row, and it was
+   stopped, so no complete faults check has been run with this fault yet.
+
 Drawn core
 ----------
 

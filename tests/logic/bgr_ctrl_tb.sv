@@ -139,9 +139,10 @@ module bgr_ctrl_tb;
     clocks(8);
     if (sel !== 3'b001) fail("SEL did not settle after fast TM changes");
 
-    // READY timers
+    // READY timers, the short one again after its count filled
     check_ready(SHORT_START, 1);
     check_ready(1024, 0);
+    check_ready(SHORT_START, 1);
 
     // asynchronous reset in operation
     vok = 1'b1;

@@ -56,12 +56,19 @@ means the run gave no figure there; the open list says why. Only a SIGNOFF PASS 
 | Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | | | | met |
 | Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | 0 | 44 | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
-| Model against transistors, flow slack and routing | - | - | - | not built |
+| Logic after routing: worst setup / hold slack, slow and fast cell corners with a 5% derate (0 ns) | 9.534 / 0.081 ns | | | met (flow bench, see below) |
+| Logic after routing: violations left by the detailed router (0) | 0 | | | met (flow bench, see below) |
+| Model against transistors | - | - | - | not built |
 
 The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD: 0.0 dB at tt in a
 signoff sim of psrr on a patched copy of commit a5ed4bb, and the fault check of the CI run passed), and the drawn
 core's LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
 schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
+
+The two logic-after-routing rows are not from a CI run. They come from `signoff sim` of the flow
+bench on commit 43be1e2 (2026-12-24, 21:38 UTC, 56 s on one core), in which bgr_ctrl has 24
+flip-flops, 5 clock buffers and 5 hold buffers. The planted READY timer fault (the count left
+uncleared while VOK is low) fails the logic bench, as the design notes record.
 
 ## Set-up and use
 
@@ -79,9 +86,17 @@ requirements.txt, which .ci/run installs into build/venv. Longer runs are make t
 `make startup-mismatch` (start-up over the 30 mismatch samples) and `make crossings` (the short
 benches at the crossings of the ranges).
 
+`make flow` takes the control logic through the OpenROAD flow scripts at $FLOW_HOME (platform
+ihp-sg13g2) up to detailed routing, in about a minute on one core, and prints what the flow
+bench gives to signoff: the worst setup and hold slack over the standard cells' slow and fast
+corners, timed by OpenSTA on the routed and extracted wires with a 5% derate, and the number of
+violations the detailed router left. Its work goes to build/flow/orfs, where the timing reports
+are reports/ihp-sg13g2/bgr_ctrl/base/timing_*.rpt and the flow's own logs lie under logs/.
+
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and
 d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in the
-Python that $PYTHON_EXE names, and `signoff`, which judges every bench against the specification's
+Python that $PYTHON_EXE names, Yosys, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME,
+and `signoff`, which judges every bench against the specification's
 rows and runs DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending,
 which CI prints.
@@ -93,6 +108,7 @@ which CI prints.
 | cells/ | one block a file, hand-written subcircuits; bgr_trim.sp is typed out by gen_trim.py |
 | layout/ | the drawn core's script (bgr_core.py), the simulated copy of the extraction, with the npn units' self-heating off and the dummies left out (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
+| flow/ | the OpenROAD flow of bgr_ctrl: its configuration, constraints, track and routing settings, run script and post-route timing |
 | benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
 | bgr/ | product code: the trim code (trim.py), the measurements and the netlist reader |
 | tests/ | unit tests, their inputs (cases/), the logic bench (logic/) and planted faults (faults/) |
