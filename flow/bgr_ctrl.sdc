@@ -16,9 +16,9 @@ set_load 0.02 [all_outputs]
 set_output_delay 20.0 -clock clk [all_outputs]
 
 # TM and VOK are asynchronous and enter through two-flop synchronisers.
-# We bound the wire from each pin to its first flop to a tenth of the
+# We bound the path from each pin to its first flop to a tenth of the
 # period with a max delay instead of a false path, so the two TM bits
-# reach their synchronisers close together; hold is not checked on them.
+# reach their synchronisers close together. Hold is not checked there.
 set_max_delay 10.0 -from [get_ports {TM[0] TM[1] VOK}]
 
 # RST_N asserts asynchronously and its release is not synchronised.

@@ -25,10 +25,10 @@ export PLACE_DENSITY = 0.60
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Tracks on the cells' own grid, and a lighter layer adjustment for global routing
+# Tracks on the cells' own grid, and a 0.3 layer adjustment for global routing
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Filler only: decap cells are left out
+# Fillers without decap cells, placed ahead of detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl

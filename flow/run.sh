@@ -4,7 +4,6 @@ set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=${FLOW_WORK:-${SIGNOFF_DIR:-$ROOT/build/flow}/orfs}
-PLATFORM=ihp-sg13g2
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "run.sh: FLOW_HOME names no OpenROAD flow" >&2; exit 2; }
 for tool in yosys openroad; do
