@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch model-yield clean
 
 all: rtl
 
@@ -77,6 +77,12 @@ crossings: rtl
 startup-mismatch: rtl
 	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
 	  --out $(BUILD)/signoff/startup_mismatch
+
+# Yield of the trim on the model at tt: the model bench's block runs, then 10,000 fixed-seed draws
+# of the offsets and npn areas through the fitted model. Not part of CI; its result is in the datasheet.
+model-yield: rtl
+	$(SIGNOFF) sim signoff/bgr.toml model --corner tt --out $(BUILD)/model_yield
+	$(PYTHON) benches/model_yield.py $(BUILD)/model_yield/spec/model/tt
 
 clean:
 	rm -rf $(BUILD)

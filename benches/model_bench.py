@@ -194,7 +194,10 @@ def main():
     if temps.shape != parameters.temps.shape or np.abs(temps - np.sort(parameters.temps)).max() > 1e-6:
         fail("the transistor sweep and the block runs have different temperatures")
     vref_model = result["vref"][np.argsort(parameters.temps)]
-    transistor_box = model.box_tc(temps, vref_transistor)
+    try:
+        transistor_box = model.box_tc(temps, vref_transistor)
+    except model.ModelError as error:
+        fail(f"transistor sweep: {error}")
     print(f"transistor_box_tc_ppm = {transistor_box:.4f}")
     print(f"box_tc_ppm = {result['box_tc_ppm']:.4f}")
     print(f"tc_agreement_ppm = {abs(result['box_tc_ppm'] - transistor_box):.4f}")

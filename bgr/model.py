@@ -187,7 +187,7 @@ def vref(parameters, code, v_os1=0.0, v_os2=0.0, areas=None):
     areas = {**UNITS, **(areas or {})}
     current = i_ptat(parameters, v_os1, areas["qa"], areas["qb"])
     v_be2 = v_be(parameters, current, areas["q2"])
-    out = v_be2 + current * r_o(parameters, code)
+    out = v_o(parameters, current, code, areas["q2"])
     v_be3 = v_be(parameters, i3(parameters, out), areas["q3"])
     summer = (parameters.gain * (v_be2 - v_be3) + parameters.summer_v_o_gain * (out - SUMMER_V_O)
               + parameters.summer_offset)
@@ -264,30 +264,37 @@ def yield_run(parameters, samples, sigma_v_os1, sigma_v_os2, sigma_area=0.1, see
     v_os2 = sigma_v_os2 * generator.standard_normal(samples)
     room = room_index(parameters)
 
-    box, error, untrimmed, refused = np.full(samples, np.nan), np.full(samples, np.nan), np.zeros(samples), 0
+    box = np.full(samples, np.nan)
+    trim_error = np.full(samples, np.nan)
+    untrimmed = np.zeros(samples)
+    refused = {}
     for index in range(samples):
         areas = {name: draws[name][index].sum() for name in UNITS}
         found = readings(parameters, v_os1[index], v_os2[index], areas)
         untrimmed[index] = found["v_ref"] - trim.VREF_TARGET
         try:
             code = trim.new_code(0, found["v_o"], found["v_ptat"], found["v_ref"])
-        except trim.TrimError:
-            refused += 1
+        except trim.TrimError as refusal:
+            reason = str(refusal).split(":")[0]
+            refused[reason] = refused.get(reason, 0) + 1
             continue
         values = vref(parameters, code, v_os1[index], v_os2[index], areas)["vref"]
         box[index] = box_tc(parameters.temps, values)
-        error[index] = values[room] - trim.VREF_TARGET
+        trim_error[index] = values[room] - trim.VREF_TARGET
 
-    good = np.isfinite(box)
-    passed = good & (box <= box_tc_max) & (np.abs(np.nan_to_num(error, nan=np.inf)) <= trim_error_max)
+    # a refused part fails both bars
+    box_ok = np.nan_to_num(box, nan=np.inf) <= box_tc_max
+    trim_ok = np.abs(np.nan_to_num(trim_error, nan=np.inf)) <= trim_error_max
+    passed = box_ok & trim_ok
+    trimmed_any = np.isfinite(box).any()
     return {
-        "samples": samples, "refused": refused, "box": box, "error": error, "untrimmed": untrimmed,
-        "box_yield": float(np.mean(good & (box <= box_tc_max))),
-        "trim_yield": float(np.mean(good & (np.abs(np.nan_to_num(error, nan=np.inf)) <= trim_error_max))),
-        "yield": float(np.mean(passed)),
-        "box_tc_p99_ppm": float(np.nanpercentile(box, 99)) if good.any() else math.nan,
-        "box_tc_max_ppm": float(np.nanmax(box)) if good.any() else math.nan,
+        "samples": samples, "refused": sum(refused.values()), "refused_reasons": refused,
+        "box": box, "error": trim_error, "untrimmed": untrimmed,
+        "box_yield": float(np.mean(box_ok)), "trim_yield": float(np.mean(trim_ok)), "yield": float(np.mean(passed)),
+        "box_tc_p99_ppm": float(np.nanpercentile(box, 99)) if trimmed_any else math.nan,
+        "box_tc_max_ppm": float(np.nanmax(box)) if trimmed_any else math.nan,
         "untrimmed_sigma_mv": float(np.std(untrimmed) * 1e3),
+        # one-sided 95% lower bound of the pass fraction (Clopper-Pearson)
         "yield_lower_95": float(stats.beta.ppf(0.05, passed.sum(), samples - passed.sum() + 1)) if passed.any() else 0.0,
     }
 

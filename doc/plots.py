@@ -1,4 +1,7 @@
-"""Datasheet plots from a sign-off run's folders (default build/signoff/bgr); it typed out doc/*.png."""
+"""Datasheet plots from a sign-off run's folders (default build/signoff/bgr); it typed out doc/*.png.
+
+plots.py [RUN [tc|startup|model ...]] draws the named plots only.
+"""
 
 import sys
 from pathlib import Path
@@ -50,6 +53,27 @@ def startup():
     figure.savefig(OUT / "startup.png", dpi=100)
 
 
+def model_against_transistors():
+    runs = {corner: RUN / "spec/model" / corner / "model_tc.txt" for corner in ("tt", "ss_cold", "ff_hot")}
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), sharey=False)
+    for axis, (corner, path) in zip(axes, runs.items()):
+        data = np.loadtxt(path)
+        code = path.read_text().splitlines()[0].split()[-1]
+        axis.plot(data[:, 0], data[:, 2] * 1e3, label="transistors")
+        axis.plot(data[:, 0], data[:, 1] * 1e3, "--", label="model")
+        axis.set_title(f"{corner}, code {code}")
+        axis.set_xlabel("temperature (C)")
+        axis.ticklabel_format(axis="y", useOffset=False)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("VREF (mV)")
+    axes[0].legend()
+    figure.suptitle("VREF after trim, model against the whole circuit (model bench)")
+    figure.tight_layout()
+    figure.savefig(OUT / "model_temperature.png", dpi=100)
+
+
+PLOTS = {"tc": vref_against_temperature, "startup": startup, "model": model_against_transistors}
+
 if __name__ == "__main__":
-    vref_against_temperature()
-    startup()
+    for name in sys.argv[2:] or PLOTS:
+        PLOTS[name]()
