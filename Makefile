@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch model-yield clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch model-offsets model-yield clean
 
 all: rtl
 
@@ -77,6 +77,12 @@ crossings: rtl
 startup-mismatch: rtl
 	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
 	  --out $(BUILD)/signoff/startup_mismatch
+
+# Offsets that the model's yield draws: 30 fixed-seed mismatch samples at tt of the Kuijk op-amp
+# in the closed core, and of the summer with buffer and the V-to-I. Not part of CI.
+model-offsets: rtl
+	$(SIGNOFF) sim signoff/bgr.toml offsets_core --corner tt --samples 30 -j 2 --out $(BUILD)/offsets_core
+	$(SIGNOFF) sim signoff/bgr.toml offsets_summer --corner tt --samples 30 -j 2 --out $(BUILD)/offsets_summer
 
 # Yield of the trim on the model at tt: the model bench's block runs, then 10,000 fixed-seed draws
 # of the offsets and npn areas through the fitted model. Not part of CI; its result is in the datasheet.

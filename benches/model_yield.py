@@ -16,10 +16,11 @@ from bgr import model  # noqa: E402
 SAMPLES = 10000
 SEED = 1
 
-# Sigmas at tt and 27 C, from the 30-sample offset run in the design notes (Offsets for the model's
-# yield). V_OS2 also carries the V-to-I's I3 error, as G V_T times its relative spread.
-SIGMA_V_OS1 = 0.322e-3   # V, the Kuijk op-amp, V_B - V_A in the closed core
-SIGMA_V_OS2 = 0.783e-3   # V, summer and buffer 0.744 mV, I3 0.86%
+# Sigmas at tt and 27 C over the 30 fixed-seed mismatch samples of the offsets_core and
+# offsets_summer benches (make model-offsets; design notes, Offsets for the model's yield).
+# V_OS2 also carries the V-to-I's I3 spread (0.77%) as G V_T times it, 0.22 mV.
+SIGMA_V_OS1 = 0.348e-3   # V, the Kuijk op-amp, V_B - V_A in the closed core
+SIGMA_V_OS2 = 0.893e-3   # V, summer and buffer 0.866 mV with the I3 term
 # npn13G2 unit area, qarea = agauss(1, 0.1, 1) in sg13g2_hbt_mod_mismatch.lib of the kit
 SIGMA_AREA = 0.1
 
@@ -46,7 +47,7 @@ def main(argv=None):
     print(f"sigma_npn_area = {SIGMA_AREA:.3f}")
     print(f"trim_refused = {result['refused']}")
     for reason, count in sorted(result["refused_reasons"].items()):
-        print(f"note: {count} refused on {reason}", file=sys.stderr)
+        print(f"note: {count} draws refused by the trim: {reason}", file=sys.stderr)
     print(f"untrimmed_sigma_mv = {result['untrimmed_sigma_mv']:.3f}")
     print(f"box_tc_median_ppm = {np.nanmedian(box):.3f}")
     print(f"box_tc_p99_ppm = {result['box_tc_p99_ppm']:.3f}")

@@ -710,3 +710,107 @@ Internal nodes in the start-up transient (open)
    voltage less a threshold, and a quasi-static model is not meant for channel transit times near
    1 us (L = 100 um). We read the start-up state's stress figures with this in mind, and the
    stress bench's own row is judged on the DC states.
+
+Python model
+------------
+
+bgr/model.py gives VREF against temperature from the signal-flow equations, and every parameter
+comes from a block run at the same corner. The model bench (benches/model_bench.py, bench model
+in signoff/bgr.toml) makes the block runs through signoff's header and netlist, fits the model,
+trims it with bgr/trim.py on its own readings at 27 C, and then sweeps the whole circuit at that
+code with the tc bench's functions. It also takes the whole circuit's own readings, so a model
+code that differs from the transistors' code shows up. Each block run is one DC sweep from 125
+to -40 C in 1 K steps, so that 27 C is on the grid. The box TC is taken on the 5 K points from
+-40 to 125 C against VREF at 27 C, for the model and the transistors alike.
+
+The equations, with k the trim code:
+
+- I_PTAT = (dV_BE + V_core + V_OS1) / R1, with dV_BE = V_BE(I_PTAT, QA) - V_BE(I_PTAT, QB),
+  solved by iteration
+- V_O = V_BE(I_PTAT, Q2) + I_PTAT R_O(k), with R_O(k) = R_BASE + (k + 32) R_LSB
+- I3 = (V_O - V_vtoi) / R6
+- VREF = V_O + G (V_BE2 - V_BE3) + a (V_O - 1 V) + V_sum + V_OS2, with V_BE3 = V_BE(I3, Q3)
+
+V_BE(I, area) is the unit's V_BE at I divided by the device's area in units, so a draw of unit
+areas enters as the sum of a device's unit areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Circuit
+     - Parameters
+   * - npn
+     - seven single npn13G2 units (selft=0), diode connected, 0.125 to 8 uA
+     - V_BE of one unit as a cubic in ln I at each temperature, fitted within 50 uV
+   * - core
+     - the drawn core (extracted) with bgr_bias, bgr_startup and bgr_trim at code 0, Q3 fed 2.1 uA
+     - I_PTAT(T); with R1 and the npn fit it gives the core's own offset V_core = I_PTAT R1 - dV_BE
+   * - chain
+     - bgr_trim at codes -32, 0 and +31 fed 6 uA, and five w=1u l=10u rppd units as R1 and R_T
+     - R_BASE, R_LSB, R1 and R_T against temperature
+   * - vtoi
+     - bgr_vtoi with V_O from a source at 0.97 and 1.03 V, Q3 of four units, 2 uA ideal bias
+     - R6 and V_vtoi, the V_O at which I3 would be zero
+   * - summer
+     - bgr_summer and bgr_buffer, V_BE2 from four units at 6 uA, V_BE3 10 to 25 mV below it,
+       V_O at 0.97 to 1.03 V, 2 uA ideal bias
+     - G, a and V_sum, fitted within 20 uV
+
+The drawn core is an extracted netlist, so no source can be placed at its op-amp input, and the
+sensitivities to the offsets come from the equations: VREF moves by 6.82 times V_OS1 and by 1.00
+times V_OS2 at tt, 27 C and code 0. At tt G is 1.1005 and V_core is +0.012 mV at 27 C.
+
+Model against the transistors
+   signoff sim of the model bench at each corner, work tree of commit 7b6cc39 (build/model_tt,
+   build/model_ss_cold, build/model_ff_hot). Box TC over -40 to 125 C in 5 K steps, VREF
+   difference over the 1 K grid:
+
+   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
+   Corner    Model   Transistor Model box   Transistor  Agreement  Largest      Noise   Run time
+             code    code       TC ppm/C    box TC      ppm/C      VREF diff.   uV rms  s
+   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
+   tt        0       0          5.476       5.467       0.009      0.075 mV     35.4    98
+   ss_cold   -3      -3         7.433       7.471       0.037      0.040 mV     30.1    100
+   ff_hot    2       2          5.663       5.592       0.071      0.137 mV     42.8    118
+   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
+
+   The model lies 35 to 60 uV above the transistors over most of the range, and at ff_hot the
+   whole circuit falls about 0.1 mV more than the model above 115 C (doc/model_temperature.png).
+   The block runs feed the V-to-I and the summer from ideal 2 uA sinks instead of bgr_bias, which
+   is the first suspect for the hot end, but it is not traced. A DC sweep of the whole circuit at
+   tt and code 0 gave V_O = 0.996710 V and VREF = 1.016062 V at 27 C, against 0.996748 V and
+   1.016095 V from the model.
+
+   The tc bench reads V_O 0.96 to 1.22 mV below the model's V_O at the three corners, while its
+   VPTAT and VREF readings lie within 0.01 and 0.13 mV of the model's. Since the whole circuit's DC
+   V_O agrees with the model within 0.04 mV, the gap lies in the tc bench's V_O reading through
+   the test pin, not in the model. The trim uses V_O only in its window on V_REF - V_O, so the
+   code does not move. The cause is not traced.
+
+Noise
+   The noise figure is an estimate from one .noise run of the whole circuit at the model's code,
+   on ngspice's default solver (KLU breaks .noise), with VREF integrated from 0.1 to 10 Hz. The
+   rppd units do make noise in .noise: two w=1u l=10u units in series gave 294 nV rms over that
+   band where two ideal 2.6 kohm resistors gave 14.6 nV (hand run on the kit header). The figure
+   holds the flicker noise of the kit's models and no drift.
+
+Offsets for the model's yield
+   The offsets_core and offsets_summer benches (make model-offsets, signoff sim with 30 fixed-seed
+   mismatch samples at tt, build/offsets_core and build/offsets_summer, every sample with a
+   figure) give the offset of the Kuijk op-amp as V_B - V_A in the closed core (sigma 0.348 mV,
+   -0.62 to +0.55 mV), VREF - V_O of the summer and buffer from ideal inputs (sigma 0.866 mV)
+   and I3 of the V-to-I from a fixed V_O (sigma 0.77%). The yield takes sigma(V_OS1) = 0.348 mV
+   and sigma(V_OS2) = 0.893 mV, which carries the I3 spread as G V_T times it (0.22 mV). The
+   npn13G2 units' areas are drawn with the 10% sigma of the card (qarea in the kit's
+   sg13g2_hbt_mod_mismatch.lib), one draw a unit. Mirror and resistor mismatch are not drawn.
+   Their errors scale I_PTAT or dV_BE, which the PTAT trim takes out at first order.
+
+   ``make model-yield`` (10,000 draws, seed 1, on the model bench's block runs at tt, 111 s):
+   7 draws (0.07%) are refused by the trim because their code would fall outside -32 to +31, and
+   every trimmed draw meets both bars. The box TC after trim has a median of 7.2 ppm/C, a 99th
+   percentile of 26.1 ppm/C and a largest value of 39.4 ppm/C against 50 ppm/C, and VREF after
+   trim lies within -0.85 to +0.85 mV of target against +-3 mV. The yield is 99.93% (lower 95%
+   bound 99.87%). The untrimmed VREF has a sigma of 14.1 mV, against 14.5 mV over the 30
+   transistor samples of the tc bench (CI run of commit 0cbcfb1), whose worst box TC was
+   29.4 ppm/C.

@@ -32,7 +32,8 @@ UTC, fresh clone, empty HOME). The same circuits and benches ran again in the CI
 d874cf6 (started 19:57 UTC, 1162 s, 19 minutes on 8 cores), which ended SIGNOFF OPEN for bgr.toml
 (every miss on the open list) and SIGNOFF PASS for bgr_core.toml. In every whole-circuit figure
 the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
-schematic with estimated wire loads. Nothing comes from the model, which is not built yet. A dash
+schematic with estimated wire loads. The three model rows come from signoff sim runs of the model
+bench on the work tree of commit 7b6cc39 (2026-12-24, about 21:30 UTC), not from a CI run. A dash
 means the run gave no figure there; the open list says why. Only a SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
@@ -56,7 +57,10 @@ means the run gave no figure there; the open list says why. Only a SIGNOFF PASS 
 | Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | | | | met |
 | Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | 0 | 44 | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
-| Model against transistors, flow slack and routing | - | - | - | not built |
+| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.009 ppm/C | 0.037 ppm/C | 0.071 ppm/C | met, not yet in CI |
+| Model box TC after trim (10 ppm/C at tt, stretch) | 5.48 ppm/C | | | printed |
+| VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 35.4 uV rms | 30.1 uV rms | 42.8 uV rms | printed |
+| Flow slack and routing | - | - | - | not built |
 
 The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD: 0.0 dB at tt in a
 signoff sim of psrr on a patched copy of commit a5ed4bb, and the fault check of the CI run passed), and the drawn
@@ -76,8 +80,9 @@ wide-metal spacing rules), the unit tests (pytest), then `signoff run` on every 
 signoff/ (bgr.toml, kind models, for the whole reference, and bgr_core.toml, kind analog, for the
 drawn core), then prints the list in signoff/pending. `make main` needs the Python packages of
 requirements.txt, which .ci/run installs into build/venv. Longer runs are make targets outside CI:
-`make startup-mismatch` (start-up over the 30 mismatch samples) and `make crossings` (the short
-benches at the crossings of the ranges).
+`make startup-mismatch` (start-up over the 30 mismatch samples), `make crossings` (the short
+benches at the crossings of the ranges), `make model-offsets` (the offsets' mismatch runs) and
+`make model-yield` (10,000 draws of the offsets and npn areas through the model).
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and
 d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in the
@@ -93,8 +98,8 @@ which CI prints.
 | cells/ | one block a file, hand-written subcircuits; bgr_trim.sp is typed out by gen_trim.py |
 | layout/ | the drawn core's script (bgr_core.py), the simulated copy of the extraction, with the npn units' self-heating off and the dummies left out (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
-| benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
-| bgr/ | product code: the trim code (trim.py), the measurements and the netlist reader |
+| benches/ | the sign-off benches (plain ngspice decks, the tc, stability and model command benches, their post scripts and the model yield script), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
+| bgr/ | product code: the trim code (trim.py), the model of VREF (model.py), the measurements and the netlist reader |
 | tests/ | unit tests, their inputs (cases/), the logic bench (logic/) and planted faults (faults/) |
 | signoff/ | the two configurations, the copies of the locked rows and the open list |
 | doc/ | datasheet, design notes and the design review table |
