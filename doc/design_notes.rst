@@ -766,14 +766,14 @@ Model against the transistors
    build/model_ss_cold, build/model_ff_hot). Box TC over -40 to 125 C in 5 K steps, VREF
    difference over the 1 K grid:
 
-   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
-   Corner    Model   Transistor Model box   Transistor  Agreement  Largest      Noise   Run time
-             code    code       TC ppm/C    box TC      ppm/C      VREF diff.   uV rms  s
-   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
-   tt        0       0          5.476       5.467       0.009      0.075 mV     35.4    98
-   ss_cold   -3      -3         7.433       7.471       0.037      0.040 mV     30.1    100
-   ff_hot    2       2          5.663       5.592       0.071      0.137 mV     42.8    118
-   ========  ======  =========  ==========  ==========  =========  ===========  ======  ========
+   =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
+   Corner   Model  Transistor  Model box  Transistor  Agreement  Largest     Noise   Run time
+            code   code        TC ppm/C   box TC      ppm/C      VREF diff.  uV rms  s
+   =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
+   tt       0      0           5.476      5.467       0.009      0.075 mV    35.4    98
+   ss_cold  -3     -3          7.433      7.471       0.037      0.040 mV    30.1    100
+   ff_hot   2      2           5.663      5.592       0.071      0.137 mV    42.8    118
+   =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
 
    The model lies 35 to 60 uV above the transistors over most of the range, and at ff_hot the
    whole circuit falls about 0.1 mV more than the model above 115 C (doc/model_temperature.png).
