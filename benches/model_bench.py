@@ -20,6 +20,7 @@ SWEEP = "dc temp 125 -40 -1"
 POINTS = 166
 NOISE_BAND = (0.1, 10.0)
 CHAIN_DROP_MIN = 0.2   # V from V_O to V_BE2; below it the core has no PTAT current
+BIAS_OUTPUTS = ("ib_vtoi", "ib_sum", "ib_buf")
 
 
 def fail(message):
@@ -29,7 +30,10 @@ def fail(message):
 def deck_head(title, includes=()):
     lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT}/cells/{name}"' for name in includes]
-    lines.append(".option method=gear reltol=1e-4 rshunt=1e12")
+    # Each point of a sweep starts from the last one, and with reltol=1e-4 Newton stopped 36 uV short
+    # on an npn unit at every 1 K step (tt, 27 C, against a fresh operating point), so the block runs
+    # tighten it
+    lines.append(".option method=gear reltol=1e-6 rshunt=1e12")
     return lines
 
 
@@ -62,24 +66,44 @@ def npn_run(folder):
 
 
 def core_run(folder):
-    """The drawn core with its bias, start-up, trim chain at code 0 and Q3 fed from an ideal source."""
+    """The drawn core with its bias, start-up, trim chain at code 0 and Q3 fed from an ideal source.
+
+    Returns the bias currents of the V-to-I, the summer and the buffer against temperature, which
+    the other block runs take in place of bgr_bias.
+    """
     lines = deck_head("model block run: Kuijk core, I_PTAT over temperature", ["bgr_core.sp"]) + [
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        "xbias vdd 0 en stup ib_core ib_load ib_load ib_load vbn bgr_bias",
+        "xbias vdd 0 en stup ib_core ib_vtoi ib_sum ib_buf vbn bgr_bias",
         "xstartup vdd 0 en stup vbn pg stage1 isense vok bgr_startup",
         "xcore vdd 0 en ib_core pg stage1 isense iptat_o vbe2 vbe3 vptat 0 vdd bgr_core",
         "vchain iptat_o chain_top dc 0",
         "xtrim vdd 0 chain_top vbe2 v_o 0 0 0 0 0 0 bgr_trim",
-        # the bias outputs of the other blocks sink into a V_SG-like level, Q3 takes about I3
-        "vib_load ib_load 0 {vdd-1}",
+        # the bias outputs of the other blocks sink from a V_SG-like level, Q3 takes about I3
+        *[f"v{name} {name} 0 {{vdd-1}}" for name in BIAS_OUTPUTS],
         "iq3 vdd vbe3 dc 2.1u",
     ]
-    control = [tc.OPTRAN, SWEEP, "let chain = v(v_o) - v(vbe2)", "wrdata core.txt i(vchain)", "wrdata core_chain.txt chain"]
+    control = [tc.OPTRAN, SWEEP, "let chain = v(v_o) - v(vbe2)", "wrdata core.txt i(vchain)", "wrdata core_chain.txt chain",
+               *[f"let {name} = -i(v{name})" for name in BIAS_OUTPUTS], f"wrdata core_bias.txt {' '.join(BIAS_OUTPUTS)}"]
     run(folder, "core", lines, control)
     chain = read_table(folder / "core_chain.txt", 1)[:, 1]
     if chain.min() < CHAIN_DROP_MIN:
         fail(f"core run: no PTAT current at some temperature ({chain.min():.3f} V across the chain)")
+    table = read_table(folder / "core_bias.txt", len(BIAS_OUTPUTS))
+    currents = {name: table[:, 2 * index + 1] for index, name in enumerate(BIAS_OUTPUTS)}
+    for name, values in currents.items():
+        if values.min() <= 0:
+            fail(f"core run: bgr_bias gives {name} no current at some temperature")
+    return table[:, 0], currents
+
+
+def bias_sink(name, node, temps, currents):
+    """A sink that follows bgr_bias's output current with temperature, as a table in temper."""
+    order = np.argsort(temps)
+    pairs = [f"{temps[index]:g},{currents[index]:.6e}" for index in order]
+    rows = [", ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return [f"b{name} {node} 0 i=pwl(temper,", *[f"+ {row}{',' if number < len(rows) - 1 else ')'}"
+                                                 for number, row in enumerate(rows)]]
 
 
 def chain_run(folder):
@@ -104,10 +128,11 @@ def chain_run(folder):
     run(folder, "chain", lines, control)
 
 
-def vtoi_run(folder):
-    """bgr_vtoi alone: V_O from a source, Q3 of four units, ideal 2 uA bias."""
+def vtoi_run(folder, temps, bias):
+    """bgr_vtoi alone: V_O from a source, Q3 of four units, bias as bgr_bias gives it."""
     lines = deck_head("model block run: V-to-I converter over temperature") + [
-        ".param vo=1.0", "vsupply vdd 0 {vdd}", "ven en 0 {vdd}", "ib ib 0 dc 2u", "vvo v_o 0 dc {vo}",
+        ".param vo=1.0", "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
+        *bias_sink("ib", "ib", temps, bias["ib_vtoi"]), "vvo v_o 0 dc {vo}",
         "xvtoi vdd 0 en v_o ib i3_out vc vc bgr_vtoi", "vi3 i3_out vbe3 dc 0",
         *[unit(f"q3_{index}", "vbe3") for index in range(4)]]
     control = [tc.OPTRAN]
@@ -116,11 +141,15 @@ def vtoi_run(folder):
     run(folder, "vtoi", lines, control)
 
 
-def summer_run(folder):
-    """Summer and buffer from sources: V_BE2 from four units at 6 uA, V_BE3 a set step below it."""
+def summer_run(folder, temps, bias):
+    """Summer and buffer from sources: V_BE2 from four units at 6 uA, V_BE3 a set step below it.
+
+    The buffer's offset follows its bias current (-147 uV at 2 uA and -213 uV at 3 uA, 125 C,
+    ff_hot), so both blocks take bgr_bias's currents rather than a fixed 2 uA.
+    """
     lines = deck_head("model block run: summer and buffer over temperature", ["bgr_summer.sp", "bgr_buffer.sp"]) + [
         ".param dv=0.018 vo=1.0", "vsupply vdd 0 {vdd}", "ven en 0 {vdd}",
-        "isum ib_sum 0 dc 2u", "ibuf ib_buf 0 dc 2u",
+        *bias_sink("sum", "ib_sum", temps, bias["ib_sum"]), *bias_sink("buf", "ib_buf", temps, bias["ib_buf"]),
         "iq2 vdd vbe2 dc 6u", *[unit(f"q2_{index}", "vbe2") for index in range(4)],
         "vdv vbe2 vbe3 dc {dv}", "vvo v_o 0 dc {vo}",
         "xsummer vdd 0 en vbe2 vbe3 v_o vref_i ib_sum bgr_summer",
@@ -162,8 +191,11 @@ def noise(folder, code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    for block in (npn_run, core_run, chain_run, vtoi_run, summer_run):
-        block(folder)
+    npn_run(folder)
+    temps, bias = core_run(folder)
+    chain_run(folder)
+    vtoi_run(folder, temps, bias)
+    summer_run(folder, temps, bias)
     try:
         parameters = model.fit(model.read_runs(folder))
         result = model.trimmed(parameters)
