@@ -742,51 +742,59 @@ areas enters as the sum of a device's unit areas.
      - Parameters
    * - npn
      - seven single npn13G2 units (selft=0), diode connected, 0.125 to 8 uA
-     - V_BE of one unit as a cubic in ln I at each temperature, fitted within 50 uV
+     - V_BE of one unit as a cubic in ln I at each temperature, fitted within 50 uV (6 uV at tt)
    * - core
      - the drawn core (extracted) with bgr_bias, bgr_startup and bgr_trim at code 0, Q3 fed 2.1 uA
-     - I_PTAT(T); with R1 and the npn fit it gives the core's own offset V_core = I_PTAT R1 - dV_BE
+     - I_PTAT(T), and with R1 and the npn fit the core's own offset V_core = I_PTAT R1 - dV_BE;
+       also the bias currents of the V-to-I, summer and buffer
    * - chain
      - bgr_trim at codes -32, 0 and +31 fed 6 uA, and five w=1u l=10u rppd units as R1 and R_T
      - R_BASE, R_LSB, R1 and R_T against temperature
    * - vtoi
-     - bgr_vtoi with V_O from a source at 0.97 and 1.03 V, Q3 of four units, 2 uA ideal bias
+     - bgr_vtoi with V_O from a source at 0.97 and 1.03 V, Q3 of four units, bias from the core run
      - R6 and V_vtoi, the V_O at which I3 would be zero
    * - summer
      - bgr_summer and bgr_buffer, V_BE2 from four units at 6 uA, V_BE3 10 to 25 mV below it,
-       V_O at 0.97 to 1.03 V, 2 uA ideal bias
+       V_O at 0.97 to 1.03 V, bias from the core run
      - G, a and V_sum, fitted within 20 uV
+
+The V-to-I and summer runs take bgr_bias's output currents from the core run as sinks that
+follow temperature (a B source on pwl(temper)). The buffer's offset follows its bias current,
+-147 uV at 2 uA and -213 uV at 3 uA at 125 C and ff_hot, and bgr_bias gives 1.6 uA at -40 C and
+2.6 uA at 125 C at tt. The block runs set reltol=1e-6. With the usual 1e-4, each point of a
+sweep stopped about 36 uV short on a lone npn unit (27 C at tt, against a fresh operating point
+of the same deck), while the whole circuit's larger Newton runs did not show it.
 
 The drawn core is an extracted netlist, so no source can be placed at its op-amp input, and the
 sensitivities to the offsets come from the equations: VREF moves by 6.82 times V_OS1 and by 1.00
-times V_OS2 at tt, 27 C and code 0. At tt G is 1.1005 and V_core is +0.012 mV at 27 C.
+times V_OS2 at tt, 27 C and code 0. At tt G is 1.1004 and V_core is +0.002 mV at 27 C.
 
 Model against the transistors
-   signoff sim of the model bench at each corner, work tree of commit 7b6cc39 (build/model_tt,
-   build/model_ss_cold, build/model_ff_hot). Box TC over -40 to 125 C in 5 K steps, VREF
-   difference over the 1 K grid:
+   signoff sim of the model bench at each corner, work tree of commit 42d5ea5 (build/model2_tt,
+   build/model2_ss_cold, build/model2_ff_hot). Box TC over -40 to 125 C in 5 K steps, VREF
+   difference over the 1 K grid, run time of the whole bench at one corner:
 
    =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
    Corner   Model  Transistor  Model box  Transistor  Agreement  Largest     Noise   Run time
             code   code        TC ppm/C   box TC      ppm/C      VREF diff.  uV rms  s
    =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
-   tt       0      0           5.476      5.467       0.009      0.075 mV    35.4    98
-   ss_cold  -3     -3          7.433      7.471       0.037      0.040 mV    30.1    100
-   ff_hot   2      2           5.663      5.592       0.071      0.137 mV    42.8    118
+   tt       0      0           5.416      5.467       0.051      0.007 mV    35.4    124
+   ss_cold  -3     -3          7.398      7.471       0.073      0.010 mV    30.1    136
+   ff_hot   2      2           5.551      5.592       0.041      0.009 mV    42.8    123
    =======  =====  ==========  =========  ==========  =========  ==========  ======  ========
 
-   The model lies 35 to 60 uV above the transistors over most of the range, and at ff_hot the
-   whole circuit falls about 0.1 mV more than the model above 115 C (doc/model_temperature.png).
-   The block runs feed the V-to-I and the summer from ideal 2 uA sinks instead of bgr_bias, which
-   is the first suspect for the hot end, but it is not traced. A DC sweep of the whole circuit at
-   tt and code 0 gave V_O = 0.996710 V and VREF = 1.016062 V at 27 C, against 0.996748 V and
-   1.016095 V from the model.
+   doc/model_temperature.png shows the three sweeps. The first cut of the bench (commit 7b6cc39,
+   build/model_tt, build/model_ss_cold and build/model_ff_hot) fed the V-to-I and the summer from
+   fixed 2 uA sinks and kept reltol=1e-4. It gave agreements of 0.009, 0.037 and 0.071 ppm/C, but
+   VREF differences of up to 0.075, 0.040 and 0.137 mV, the last at ff_hot above 115 C, where the
+   whole circuit's buffer offset grows with its bias current. Comparing each node of a DC sweep of
+   the whole circuit with the model (hand runs at tt and ff_hot) traced the two causes above.
 
-   The tc bench reads V_O 0.96 to 1.22 mV below the model's V_O at the three corners, while its
-   VPTAT and VREF readings lie within 0.01 and 0.13 mV of the model's. Since the whole circuit's DC
-   V_O agrees with the model within 0.04 mV, the gap lies in the tc bench's V_O reading through
-   the test pin, not in the model. The trim uses V_O only in its window on V_REF - V_O, so the
-   code does not move. The cause is not traced.
+   The tc bench reads V_O 0.92 to 1.19 mV below the model's V_O at the three corners, while its
+   VPTAT and VREF readings lie within 0.01 and 0.11 mV of the model's. A DC sweep of the whole
+   circuit at tt and code 0 gave V_O = 0.996710 V at 27 C, 2.5 uV from the model, so the gap
+   lies in the tc bench's V_O reading through the test pin, not in the model. The trim uses V_O
+   only in its window on V_REF - V_O, so the code does not move. The cause is not traced.
 
 Noise
    The noise figure is an estimate from one .noise run of the whole circuit at the model's code,
@@ -796,21 +804,23 @@ Noise
    holds the flicker noise of the kit's models and no drift.
 
 Offsets for the model's yield
-   The offsets_core and offsets_summer benches (make model-offsets, signoff sim with 30 fixed-seed
-   mismatch samples at tt, build/offsets_core and build/offsets_summer, every sample with a
-   figure) give the offset of the Kuijk op-amp as V_B - V_A in the closed core (sigma 0.348 mV,
-   -0.62 to +0.55 mV), VREF - V_O of the summer and buffer from ideal inputs (sigma 0.866 mV)
-   and I3 of the V-to-I from a fixed V_O (sigma 0.77%). The yield takes sigma(V_OS1) = 0.348 mV
-   and sigma(V_OS2) = 0.893 mV, which carries the I3 spread as G V_T times it (0.22 mV). The
-   npn13G2 units' areas are drawn with the 10% sigma of the card (qarea in the kit's
-   sg13g2_hbt_mod_mismatch.lib), one draw a unit. Mirror and resistor mismatch are not drawn.
-   Their errors scale I_PTAT or dV_BE, which the PTAT trim takes out at first order.
+   The offsets_core and offsets_summer benches (signoff sim with 30 fixed-seed mismatch samples
+   at tt and -j 2, as make model-offsets runs them, output in build/offsets_core_mc and
+   build/offsets_summer_mc, every sample with a figure) give the offset of the Kuijk op-amp as
+   V_B - V_A in the closed core (sigma 0.348 mV, -0.62 to +0.55 mV), VREF - V_O of the summer and
+   buffer from ideal inputs (sigma 0.866 mV) and I3 of the V-to-I from a fixed V_O (sigma 0.77%).
+   Both benches bias the summer, buffer and V-to-I with 2 uA, where bgr_bias gives 2.04 uA at
+   27 C at tt. The yield takes sigma(V_OS1) = 0.348 mV and sigma(V_OS2) = 0.893 mV, which carries
+   the I3 spread as G V_T times it (0.22 mV). The npn13G2 units' areas are drawn with the 10%
+   sigma of the card (qarea in the kit's sg13g2_hbt_mod_mismatch.lib), one draw a unit. Mirror
+   and resistor mismatch are not drawn. Their errors scale I_PTAT or dV_BE, which the PTAT trim
+   takes out at first order.
 
-   ``make model-yield`` (10,000 draws, seed 1, on the model bench's block runs at tt, 111 s):
-   7 draws (0.07%) are refused by the trim because their code would fall outside -32 to +31, and
-   every trimmed draw meets both bars. The box TC after trim has a median of 7.2 ppm/C, a 99th
-   percentile of 26.1 ppm/C and a largest value of 39.4 ppm/C against 50 ppm/C, and VREF after
-   trim lies within -0.85 to +0.85 mV of target against +-3 mV. The yield is 99.93% (lower 95%
-   bound 99.87%). The untrimmed VREF has a sigma of 14.1 mV, against 14.5 mV over the 30
-   transistor samples of the tc bench (CI run of commit 0cbcfb1), whose worst box TC was
-   29.4 ppm/C.
+   ``make model-yield`` (10,000 draws, seed 1, on the model bench's block runs at tt, work tree
+   of commit 42d5ea5, 139 s): 7 draws (0.07%) are refused by the trim because their code would
+   fall outside -32 to +31, and every trimmed draw meets both bars. The box TC after trim has a
+   median of 7.2 ppm/C, a 99th percentile of 26.1 ppm/C and a largest value of 39.3 ppm/C against
+   50 ppm/C, and VREF after trim lies within -0.81 to +0.86 mV of target against +-3 mV. The yield
+   is 99.93% (lower 95% bound 99.87%). The untrimmed VREF has a sigma of 14.1 mV, against
+   14.5 mV over the 30 transistor samples of the tc bench (CI run of commit 0cbcfb1), whose
+   worst box TC was 29.4 ppm/C.

@@ -33,7 +33,7 @@ d874cf6 (started 19:57 UTC, 1162 s, 19 minutes on 8 cores), which ended SIGNOFF 
 (every miss on the open list) and SIGNOFF PASS for bgr_core.toml. In every whole-circuit figure
 the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
 schematic with estimated wire loads. The three model rows come from signoff sim runs of the model
-bench on the work tree of commit 7b6cc39 (2026-12-24, about 21:30 UTC), not from a CI run. A dash
+bench on the work tree of commit 42d5ea5 (2026-12-24, about 22:05 UTC), not from a CI run. A dash
 means the run gave no figure there; the open list says why. Only a SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
@@ -57,8 +57,8 @@ means the run gave no figure there; the open list says why. Only a SIGNOFF PASS 
 | Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | | | | met |
 | Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | 0 | 44 | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
-| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.009 ppm/C | 0.037 ppm/C | 0.071 ppm/C | met, not yet in CI |
-| Model box TC after trim (10 ppm/C at tt, stretch) | 5.48 ppm/C | | | printed |
+| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.051 ppm/C | 0.073 ppm/C | 0.041 ppm/C | met, not yet in CI |
+| Model box TC after trim (10 ppm/C at tt, stretch) | 5.42 ppm/C | | | printed |
 | VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 35.4 uV rms | 30.1 uV rms | 42.8 uV rms | printed |
 | Flow slack and routing | - | - | - | not built |
 
