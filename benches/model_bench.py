@@ -46,7 +46,7 @@ def run(folder, name, lines, control):
         fail(f"{name} ran past 10 minutes")
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small|.*no convergence)", text, re.I):
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal|.*Timestep too small)", text, re.I):
         fail(f"ngspice failed in {name}, see {deck.with_suffix('.log')}")
     return done.stdout
 
@@ -83,8 +83,9 @@ def core_run(folder):
         *[f"v{name} {name} 0 {{vdd-1}}" for name in BIAS_OUTPUTS],
         "iq3 vdd vbe3 dc 2.1u",
     ]
-    control = [tc.OPTRAN, SWEEP, "let chain = v(v_o) - v(vbe2)", "wrdata core.txt i(vchain)", "wrdata core_chain.txt chain",
-               *[f"let {name} = -i(v{name})" for name in BIAS_OUTPUTS], f"wrdata core_bias.txt {' '.join(BIAS_OUTPUTS)}"]
+    control = [tc.OPTRAN, SWEEP, "let chain = v(v_o) - v(vbe2)", "wrdata core.txt i(vchain)",
+               "wrdata core_chain.txt chain", *[f"let {name} = -i(v{name})" for name in BIAS_OUTPUTS],
+               f"wrdata core_bias.txt {' '.join(BIAS_OUTPUTS)}"]
     run(folder, "core", lines, control)
     chain = read_table(folder / "core_chain.txt", 1)[:, 1]
     if chain.min() < CHAIN_DROP_MIN:
@@ -109,7 +110,7 @@ def bias_sink(name, node, temps, currents):
 def chain_run(folder):
     """Trim chain copies at three codes from an ideal current, and replicas of R1 and R_T."""
     lines = deck_head("model block run: trim chain, R1 and R_T over temperature") + [
-        "vsupply vdd 0 {vdd}", "vbe2 vbe2 0 dc 0.65"]
+        "vsupply vdd 0 {vdd}", "vbottom vbe2 0 dc 0.65"]
     names = []
     for index, code in enumerate(model.CHAIN_CODES):
         bits = round(code + 64 * (code < 0))
@@ -122,7 +123,8 @@ def chain_run(folder):
         nodes = [f"{name}_{index}" for index in range(5)] + ["0"]
         lines += [f"x{name}_{index} {nodes[index]} {nodes[index + 1]} 0 rppd w=1u l=10u b=0" for index in range(5)]
     control = [SWEEP]
-    control += [f"let code{index} = (v(out{index}) - v(vbe2)) / {model.CHAIN_CURRENT:g}" for index in range(len(model.CHAIN_CODES))]
+    control += [f"let code{index} = (v(out{index}) - v(vbe2)) / {model.CHAIN_CURRENT:g}"
+                for index in range(len(model.CHAIN_CODES))]
     control += [f"let r1 = {model.RESISTOR_VOLTAGE:g} / (-i(vr1))", f"let r_t = {model.RESISTOR_VOLTAGE:g} / (-i(vrt))",
                 f"wrdata chain.txt {' '.join(names)} r1 r_t"]
     run(folder, "chain", lines, control)

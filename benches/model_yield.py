@@ -1,7 +1,4 @@
-"""Yield of the trim on the model: fixed-seed draws of the offsets and the npn unit areas.
-
-Usage: model_yield.py FOLDER, where FOLDER holds the block-run tables of a model bench run.
-"""
+"""Box TC and trim-error yield on the model, over fixed-seed draws of the offsets and npn unit areas."""
 
 import argparse
 import sys

@@ -1,9 +1,4 @@
-"""Model of VREF against temperature, offsets and npn area, fitted to block runs at one corner.
-
-The equations follow the signal flow: I_PTAT from the Kuijk core, V_O at the bottom of the trim
-chain, I3 from the V-to-I converter and VREF from the summer and buffer. Every table is read at
-the block runs' temperatures, so the model gives VREF on their grid and on no other.
-"""
+"""VREF against temperature, offsets and npn area, from the signal-flow equations fitted to block runs."""
 
 import math
 from dataclasses import dataclass
@@ -15,6 +10,7 @@ from scipy import stats
 from bgr import measure, trim
 
 ROOM = 27.0
+BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
 UNITS = {"qa": 2, "qb": 16, "q2": 4, "q3": 4}
 
 # Block-run settings, shared by the bench that writes the decks and the reader of their tables
@@ -54,7 +50,7 @@ class BlockRuns:
 @dataclass
 class Parameters:
     temps: np.ndarray
-    vbe_polynomial: np.ndarray  # V against ln(current per unit / 1 uA), lowest order first, one row a temperature
+    vbe_polynomial: np.ndarray  # V against ln(unit current / 1 uA), lowest order first, a row a temperature
     r1: np.ndarray
     r_t: np.ndarray
     core_offset: np.ndarray     # V, the core's own offset: I_PTAT R1 - delta V_BE of the nominal part
@@ -160,7 +156,8 @@ def delta_v_be(parameters, current, area_a=UNITS["qa"], area_b=UNITS["qb"]):
 def i_ptat(parameters, v_os1=0.0, area_a=UNITS["qa"], area_b=UNITS["qb"]):
     """I_PTAT = (delta V_BE + core offset + V_OS1) / R1, solved by iteration."""
     extra = parameters.core_offset + np.asarray(v_os1)
-    current = (math.log(8) * 0.0259 + extra) / parameters.r1
+    thermal_voltage = BOLTZMANN_OVER_Q * (parameters.temps + 273.15)
+    current = (thermal_voltage * math.log(UNITS["qb"] / UNITS["qa"]) + extra) / parameters.r1
     for _ in range(CORE_ITERATIONS):
         current = (delta_v_be(parameters, current, area_a, area_b) + extra) / parameters.r1
     if not np.all(current > 0):
@@ -295,7 +292,8 @@ def yield_run(parameters, samples, sigma_v_os1, sigma_v_os2, sigma_area=0.1, see
         "box_tc_max_ppm": float(np.nanmax(box)) if trimmed_any else math.nan,
         "untrimmed_sigma_mv": float(np.std(untrimmed) * 1e3),
         # one-sided 95% lower bound of the pass fraction (Clopper-Pearson)
-        "yield_lower_95": float(stats.beta.ppf(0.05, passed.sum(), samples - passed.sum() + 1)) if passed.any() else 0.0,
+        "yield_lower_95": (float(stats.beta.ppf(0.05, passed.sum(), samples - passed.sum() + 1))
+                           if passed.any() else 0.0),
     }
 
 
