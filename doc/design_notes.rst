@@ -763,7 +763,8 @@ follow temperature (a B source on pwl(temper)). The buffer's offset follows its 
 -147 uV at 2 uA and -213 uV at 3 uA at 125 C and ff_hot, and bgr_bias gives 1.6 uA at -40 C and
 2.6 uA at 125 C at tt. The block runs set reltol=1e-6. With the usual 1e-4, each point of a
 sweep stopped about 36 uV short on a lone npn unit (27 C at tt, against a fresh operating point
-of the same deck), while the whole circuit's larger Newton runs did not show it.
+of the same deck), while V_BE2 in the sweeps of the core run and of the whole circuit lay within
+2 uV of that operating point (hand runs).
 
 The drawn core is an extracted netlist, so no source can be placed at its op-amp input, and the
 sensitivities to the offsets come from the equations: VREF moves by 6.82 times V_OS1 and by 1.00
