@@ -193,6 +193,7 @@ def noise(folder, code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
+    # block runs and the model
     npn_run(folder)
     temps, bias = core_run(folder)
     chain_run(folder)
@@ -203,6 +204,7 @@ def main():
         result = model.trimmed(parameters)
     except model.ModelError as error:
         fail(str(error))
+
     room = model.room_index(parameters)
     code = result["code"]
     for name, value in result["readings"].items():
@@ -239,10 +241,13 @@ def main():
     np.savetxt(folder / "model_tc.txt", np.column_stack([temps, vref_model, vref_transistor]),
                header=f"temperature_c vref_model_v vref_transistor_v code {code}")
 
+    # noise of the whole circuit at the same code
     total = noise(folder, code)
     if not math.isfinite(total) or total <= 0:
         fail(f"noise run gave {total!r}")
     print(f"noise_uv_rms = {total * 1e6:.4f}")
+    print("note: noise_uv_rms is an estimate from .noise of the whole circuit at its operating point, 0.1 to 10 Hz",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
