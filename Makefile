@@ -9,7 +9,11 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 all: rtl
 
-rtl: $(BUILD)/bgr_ctrl.vvp extract
+rtl: cells/bgr_trim.sp $(BUILD)/bgr_ctrl.vvp extract
+
+# The trim chain and its tap tree are typed out by their generator
+cells/bgr_trim.sp: cells/gen_trim.py
+	$(PYTHON) cells/gen_trim.py
 
 # Drawn core, built from its script on every run
 layout:
