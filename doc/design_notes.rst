@@ -566,6 +566,16 @@ Trim sweep at ss_cold (open)
    made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
    trim rows at ss_cold have no figure until the whole circuit converges there.
 
+Planted trim chain fault
+   tests/faults/trim_lsb_length_slip.patch types the LSB unit in gen_trim.py as 2.1 um instead of
+   1.2 um, and ``make rtl`` types out bgr_trim.sp again from the patched generator. On a patched
+   copy of commit 116f8f6 the trim bench at tt gave a largest step of 2.478 mV (limit 2 mV),
+   spans of 79.0 and 76.7 mV and VREF at the nominal code of 1.0461 V, and the model bench at
+   tt gave trim code -20 (the transistors' own readings give -19), VREF after trim 19.5 mV below
+   target and a box TC of 54.48 ppm/C on the model against 54.46 ppm/C on the transistors
+   (signoff sim runs, 2026-12-24 22:25 to 22:31 UTC). The fault is aimed at the trim bench, the
+   shortest one that catches it.
+
 Buffer, test mux, shifters and logic
 ------------------------------------
 
