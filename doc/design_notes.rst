@@ -569,7 +569,7 @@ Trim sweep at ss_cold (open)
 Planted trim chain fault
    tests/faults/trim_lsb_length_slip.patch types the LSB unit in gen_trim.py as 2.1 um instead of
    1.2 um, and ``make rtl`` types out bgr_trim.sp again from the patched generator. On a patched
-   copy of commit 116f8f6 the trim bench at tt gave a largest step of 2.478 mV (limit 2 mV),
+   copy of commit fcba37a (with the Makefile rule of 7f7e506) the trim bench at tt gave a largest step of 2.478 mV (limit 2 mV),
    spans of 79.0 and 76.7 mV and VREF at the nominal code of 1.0461 V, and the model bench at
    tt gave trim code -20 (the transistors' own readings give -19), VREF after trim 19.5 mV below
    target and a box TC of 54.48 ppm/C on the model against 54.46 ppm/C on the transistors
