@@ -27,6 +27,9 @@ else
   meas ac psrr_10k_db min rejection from=1 to=10e3
   meas ac psrr_dc_db find rejection at=1
   meas ac psrr_1meg_db find rejection at=1e6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_curve.txt rejection
 end
 .endc
 .end

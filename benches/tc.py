@@ -159,6 +159,8 @@ def main():
     print(f"box_tc_ppm = {box_tc(temps, vref):.4f}")
     print(f"vref_trimmed_v = {vref_27:.6f}")
     print(f"vref_trim_error_mv = {(vref_27 - trim.VREF_TARGET) * 1e3:.4f}")
+    np.savetxt(folder / "tc_trimmed.txt", np.column_stack([temps, vref]),
+               header=f"temperature_c vref_v_code_{code}")
 
     # Best code on a typical part: VREF is linear in the code (the tap only picks a voltage), so two
     # sweeps at -16 and +15 place every code within 16 of nominal, and the best one is swept again.
