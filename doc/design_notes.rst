@@ -280,6 +280,32 @@ Start-up runs with the clamp
    but VOK, which now follows the leg replica, drops for about 1 us at the dip. This is not mended
    yet.
 
+Start-up transients that stop on a Q3 unit (open)
+   Since the dummy npn units were left out of the simulated core, the startup bench at ss_cold
+   stops with 'timestep too small' on the first Q3 unit (x221) at 71.7 us on the 100 us ramp and
+   at 484 us on the 1 ms ramp (CI run of commit e234622), and gives no figure there. Both stops
+   come as the core starts: in the 1 ms run at VDD = 1.45 V ISENSE rises from 0.04 to 0.18 V within
+   5 us and PG falls, while Q3 already carries the V-to-I's current (V_BE3 0.752 V) and the chain
+   voltage is still 0.4 mV. The runs made on the deck that signoff wrote, work tree of commit
+   e234622, one at a time:
+
+   - gear with a 0.1 us step limit in place of 0.5 us (100 us ramp): still running after 20
+     minutes, so it was stopped; it cannot fit the bench's 10 minutes.
+   - trapezoidal integration, 0.5 us step limit: the 100 us ramp ran through (5.7 minutes,
+     overshoot 0.012%, settle error 0%) and so did the 1 ms ramp (8.9 minutes, overshoot 0.28%),
+     close to the figures that the same runs gave with the dummies in (0.012% and 0.277%).
+   - trapezoidal integration on all nine runs, with the step limit raised to tramp/1000 for the
+     1 ms ramp to keep it inside 10 minutes (signoff sim of the startup bench, build/su_trap):
+     six runs were met, but the 10 us ramp at ss_cold stopped at 2.2 us (VDD = 0.67 V), and the
+     1 ms ramps at ss_cold and tt stopped at 482.8 us and 361.5 us, on x221 again. These are the
+     times at which the gear run of ss_cold and the tt run with the leakage path stopped (see
+     Leakage path on every node), so the stop belongs to the moment the core's sense current
+     rises, not to the integration method.
+
+   A charge tolerance of 1e-12 made it worse (the tt 10 us ramp stopped too). The bench keeps gear
+   and the 0.5 us step limit, the two ss_cold runs stay on the open list, and the cause in the
+   npn13G2 card is not found.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
