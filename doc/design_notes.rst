@@ -470,8 +470,19 @@ Crossings of the ranges
    'Transient op failed, timestep too small'. With rshunt=1e12 (see Leakage path on every node)
    all three converge: trim at ff_hot_low gives spans of 49.9 and 48.4 mV and a step of
    1.56 mV (107 s), psrr at ss_bcs 61.3 dB at 10 kHz (23 s) and testload at ss_bcs 0.0046 mV
-   (39 s), and psrr and testload at ff_hot_low give 61.7 dB and 0.016 mV. The whole
-   ``make crossings`` has not been run again.
+   (39 s), and psrr and testload at ff_hot_low give 61.7 dB and 0.016 mV.
+
+   ``make crossings`` was run again on the work tree of commit 69dd373 (schematic core with its
+   dummies, 2026-12-24, 22:06 to 22:19 UTC, 13 minutes on one core). 14 of its 16 runs gave
+   figures and met every row: psrr 58.3 dB (ss_cold_high), 61.3 dB (ff_hot_low) and 58.6 dB
+   (ff_wcs); trim spans 48.3 mV and more down and 46.9 mV and more up, largest step 1.563 mV;
+   testload 0.016 mV at most; pm_core 69.3 deg, pm_summer 61.5 deg and pm_buffer 67.6 deg at
+   the lowest. psrr and testload at ss_bcs gave no figure: every operating-point method failed,
+   with a singular matrix at the base of a dummy unit (xqd22). The sign-off benches simulate
+   the extracted core with the dummies left out (Dummy npn units stall Newton), so the crossings
+   configuration now does the same. With it the two runs met their rows (signoff sim of
+   bgr_crossings.toml at ss_bcs): psrr 75.8 dB at 10 kHz and a test-load shift of 0.0043 mV. The
+   other 14 runs were not repeated on the extracted core.
 
 Trim, V-to-I and summer
 -----------------------
