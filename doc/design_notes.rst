@@ -280,6 +280,32 @@ Start-up runs with the clamp
    but VOK, which now follows the leg replica, drops for about 1 us at the dip. This is not mended
    yet.
 
+Start-up transients that stop on a Q3 unit (open)
+   Since the dummy npn units were left out of the simulated core, the startup bench at ss_cold
+   stops with 'timestep too small' on the first Q3 unit (x221) at 71.7 us on the 100 us ramp and
+   at 484 us on the 1 ms ramp (CI run of commit e234622), and gives no figure there. Both stops
+   come as the core starts: in the 1 ms run at VDD = 1.45 V ISENSE rises from 0.04 to 0.18 V within
+   5 us and PG falls, while Q3 already carries the V-to-I's current (V_BE3 0.752 V) and the chain
+   voltage is still 0.4 mV. The runs made on the deck that signoff wrote, work tree of commit
+   e234622, one at a time:
+
+   - gear with a 0.1 us step limit in place of 0.5 us (100 us ramp): still running after 20
+     minutes, so it was stopped; it cannot fit the bench's 10 minutes.
+   - trapezoidal integration, 0.5 us step limit: the 100 us ramp ran through (5.7 minutes,
+     overshoot 0.012%, settle error 0%) and so did the 1 ms ramp (8.9 minutes, overshoot 0.28%),
+     close to the figures that the same runs gave with the dummies in (0.012% and 0.277%).
+   - trapezoidal integration on all nine runs, with the step limit raised to tramp/1000 for the
+     1 ms ramp to keep it inside 10 minutes (signoff sim of the startup bench, build/su_trap):
+     six runs were met, but the 10 us ramp at ss_cold stopped at 2.2 us (VDD = 0.67 V), and the
+     1 ms ramps at ss_cold and tt stopped at 482.8 us and 361.5 us, on x221 again. These are the
+     times at which the gear run of ss_cold and the tt run with the leakage path stopped (see
+     Leakage path on every node), so the stop belongs to the moment the core's sense current
+     rises, not to the integration method.
+
+   A charge tolerance of 1e-12 made it worse (the tt 10 us ramp stopped too). The bench keeps gear
+   and the 0.5 us step limit, the two ss_cold runs stay on the open list, and the cause in the
+   npn13G2 card is not found.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
@@ -444,8 +470,19 @@ Crossings of the ranges
    'Transient op failed, timestep too small'. With rshunt=1e12 (see Leakage path on every node)
    all three converge: trim at ff_hot_low gives spans of 49.9 and 48.4 mV and a step of
    1.56 mV (107 s), psrr at ss_bcs 61.3 dB at 10 kHz (23 s) and testload at ss_bcs 0.0046 mV
-   (39 s), and psrr and testload at ff_hot_low give 61.7 dB and 0.016 mV. The whole
-   ``make crossings`` has not been run again.
+   (39 s), and psrr and testload at ff_hot_low give 61.7 dB and 0.016 mV.
+
+   ``make crossings`` was run again on the work tree of commit 69dd373 (schematic core with its
+   dummies, 2026-12-24, 22:06 to 22:19 UTC, 13 minutes on one core). 14 of its 16 runs gave
+   figures and met every row: psrr 58.3 dB (ss_cold_high), 61.3 dB (ff_hot_low) and 58.6 dB
+   (ff_wcs); trim spans 48.3 mV and more down and 46.9 mV and more up, largest step 1.563 mV;
+   testload 0.016 mV at most; pm_core 69.3 deg, pm_summer 61.5 deg and pm_buffer 67.6 deg at
+   the lowest. psrr and testload at ss_bcs gave no figure: every operating-point method failed,
+   with a singular matrix at the base of a dummy unit (xqd22). The sign-off benches simulate
+   the extracted core with the dummies left out (Dummy npn units stall Newton), so the crossings
+   configuration now does the same. With it the two runs met their rows (signoff sim of
+   bgr_crossings.toml at ss_bcs): psrr 75.8 dB at 10 kHz and a test-load shift of 0.0043 mV. The
+   other 14 runs were not repeated on the extracted core.
 
 Trim, V-to-I and summer
 -----------------------
