@@ -302,9 +302,26 @@ Start-up transients that stop on a Q3 unit (open)
      Leakage path on every node), so the stop belongs to the moment the core's sense current
      rises, not to the integration method.
 
+   - the 28 dummy units put back into the simulated core (layout/extracted.py keeping them, work
+     tree of commit 69dd373, signoff sim of the startup bench, build/su_dum): all nine runs gave
+     figures and met every row, with the same figures as before where both gave one (ss_cold:
+     settle error 0%, overshoot 0.012% on the 100 us ramp and 0.277% on the 1 ms ramp, no fall-back,
+     largest V_CE 0.771 V). The ss_cold runs took 390 s (10 us), 396 s (100 us) and 564 s (1 ms).
+     With a 1 us step limit on every ramp (build/su_dum1u) the 1 ms runs went through faster
+     (387 s at ss_cold) but the 100 us ramp at ss_cold stopped at 23.0 us on x221, so the dummies
+     move the stop rather than remove it. The other whole-circuit benches gave the same figures
+     with the dummies in (psrr, idd, trim, testload, stress, top and tc at the three corners), but
+     every run took about a tenth longer, and the top bench at ff_hot took 560 s against the 10
+     minutes allowed (473 s without the dummies in the CI run of commit e234622). Over the 30
+     mismatch samples every sample of tc gave a figure and met its rows (worst box TC 31.15 ppm/C,
+     trim error -0.94 to +0.84 mV, build/dum_tc_mc). These differ from the CI run's 29.36 ppm/C and
+     -0.76 to +0.74 mV, because the dummies' own area draws change the draws of the devices after
+     them, so each sample is a different part.
+
    A charge tolerance of 1e-12 made it worse (the tt 10 us ramp stopped too). The bench keeps gear
-   and the 0.5 us step limit, the two ss_cold runs stay on the open list, and the cause in the
-   npn13G2 card is not found.
+   and the 0.5 us step limit and the simulated core keeps the dummies out, because with them the
+   top bench runs too close to its time limit and the stop only moves. The two ss_cold runs stay
+   on the open list, and the cause in the npn13G2 card is not found.
 
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
