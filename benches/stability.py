@@ -1,8 +1,8 @@
 """stability bench: benches/stability.sp on KLU, and on SPARSE where KLU finds no operating point.
 
 At ss_cold SPARSE needs about 200 s of gmin stepping for each of the deck's six operating points,
-which KLU finds in seconds, while at tt KLU's operating point fails and SPARSE's converges. The
-deck text is the same on both solvers.
+which KLU finds in seconds. Before the deck had its 1 pS leakage path, KLU's operating point at tt
+failed and SPARSE's converged. The deck text is the same on both solvers.
 """
 
 import math

@@ -1,6 +1,9 @@
 stability bench: loop gain of the core, summer and buffer loops by Tian probes
 * The blocks are wired as in bgr_top, with each loop opened by a probe: core at the op-amp
 * output (AMP to PG), summer at its feedback input (VREF_I to VFB), buffer at FB (VREF to FB).
+* 1 pS from every node to ground, as in the other benches with an operating point; without it
+* the operating point at ss_bcs (a crossing) failed on both solvers
+.options rshunt=1e12
 .param cload=10p code=0
 .param vac_core=0 iac_core=0 vac_summer=0 iac_summer=0 vac_buffer=0 iac_buffer=0
 

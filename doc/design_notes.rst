@@ -421,7 +421,7 @@ Dummy npn units stall Newton
    against 29 s. The schematic core, which the crossings simulate, still holds its dummies.
 
 Leakage path on every node
-   The benches that need an operating point (psrr, trim, testload, idd, stress, tc) run ngspice with
+   The benches that need an operating point (psrr, trim, testload, idd, stress, tc, stability) run ngspice with
    rshunt=1e12, a 1 pS conductance from every node to ground. In silicon every node has junction
    or well leakage of this order at the hot corner, and in the model the nodes held by off
    channels alone (EN low, the dummies' inner nodes) have only PSP's 1e-15 S, which leaves gmin
@@ -481,8 +481,20 @@ Crossings of the ranges
    with a singular matrix at the base of a dummy unit (xqd22). The sign-off benches simulate
    the extracted core with the dummies left out (Dummy npn units stall Newton), so the crossings
    configuration now does the same. With it the two runs met their rows (signoff sim of
-   bgr_crossings.toml at ss_bcs): psrr 75.8 dB at 10 kHz and a test-load shift of 0.0043 mV. The
-   other 14 runs were not repeated on the extracted core.
+   bgr_crossings.toml at ss_bcs): psrr 75.8 dB at 10 kHz and a test-load shift of 0.0043 mV.
+
+   The whole ``make crossings`` was then run on the extracted core (work tree of commit 1ebd144,
+   22:40 to 23:02 UTC). 15 of its 16 runs met every row: psrr 64.6 dB (ss_cold_high), 73.3 dB
+   (ff_hot_low), 68.3 dB (ff_wcs) and 75.8 dB (ss_bcs), trim spans 48.3 mV and more down and
+   46.9 mV and more up with a largest step of 1.563 mV, test-load shifts of 0.016 mV at most,
+   and pm_core 66.4 deg, pm_summer 61.5 deg and pm_buffer 68.8 deg at the lowest over the first
+   three crossings. The stability bench at ss_bcs gave no figure: its operating point failed on
+   KLU and SPARSE ran past the 10 minutes. The stability deck was the one bench with an
+   operating point that had no leakage path (see Leakage path on every node). With it the
+   ss_bcs run gave pm_core 70.2 deg, pm_summer 62.7 deg and pm_buffer 67.6 deg, and the three
+   sign-off corners gave the figures of the CI run of commit e234622 within 0.02 deg (signoff
+   sim runs, build/stab_rs_*), each on KLU in under a minute, where the tt runs had needed
+   SPARSE and took 96 to 192 s.
 
 Trim, V-to-I and summer
 -----------------------
