@@ -632,6 +632,17 @@ Trim sweep at ss_cold (open)
    made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
    trim rows at ss_cold have no figure until the whole circuit converges there.
 
+V_O reading loaded by the meter
+   The model bench found the tc bench's V_O reading 0.92 to 1.19 mV below the whole circuit's DC
+   V_O at 27 C at the three corners, while its VPTAT and VREF readings agreed within 0.11 mV. The
+   100 Mohm meter draws about 10 nA from V_O, and V_O is the tap of the R_O chain reached through
+   six NMOS switches of the tap tree, about 100 kohm together with the chain below the tap. A copy
+   of the tc bench's readings deck at tt (extracted core, hand runs) gave V_O = 0.99567 V on the
+   pin and 0.99568 V on the node with the 100 Mohm meter, against 0.99671 V before the selection
+   and 0.99671 V on both with a 1 Tohm meter. The reading is right for the circuit as loaded, and
+   a tester sees the same drop. The trim code uses V_O only in its window check on V_REF - V_O,
+   so no code moves. The datasheet gives the drop under the test mode.
+
 Planted trim chain fault
    tests/faults/trim_lsb_length_slip.patch types the LSB unit in gen_trim.py as 2.1 um instead of
    1.2 um, and ``make rtl`` types out bgr_trim.sp again from the patched generator. On a patched
