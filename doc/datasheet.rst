@@ -3,9 +3,28 @@ Bandgap reference datasheet
 
 The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
 curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
-figures on this page come from transistor-level runs in the sign-off run named in the results
-table: the drawn core (npn array, Kuijk op-amp and core resistors) as its extracted netlist, and
-every other block as its schematic with estimated wire loads.
+figures on this page come from RUN_NAME. Its transistor-level runs simulate the drawn core (npn
+array, Kuijk op-amp and core resistors) as its extracted netlist and every other block as its
+schematic with estimated wire loads. Figures from the Python model say so.
+
+Block diagram
+-------------
+
+::
+
+    VDD ──┬────────────────────────────────────────────────────────────────┐
+          │  bgr_bias (constant gm, R_W) ──> IB of every block             │
+          │  bgr_startup ──> STAGE1 pull-up, bias kick ──> VOK             │
+          │                                                                │
+          │  bgr_core (drawn): op-amp ──> PG ──> M0, MO, MT mirrors        │
+          │     QA x2, QB x16, R1, R2A/R2B    MO ──> IPTAT_O ──> bgr_trim ──> V_O
+          │     Q2 x4 at VBE2, Q3 x4 at VBE3  MT ──> R_T ──> VPTAT         │
+          │                                                                │
+          │  V_O ──> bgr_vtoi (amplifier, pass device, R6) ──> I3 into Q3  │
+          │  VBE2, VBE3, V_O ──> bgr_summer ──> VREF_I ──> bgr_buffer ──────> VREF
+          │  V_O, VPTAT, VREF ──> bgr_testmux ───────────────────────────────> ATEST
+          │                                                                │
+    VDDL ─┴─ CLK, RST_N, TM[1:0], VOK ──> bgr_ctrl ──> SEL, PTEST (shifted), READY
 
 Operation
 ---------
@@ -85,30 +104,72 @@ code falls outside −32 to +31. It never clamps. For example, readings of V_O =
 V_PTAT = 56.0 mV and V_REF = 1.022 V at code 0 give an LSB of 1.56 mV and a new code of −4. The
 tester reads VPTAT, V_O and then VREF, so that the pin sits near VREF when the VREF gate closes.
 
-Results
--------
+Test mode
+---------
 
-The figures of every row at each corner are in the results table of the README, from the CI run
-named there, with the drawn core extracted. The plots below were typed out by doc/plots.py from
-that run's folders.
+TM[1:0] selects what bgr_testmux puts on ATEST: 00 leaves the pin open, 01 gives V_O, 10 gives
+VPTAT (MT and R_T draw current only then) and 11 gives VREF. bgr_ctrl drops every select for two
+clocks before it raises a new one, so two transmission gates are never closed at once. V_O and
+VPTAT must be read with a meter of 100 Mohm or more. The meter's current loads V_O through the
+tap tree and the chain below the tap (about 100 kohm), so a 100 Mohm meter reads V_O about 1 mV
+below its unloaded value. The trim uses V_O only to check V_REF − V_O, so this moves no code. VREF may be read into 10 pF and 1 Mohm, and
+VREF itself then moves by less than 0.5 mV.
+
+Electrical characteristics
+--------------------------
+
+Typical, slow and fast corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow MOS and the
+passives' worst case) and ff_hot (3.6 V, 125 C). VDDL is 1.2 V, 1.08 V and 1.32 V there.
+
+.. include:: characteristics.rst
+
+Untrimmed spread and yield
+--------------------------
+
+Before trim, VREF at 27 C lies from VREF_UNTRIMMED of its target over the 30 fixed-seed mismatch
+samples of the tc bench (tt, extracted core with the kit's mismatch), well inside the trim range
+of -48 to +46.5 mV. The spread comes mostly from the npn units' area draw (a 10% sigma for each
+unit instance in the kit's card) and from the summer and buffer offsets.
+
+Longer records use the model. ``make model-yield`` draws the Kuijk op-amp offset (sigma 0.348 mV),
+the summer and buffer offset with the V-to-I spread (sigma 0.893 mV), both from the mismatch runs
+of ``make model-offsets``, and the area of every npn unit, 10,000 times with a fixed seed, and
+trims each draw with bgr/trim.py. At tt, 7 draws (0.07%) would need a code beyond -32 to +31,
+and every other draw meets both limits: the box TC after trim has a median of 7.2 ppm/C, a 99th
+percentile of 26.1 ppm/C and a largest value of 39.3 ppm/C, and the trim error lies within -0.81
+to +0.86 mV (model, ``make model-yield`` on the work tree of commit 42d5ea5 at tt). Mirror and
+resistor mismatch are not drawn in it.
+
+Model
+-----
+
+The Python model (bgr/model.py) computes VREF(T) from the signal-flow equations with parameters
+fitted to block runs at the same corner: V_BE(I, T) of single npn13G2 units, I_PTAT(T) of the
+extracted core, the trim chain's resistances, I3(T) of bgr_vtoi and the summer's gain. It trims
+itself with the product code on its own 27 C readings. MODEL_TEXT
+
+.. image:: model_temperature.png
+
+Curves
+------
+
+The curves were typed out by doc/plots.py from the folders of RUN_NAME.
 
 .. image:: vref_temperature.png
 
+.. image:: psrr.png
+
 .. image:: startup.png
 
-VREF settles long before t0 + 100 us on every ramp and overshoots its final value by 1.3% at
-most in the runs with a figure (ff_hot, 100 us ramp). The start-up holds the op-amp's first-stage output high until
-the sensed core current passes half its working value, and an over-current clamp keeps the
-op-amp from winding up while VDD is too low for the core's cascoded legs. VOK rises once the
-core current is past 0.6 of its final value. At ss_cold the 100 us and 1 ms ramps stop in the
-simulator on a Q3 unit, so they give no figure (open list). VREF does not rise monotonically. On the 10 us ramp at tt
-it reaches 0.78 V at 14 us, falls back to 0.42 V at 18 us and then settles by about 25 us, and
-the 100 us ramp shows a smaller dip near 65 us (CI run of commit 0cbcfb1). This dip is not traced
-yet and is on the open list.
+STARTUP_TEXT_FILLED
+
+.. image:: trim.png
+
+.. image:: tc_mismatch.png
 
 .. image:: layout.png
 
-The drawn core measures about 170,800 um2 (signoff's area figure); it passes the kit's DRC and
+The drawn core measures about 170,800 um2 (signoff's area figure). It passes the kit's DRC and
 matches its schematic in LVS.
 
 Device stress
@@ -118,15 +179,9 @@ Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates s
 above the 3.3 V that the process specification allows for hv MOS. The stress bench lists every hv
 MOS above 3.3 V in each state (enabled, disabled, each test selection, start-up) in the run's
 stress_table.txt, and counts the analog devices whose gate oxide sees more than 3.3 V in a DC
-state. That count is 0 at tt and ss_cold. With EN low at 3.6 V (ff_hot) it is 44, the bias
-mirrors, cascodes and V-to-I devices with VDD across gate and drain, so this stands on the open
-list. The
-start-up state shows inner nodes of long stacks near 9 V, which the design notes trace to the
-model rather than the circuit.
+state. STRESS_TEXT
 
 Open items
 ----------
 
-Every item of signoff/pending is open. The main ones are the Python model, the flow run of
-bgr_ctrl, the analog gate oxide with EN low at 3.6 V, and simulator stops on the Q3 node in
-the ss_cold start-up with the 100 us and 1 ms ramps.
+OPEN_TEXT

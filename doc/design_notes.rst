@@ -637,7 +637,8 @@ V_O reading loaded by the meter
    V_O at 27 C at the three corners, while its VPTAT and VREF readings agreed within 0.11 mV. The
    100 Mohm meter draws about 10 nA from V_O, and V_O is the tap of the R_O chain reached through
    six NMOS switches of the tap tree, about 100 kohm together with the chain below the tap. A copy
-   of the tc bench's readings deck at tt (extracted core, hand runs) gave V_O = 0.99567 V on the
+   of the tc bench's readings deck at tt (extracted core with its dummies, which give the same
+   readings, hand runs) gave V_O = 0.99567 V on the
    pin and 0.99568 V on the node with the 100 Mohm meter, against 0.99671 V before the selection
    and 0.99671 V on both with a 1 Tohm meter. The reading is right for the circuit as loaded, and
    a tester sees the same drop. The trim code uses V_O only in its window check on V_REF - V_O,
