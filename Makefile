@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic crossings startup-mismatch top-variants clean
 
 all: rtl
 
@@ -77,6 +77,16 @@ crossings: rtl
 startup-mismatch: rtl
 	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
 	  --out $(BUILD)/signoff/startup_mismatch
+
+# Whole-circuit start-up in the pin orders that run past 1 ms, at trim code +8 with CLK at 1 MHz:
+# VDDL 1 ms late (order 1), RST_N held low (order 2) and VDDL and RST_N early (order 3). CI runs
+# order 0, VDDL absent. Not part of CI; its log is recorded in doc/design_notes.rst.
+VARIANT_CORNERS ?= tt,ss_cold,ff_hot
+
+top-variants: rtl
+	@status=0; $(SIGNOFF) sim signoff/bgr.toml sequence_long --corner $(VARIANT_CORNERS) --at order=1,2,3 -j 2 \
+	  --out $(BUILD)/top_variants > $(BUILD)/top_variants.log 2>&1 || status=1; \
+	  cat $(BUILD)/top_variants.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* VDDL to VDD level shifter, output low while VDDL is absent
+* VDDL to VDD level shifter, output low while VDDL is absent or after it collapses
 .subckt bgr_lvlshift VDDL VDD VSS IN OUT OUTB
 XMIP INB IN VDDL VDDL sg13_hv_pmos w=4u l=0.45u ng=1  ; input inverter, slow at ss -40 C but only drives XMN3
 XMIN INB IN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
@@ -13,7 +13,14 @@ XMBP OUTB N2 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMBN OUTB N2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XC1 VDD N1 cap_cmim w=5u l=5u  ; N1 follows a VDD ramp before the latch has gain, so OUT stays low
 XC2 N2 VSS cap_cmim w=5u l=5u  ; holds N2 at VSS during the same ramp
+
+* VDDL sense: DET rises once VDDL falls under about 0.5 to 0.7 V and clears the latch
+XMDP DET VDDL VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1  ; about 0.1 uA while VDDL is up, nothing while it is absent
+XMDN DET VDDL VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; a tenth of XMN1, so XMN1 is far weaker than XMP1 by the time DET rises
+XMCL N2 DET VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; 18 times the current of XMP2 at every corner
+
 XCW1 N1 VSS cparasitic c=3f
 XCW2 N2 VSS cparasitic c=3f
 XCW3 INB VSS cparasitic c=3f
+XCW4 DET VSS cparasitic c=3f
 .ends bgr_lvlshift

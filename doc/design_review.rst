@@ -39,8 +39,9 @@ First round
      - serious
      - EN is a static VDD-level pin and bgr_ctrl keeps only the test decoder and READY. TRIM became
        a VDD-level pin too (second round, case 2).
-     - startup bench at each ramp. The whole-circuit runs with VDDL absent and with RST_N held
-       are not built yet and stand on the open list.
+     - startup bench at each ramp; sequence bench (VDDL, CLK and RST_N absent, code +8) at every
+       corner, and ``make top-variants`` for VDDL 1 ms late, RST_N held low and both early (design
+       notes, Start-up in the pin orders).
    * - 4
      - READY rose a fixed number of clocks after EN, long before VREF settled on a slow ramp,
        because the logic cannot see VDD.
@@ -107,7 +108,8 @@ Second round
        VDDL. A late VDDL is allowed by the pin table.
      - serious
      - TRIM[5:0] are static VDD-level pins like EN, with no level shifters.
-     - not covered yet: the whole-circuit start-up at code +8 with VDDL absent is on the open list.
+     - sequence bench: VREF at code +8 with VDDL absent against a copy of the circuit that has VDDL
+       from the start.
    * - 3
      - Reading VREF into 1 Mohm through a 2 kohm transmission gate reads 2 mV low, so the trim sets
        VREF 2 mV high and the error reaches 3.45 mV.

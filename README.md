@@ -76,8 +76,9 @@ wide-metal spacing rules), the unit tests (pytest), then `signoff run` on every 
 signoff/ (bgr.toml, kind models, for the whole reference, and bgr_core.toml, kind analog, for the
 drawn core), then prints the list in signoff/pending. `make main` needs the Python packages of
 requirements.txt, which .ci/run installs into build/venv. Longer runs are make targets outside CI:
-`make startup-mismatch` (start-up over the 30 mismatch samples) and `make crossings` (the short
-benches at the crossings of the ranges).
+`make startup-mismatch` (start-up over the 30 mismatch samples), `make crossings` (the short
+benches at the crossings of the ranges) and `make top-variants` (whole-circuit start-up with VDDL
+1 ms late, with RST_N held low, and with both early, each at trim code +8 and CLK at 1 MHz).
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and
 d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in the
@@ -93,7 +94,7 @@ which CI prints.
 | cells/ | one block a file, hand-written subcircuits; bgr_trim.sp is typed out by gen_trim.py |
 | layout/ | the drawn core's script (bgr_core.py), the simulated copy of the extraction, with the npn units' self-heating off and the dummies left out (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
-| benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
+| benches/ | the sign-off benches (plain ngspice decks, the tc and stability command benches and their post scripts), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb, lvlshift_tb) |
 | bgr/ | product code: the trim code (trim.py), the measurements and the netlist reader |
 | tests/ | unit tests, their inputs (cases/), the logic bench (logic/) and planted faults (faults/) |
 | signoff/ | the two configurations, the copies of the locked rows and the open list |
