@@ -53,7 +53,8 @@ rrst rst_source rst_n 1k
 rtm0 tm0 0 1k
 rtm1 tm1 0 1k
 
-* control logic in Icarus, outputs through a standard-cell driver stand-in
+* Control logic in Icarus, outputs through a standard-cell driver stand-in. The output bridges
+* drive {vddl} whatever VDDL does, which is safe here because RST_N is low while VDDL is absent.
 abridge_in [clk rst_n tm1 tm0 vok_l] [d_clk d_rst_n d_tm1 d_tm0 d_vok] to_logic
 actrl [d_clk d_rst_n d_tm1 d_tm0 d_vok] [d_ready d_sel2 d_sel1 d_sel0 d_ptest] cosim_ctrl
 abridge_out [d_ready d_sel2 d_sel1 d_sel0 d_ptest] [ready sel2_drive sel1_drive sel0_drive ptest_drive] from_logic

@@ -578,9 +578,51 @@ Shifter output glitch at power-up with VDDL absent
    OUT rose to 1.73 V during the VDD ramp because an internal node lagged VDD. Two 37.5 fF
    capacitors hold the shifter's power-up state.
 
-Shifter state when VDDL collapses (open)
-   A shifter with no static current cannot tell an absent VDDL from a high input, so a select that
-   was high when VDDL fell stays high. At power-up every output is low. The open item is listed.
+Shifter state when VDDL collapses
+   A latch with no static current can't tell an absent VDDL from a held input. In the first cut
+   both input pull-downs let go when VDDL fell, so a select that was high stayed high and the test
+   mux kept ATEST on its node. Only power-up without VDDL came up low.
+
+   Each shifter now senses VDDL itself. XMDN, with VDDL on its gate, holds DET low against XMDP, a
+   0.3/100 um PMOS whose gate is also on VDDL. XMDP passes about 0.1 uA from VDD while VDDL is up
+   and nothing once VDDL is gone, because DET then sits at VDD. When VDDL falls under about 0.5 to
+   0.7 V, DET rises and XMCL pulls N2 low, so XMP1 lifts N1 and OUT goes low (OUTB high). The
+   sizes follow from two fights. XMDN is a tenth of the width of XMN1, so once XMDN can no longer
+   hold DET against XMDP's fraction of a microamp, XMN1 (whose gate follows VDDL down with the
+   input) can't hold N1 against the 21 to 24 uA of XMP1 either. XMCL carries 18 times the current
+   of XMP2 at all three corners (a DC run of the two devices alone). While VDDL is up, DET stays
+   under 2 mV and XMCL is off, so the shifter switches as before.
+
+   The block testbench benches/lvlshift_tb.sp drives the input from a VDDL gate, so a high input
+   follows VDDL down. It has a bench entry that no row names and was run with
+   ``signoff sim signoff/bgr.toml lvlshift_tb --corner tt,ss_cold,ff_hot`` (build/lvl_tb):
+
+   ========  ==========  =======  =======  ==========  ==========  ==========  ===========
+   Corner    Power-up    Rise     Fall     IDD, VDDL   OUT after   Release     VDDL where
+             OUT, V      ns       ns       up, uA      loss, V     after 1 us  OUT falls
+                                                                   fall, ns    (slow), V
+   ========  ==========  =======  =======  ==========  ==========  ==========  ===========
+   tt        0.012       2.97     8.70     0.098       3e-9        579         0.60
+   ss_cold   0.016       4.07     10.26    0.083       1e-9        451         0.69
+   ff_hot    0.012       2.45     8.64     0.103       6e-7        730         0.46
+   ========  ==========  =======  =======  ==========  ==========  ==========  ===========
+
+   The release is timed from the start of the 1 us VDDL fall, and the last column comes from a
+   fall over 100 us. With VDDL absent the shifter draws 1 pA to 1 nA. The same bench on the
+   shifter of commit e234622 (a copy of the tree, DET line left out) kept OUT at VDD after both
+   losses at all three corners, so its release measures found nothing and the run failed. The
+   four shifters add about 0.4 uA to the supply current at tt, which the idd bench has not been
+   rerun to show.
+
+   The whole-circuit benches that use the shifters were run again with the new cell (signoff sim,
+   one corner each). The top bench at tt gave VREF 1.0161 V, READY at 119.35 us and a readback
+   error of 0.0142 mV, as before (build/top_tt, 527 s while other runs shared the machine).
+   The testload bench at tt gave 0.0058 mV (build/testload_tt). The stress bench at ff_hot
+   (build/stress_ff) counts 456 devices, 220 of them above 3.3 V in some state, against 444 and
+   212 on the old cell (build/stress_base_ff), and still 44 analog devices with gate oxide above
+   3.3 V. The eight new entries are XMDP, with VDD across drain and source while VDDL is up (its
+   gate oxide sees at most 2.28 V), and XMCL in the selected shifter, with VDD from gate to drain
+   like the other latch pull-downs.
 
 Break-before-make at the high-voltage selects
    The logic holds every select low for exactly two clocks, and the shifter's slower falling edge
@@ -688,6 +730,84 @@ Top bench with the full READY count
    VOK to READY, so it lasts 205 us. On SPARSE with a 5 ns step limit and the trtol of 1 that
    ngspice sets for XSPICE devices, 100 us took 7.8 minutes at tt. KLU, a 50 ns step limit and the
    usual trtol of 7 gave the same printed figures in 2.8 minutes.
+
+Start-up in the pin orders
+   The pin table lets VDDL be absent or late, and RST_N and CLK come from the VDDL domain, so the
+   reference must start from VDD alone. TRIM[5:0] and EN are VDD-level pins, so the code applies
+   from the first microsecond whatever VDDL does. benches/sequence.sp runs the whole circuit with
+   bgr_ctrl in Icarus, trim code +8 and CLK at 1 MHz, in one of four pin orders chosen by the
+   parameter order. Beside it sits a second copy of the circuit with the same code, VDDL from
+   5 us and the logic held in reset. That copy's VREF, averaged from t0 + 100 us to the end of the
+   run, is the code's value, so each run judges VREF against a part that had VDDL from the start.
+   benches/sequence_post.py prints the largest VREF error from t0 + 100 us to the end, READY's
+   rise in clocks after the later of VOK_L and the RST_N release, and a failure count (READY high
+   before that point or under reset, rising with fewer than 1024 clocks, falling again, or missing
+   when the run gives it room).
+
+   ======  =================================  ======  ==========  ======  =========  ========
+   Order   Pins                               Run     VREF, V     Error   READY      Failures
+                                                                  %       clocks
+   ======  =================================  ======  ==========  ======  =========  ========
+   0       VDDL, CLK and RST_N absent         150 us  1.0283      0       --         0
+   1       VDDL 1 ms late, RST_N 10 us later  2.1 ms  1.0283      0       1026       0
+   2       VDDL at 5 us, RST_N held low       1.1 ms  1.0283      0       --         0
+   3       VDDL at 5 us, RST_N at 8 us        1.1 ms  1.0283      0       1026       0
+   ======  =================================  ======  ==========  ======  =========  ========
+
+   The table is tt. Order 0 comes from ``signoff sim signoff/bgr.toml sequence --corner tt``
+   (build/seq_tt) and orders 1 to 3 from ``make top-variants VARIANT_CORNERS=tt``
+   (build/top_variants_tt, 33 minutes with two runs at a time). VREF is the sequence copy at
+   t0 + 100 us, and the error is 0 to four decimals because the two copies differ only in their
+   logic pins. Code 0 gives 1.0161 V at tt (top bench), so a part that read code 0 would miss the
+   0.5% window by more than half again. The 1026 clocks are the 1024 of the count and the two
+   synchroniser flops. In order 1 VOK_L rises at 1000.5 us, when VDDL arrives, and READY at
+   2035.1 us. In orders 2 and 3 VOK_L rises at 16.8 us, and READY in order 3 at 1042.1 us. In
+   orders 0 and 2 READY never rises.
+
+   Order 0 is the bench sequence of signoff/bgr.toml, which CI runs at the three corners (rows
+   sequence_vref and sequence_ready). It took 84 s at tt, 84 s at ss_cold and 86 s at ff_hot
+   (signoff sim runs build/seq_tt, build/seq_ss and build/seq_ff, two runs at a time) and gave
+   1.0283, 1.0285 and 1.0288 V with no error and no failure. The other orders are the bench
+   sequence_long, which no row names, and ``make top-variants`` runs them at the three corners.
+   At ss_cold and ff_hot it has not been run yet.
+
+VDDL lost during a reading
+   benches/vddl_loss.sp starts from the working point with VDDL up, selects V_O, drops VDDL in
+   1 us and brings it back, then selects VPTAT (SEL1 and PTEST) and lets VDDL fall over 20 us. The
+   select sources follow VDDL, as a logic output does. Two microseconds after each loss a 1 Mohm
+   load is switched onto ATEST, so a pin left on its node would be held there. The bench prints
+   the highest shifter output while VDDL is gone (shifter_high_v), V_O minus ATEST 38 us after the
+   first loss (atest_gap_vo_mv), ATEST and VPTAT at the end of each loss, and the readbacks while
+   the selections are on. signoff sim runs of the bench at each corner:
+
+   ========  ===========  ========  ===========  ===========  ===========  =======================
+   Corner    Shifters     V_O -     ATEST at     VPTAT at     V_O read-    Run
+             while gone,  ATEST,    end of loss  end of loss  back, mV
+             V            mV        mV           mV
+   ========  ===========  ========  ===========  ===========  ===========  =======================
+   tt        9e-10        969.8     26.9         1e-5         0.014        build/loss6_tt, 117 s
+   ss_cold   1e-11        983.0     27.3         5e-8         0.012        build/loss6_ss, 141 s
+   ff_hot    6e-7         947.0     26.9         0.005        0.016        see below, 135 s
+   ========  ===========  ========  ===========  ===========  ===========  =======================
+
+   ATEST falls with the 10 us time constant of the 1 Mohm load and the meter's 10 pF, and the
+   VPTAT leg is off once PTEST_H falls. VREF at the end of the run is within 3 uV of its value
+   before the first selection at every corner.
+
+   The runs stop with 'timestep too small' on a Q3 unit (X221 of the extracted core) in several
+   settings, always while the core is starting or just as the shifters let go during the slow
+   loss, which turns the VPTAT leg off. A first form of the bench ramped VDD from 0 V. It ran
+   at tt and ss_cold, but ff_hot stopped at 11.3 us, during start-up, and with chgtol=1e-12 or a
+   20 ns step limit that run had not ended after 10 minutes. The bench now starts from the
+   pseudo-transient operating point with the 1 pS leakage path, as the testload bench does. With
+   a 50 ns step limit ff_hot ran (41 s) and tt stopped at 95.05 us (95.03 us with chgtol=1e-12).
+   With 20 ns tt and ss_cold ran and ff_hot stopped at 98.05 us. With 10 ns all three run, which
+   is the bench as committed. The ff_hot row of the table comes from a copy of this tree with the
+   same deck (build/trytree/build/loss5_ff_10n). The Q3 stops themselves are the ones of
+   Operating points that end in NaN at the Q3 node, and their cause is not found.
+
+   The first form of the bench, run on the shifter of commit e234622 at tt, had not ended after
+   10 minutes, so it gave no figure.
 
 Spread of V_REF - V_O over the mismatch run (open)
    The designed offset V_REF - V_O is +8.2 mV at tt, but the 30-sample mismatch run of the tc
