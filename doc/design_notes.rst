@@ -769,7 +769,14 @@ Start-up in the pin orders
    (signoff sim runs build/seq_tt, build/seq_ss and build/seq_ff, two runs at a time) and gave
    1.0283, 1.0285 and 1.0288 V with no error and no failure. The other orders are the bench
    sequence_long, which no row names, and ``make top-variants`` runs them at the three corners.
-   At ss_cold and ff_hot it has not been run yet.
+   ``make top-variants VARIANT_CORNERS=ss_cold,ff_hot`` (build/top_variants, 55 minutes with two
+   runs at a time, 11 to 25 minutes a run) met every order at both corners. VREF was 1.0285 V at
+   ss_cold and 1.0288 V at ff_hot, with errors of 0.0002% at most and no failure. READY rose 1026
+   clocks after the later of VOK_L and the RST_N release in orders 1 and 3 at ss_cold and in
+   order 1 at ff_hot. In order 3 at ff_hot the count was 1028, because VOK_L rose at 10.55 us,
+   dropped from 11.31 to 12.25 us with the core current's ring after the 10 us ramp (see Start-up
+   runs with the clamp) and restarted the count. VOK_L rose at 18.7 us at ss_cold and 10.5 us at
+   ff_hot, and at 1000.6 and 1000.5 us in order 1.
 
 VDDL lost during a reading
    benches/vddl_loss.sp starts from the working point with VDDL up, selects V_O, drops VDDL in
