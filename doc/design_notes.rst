@@ -794,7 +794,7 @@ VDDL lost during a reading
    ========  ===========  ========  ===========  ===========  ===========  =======================
    tt        9e-10        969.8     26.9         1e-5         0.014        build/loss6_tt, 117 s
    ss_cold   1e-11        983.0     27.3         5e-8         0.012        build/loss6_ss, 141 s
-   ff_hot    6e-7         947.0     26.9         0.005        0.016        see below, 135 s
+   ff_hot    6e-7         947.0     26.9         0.005        0.016        build/final_loss_ff, 106 s
    ========  ===========  ========  ===========  ===========  ===========  =======================
 
    ATEST falls with the 10 us time constant of the 1 Mohm load and the meter's 10 pF, and the
@@ -809,8 +809,7 @@ VDDL lost during a reading
    pseudo-transient operating point with the 1 pS leakage path, as the testload bench does. With
    a 50 ns step limit ff_hot ran (41 s) and tt stopped at 95.05 us (95.03 us with chgtol=1e-12).
    With 20 ns tt and ss_cold ran and ff_hot stopped at 98.05 us. With 10 ns all three run, which
-   is the bench as committed. The ff_hot row of the table comes from a copy of this tree with the
-   same deck (build/trytree/build/loss5_ff_10n). The Q3 stops themselves are the ones of
+   is the bench as committed. The Q3 stops themselves are the ones of
    Operating points that end in NaN at the Q3 node, and their cause is not found.
 
    The first form of the bench, run on the shifter of commit e234622 at tt, had not ended after
