@@ -87,8 +87,10 @@ signoff/ (bgr.toml, kind models, for the whole reference, and bgr_core.toml, kin
 drawn core), then prints the list in signoff/pending. `make main` needs the Python packages of
 requirements.txt, which .ci/run installs into build/venv. Longer runs are make targets outside CI:
 `make startup-mismatch` (start-up over the 30 mismatch samples), `make crossings` (the short
-benches at the crossings of the ranges), `make model-offsets` (the offsets' mismatch runs) and
-`make model-yield` (10,000 draws of the offsets and npn areas through the model).
+benches at the crossings of the ranges), `make model-offsets` (the offsets' mismatch runs),
+`make model-yield` (10,000 draws of the offsets and npn areas through the model) and
+`make top-variants` (whole-circuit start-up with VDDL 1 ms late, with RST_N held low, and with
+both early, each at trim code +8 and CLK at 1 MHz).
 
 `make flow` takes the control logic through the OpenROAD flow scripts at $FLOW_HOME (platform
 ihp-sg13g2) up to detailed routing, in about a minute on one core, and prints what the flow
@@ -113,7 +115,7 @@ which CI prints.
 | layout/ | the drawn core's script (bgr_core.py), the simulated copy of the extraction, with the npn units' self-heating off and the dummies left out (extracted.py), the project's own rule count (rules.py) and the layout picture |
 | rtl/ | bgr_ctrl.sv, test decoder and READY timer |
 | flow/ | the OpenROAD flow of bgr_ctrl: its configuration, constraints, track and routing settings, run script and post-route timing |
-| benches/ | the sign-off benches (plain ngspice decks, the tc, stability and model command benches, their post scripts and the model yield script), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb) |
+| benches/ | the sign-off benches (plain ngspice decks, the tc, stability and model command benches, their post scripts and the model yield script), the crossings configuration and the block benches used while designing (vtoi_tb, psrr_paths, out_tb, ctrl_cosim_tb, lvlshift_tb) |
 | bgr/ | product code: the trim code (trim.py), the model of VREF (model.py), the measurements and the netlist reader |
 | tests/ | unit tests, their inputs (cases/), the logic bench (logic/) and planted faults (faults/) |
 | signoff/ | the two configurations, the copies of the locked rows and the open list |
