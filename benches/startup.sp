@@ -5,6 +5,10 @@ startup bench: VDD ramp from 0 V, settling of the core, the bias and VREF
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 .param ramp=1 tramp=1e-4
+* 1 pS from every node to ground, about a node's junction leakage. Without it the nodes between
+* the start-up's long always-on PMOS (U1, U2 of the bias-dead detect) float while VDD is under
+* their threshold, swing to -1.4 V, and the ss_cold runs stopped on a Q3 unit.
+.options rshunt=1e12
 .csparam t_stop={tramp*3.0/vdd + 1.05e-3}
 
 .control

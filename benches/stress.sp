@@ -7,7 +7,7 @@ stress bench: largest voltage across every hv MOS in each state
 
 * 1 pS from every node to ground, about a node's junction leakage. Nodes held by off channels
 * alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
-* configuration, because it stops the start-up bench's 1 ms ramp at tt.
+* configuration, because the sequence bench at ff_hot stops on a Q3 unit with it.
 .options rshunt=1e12
 
 .param rmeter=1meg
@@ -41,7 +41,10 @@ alterparam sel2=0
 alterparam ramp=1
 alterparam tramp=10u
 reset
-tran 0.1u 60u 0 0.2u
+* 0.5 us step limit, as in the startup bench: with 0.2 us the ss_cold run stopped on a Q3 unit
+* at 7.3 us, with 0.1 and 0.5 us it ran through (design notes, Start-up transients that stop on
+* a Q3 unit)
+tran 0.1u 60u 0 0.5u
 write stress_startup.raw all
 .endc
 .end

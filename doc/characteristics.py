@@ -24,6 +24,8 @@ SOURCE = {
     "startup": "whole circuit, extracted core",
     "testload": "whole circuit with logic, extracted core",
     "top": "whole circuit with logic, extracted core",
+    "sequence": "whole circuit with logic, extracted core",
+    "vddl_loss": "whole circuit with logic, extracted core",
     "trim": "whole circuit, extracted core",
     "idd": "whole circuit, extracted core",
     "stress": "whole circuit, extracted core",

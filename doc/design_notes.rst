@@ -280,7 +280,7 @@ Start-up runs with the clamp
    but VOK, which now follows the leg replica, drops for about 1 us at the dip. This is not mended
    yet.
 
-Start-up transients that stop on a Q3 unit (open)
+Start-up transients that stop on a Q3 unit
    Since the dummy npn units were left out of the simulated core, the startup bench at ss_cold
    stops with 'timestep too small' on the first Q3 unit (x221) at 71.7 us on the 100 us ramp and
    at 484 us on the 1 ms ramp (CI run of commit e234622), and gives no figure there. Both stops
@@ -323,6 +323,42 @@ Start-up transients that stop on a Q3 unit (open)
    top bench runs too close to its time limit and the stop only moves. The two ss_cold runs stay
    on the open list, and the cause in the npn13G2 card is not found.
 
+   After the level shifters gained their VDDL sense, the CI run of commit 6943883 (2026-12-25,
+   1213 s) moved the stops: the ss_cold 100 us ramp ran through, the 10 us ramp stopped at
+   2.48 us and the 1 ms ramp at 483.5 us, both on x221, and the stress bench's start-up transient
+   at ss_cold stopped at 7.35 us. Hand runs of the CI run's ss_cold decks, one thread each
+   (scratch copies of the run folders, not committed):
+
+   - itl4=100, maxord=2, or gmin=1e-11: the 10 us ramp stopped at the same 2.48269 us in each.
+     gmin=1e-11 carried the 1 ms ramp through, but in 615 s, over the bench's 10 minutes.
+   - The waveform up to the stop shows where it comes from. On the 10 us ramp at VDD = 0.74 V
+     the node U2 of the start-up's bias-dead detect, between two of its three 100 um long
+     PMOS whose gates sit at VSS, falls from 0.40 V to -1.36 V within 0.5 us: while VDD is under
+     their threshold nothing holds U1 and U2 but the channels' 1e-15 S, and the stop follows.
+     With a 1 Tohm resistor from U1 and from U2 to VDD added to a copy of the netlist, the
+     10 us ramp ran through (383 s). In silicon the junction leakage of those p+ diffusions
+     holds them near the well.
+   - rshunt=1e12, the 1 pS leakage path that the benches with an operating point already use:
+     the 10 us ramp ran through in 22 s. A signoff sim of the startup bench with it (all nine
+     runs, work tree of commit 6943883 with the option added) gave a figure in every run and met
+     every row: settle error 0.0126% at most (ff_hot, 1 ms), core within 1% 13.65 us after t0
+     at most (ss_cold, 10 us), bias 42.9 us (ff_hot, 1 ms), largest V_CE 0.771 V, overshoot
+     1.26% at most, no fall-back; each run took about a minute, against six to nine before.
+     The tt 1 ms ramp, which stopped with this option in an earlier state of the circuit, ran
+     through too.
+   - The same option in the sequence bench stopped its ff_hot run at 11.3 us on x221, and in the
+     top bench it gave the same figures in the same time (about 500 s each), so neither takes it.
+   - The stress bench already had the option. Its ss_cold start-up transient ran through with a
+     step limit of 0.5 us (as in the startup bench) or 0.1 us in place of 0.2 us (85 s each);
+     with 0.5 us the signoff sim of the stress bench gave figures at all three corners (0, 0 and
+     44 analog devices above 3.3 V).
+
+   The startup bench now sets rshunt=1e12 and the stress bench's start-up transient the 0.5 us
+   step limit. The stops are still a property of the simulation of this circuit, not fixed in
+   the npn13G2 card: the same decks stop or run through with small changes of the step, so each
+   bench that runs a transient keeps the setting under which all its runs give figures, and the
+   open list keeps the Q3 node's convergence as an item.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
@@ -360,6 +396,16 @@ Start-up over the mismatch set (partly open)
    the final core current. VREF at t0 + 1 ms spreads from 0.995 to 1.045 V untrimmed. Sample 20
    stops at 15.3 us with 'timestep too small' on a Q3 unit, while its core is just starting after
    the chain swing described under Chain voltage before the core starts, so it gives no figure.
+
+   With the startup bench's 1 pS leakage path (its command with six runs at a time in place of
+   two, output in build/signoff/startup_mismatch, work tree of commit 6943883 with the bench
+   change, 2026-12-25, about 5 minutes) 28 samples give figures and all of them are met: no start
+   falls back, the core is within 1% of final 12.6 to 13.3 us after t0, the bias 3.6 to 4.0 us
+   after t0, the settle error is 0.00001% at most, the VREF overshoot 0.01% at most, the largest
+   npn V_CE 0.691 V, and VOK rises at 0.65 to 0.75 of the final core current. VREF at t0 + 1 ms
+   spreads from 0.982 to 1.045 V untrimmed. Sample 20 now runs through; samples 21 (at 1.9 us,
+   VDD near 0.6 V) and 24 (at 15.3 us) stop with 'timestep too small' on a Q3 unit and give no
+   figure.
 
 Operating points that end in NaN at the Q3 node (partly open)
    Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
@@ -451,7 +497,9 @@ Leakage path on every node
 
    The option is not in the configurations. With it the start-up bench's 1 ms ramp at tt stopped
    at 362 us (VDD near 1.2 V) with 'timestep too small' on a Q3 unit, and the same deck without
-   it ran through (hand run, 203 s).
+   it ran through (hand run, 203 s). Since the level shifters' VDDL sense the start-up bench
+   runs all nine ramps with it and sets it (Start-up transients that stop on a Q3 unit), while
+   the sequence bench stops with it at ff_hot and does without.
    In the CI run of commit 1e321e5, whose tc bench did not set it, the tc bench's fresh point at
    125 C took minutes by gmin stepping in every sample, where the same samples with the option
    took about 30 s (signoff sim of tc over the 30 samples with the option in the configuration,
