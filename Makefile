@@ -15,11 +15,13 @@ rtl: cells/bgr_trim.sp $(BUILD)/bgr_ctrl.vvp extract
 cells/bgr_trim.sp: cells/gen_trim.py
 	$(PYTHON) cells/gen_trim.py
 
-# Drawn core, built from its script on every run
+# Drawn core, built from its script on every run. The kit's PCell library writes and deletes
+# fixed file names in the temporary folder as it loads, so two builds at once (sign-off builds
+# its faults in parallel) each get their own.
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layout: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
-	mkdir -p $(BUILD)/pycache
-	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/bgr_core.py
+	mkdir -p $(BUILD)/pycache $(BUILD)/tmp
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache TMPDIR=$(abspath $(BUILD)/tmp) $(KLAYOUT_PYTHON) layout/bgr_core.py
 
 # Extracted netlist of the drawn core, with the npn units' self-heating off as in the schematic
 extract: layout

@@ -1141,3 +1141,12 @@ Offsets for the model's yield
    is 99.93% (lower 95% bound 99.87%). The untrimmed VREF has a sigma of 14.1 mV, against
    14.5 mV over the 30 transistor samples of the tc bench (CI run of commit 0cbcfb1), whose
    worst box TC was 29.4 ppm/C.
+
+Fault builds that collide in the temporary folder
+   In the CI run of commit 1c67ec3 (2026-12-25, 1064 s) the planted fault buffer_inputs_swapped
+   was not judged: its build stopped in layout/bgr_core.py, because the kit's PCell library, as it
+   loads, writes bondpad_code_pre.py into the temporary folder and deletes it again, and the
+   trim_lsb_length_slip fault's build, which sign-off ran at the same time in its own copy of the
+   project, had deleted the file first. The fault was caught in every earlier CI run, where the
+   two builds did not overlap. The Makefile now runs the layout script with TMPDIR in the build
+   folder, so every copy of the project has its own.
