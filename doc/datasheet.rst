@@ -3,7 +3,7 @@ Bandgap reference datasheet
 
 The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
 curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
-figures on this page come from RUN_NAME. Its transistor-level runs simulate the drawn core (npn
+figures on this page come from the CI run of commit cd05382 (2026-12-25, started 01:55 UTC, fresh clone of the project, empty HOME, 993 s on 8 cores). Its transistor-level runs simulate the drawn core (npn
 array, Kuijk op-amp and core resistors) as its extracted netlist and every other block as its
 schematic with estimated wire loads. Figures from the Python model say so.
 
@@ -126,7 +126,7 @@ passives' worst case) and ff_hot (3.6 V, 125 C). VDDL is 1.2 V, 1.08 V and 1.32 
 Untrimmed spread and yield
 --------------------------
 
-Before trim, VREF at 27 C lies from VREF_UNTRIMMED of its target over the 30 fixed-seed mismatch
+Before trim, VREF at 27 C lies from -34.4 to +28.5 mV of its target over the 30 fixed-seed mismatch
 samples of the tc bench (tt, extracted core with the kit's mismatch), well inside the trim range
 of -48 to +46.5 mV. The spread comes mostly from the npn units' area draw (a 10% sigma for each
 unit instance in the kit's card) and from the summer and buffer offsets.
@@ -146,14 +146,20 @@ Model
 The Python model (bgr/model.py) computes VREF(T) from the signal-flow equations with parameters
 fitted to block runs at the same corner: V_BE(I, T) of single npn13G2 units, I_PTAT(T) of the
 extracted core, the trim chain's resistances, I3(T) of bgr_vtoi and the summer's gain. It trims
-itself with the product code on its own 27 C readings. MODEL_TEXT
+itself with the product code on its own 27 C readings. At every corner the model's box TC lies
+within 0.1 ppm/C of the transistors' at the same code, and its VREF within 10 uV of theirs over
+the whole range (model bench in that CI run: 0.051, 0.073 and 0.041 ppm/C at tt, ss_cold and ff_hot). The box TC after trim on the model at tt is 5.42 ppm/C
+(the specification's stretch goal is 10 ppm/C). The sensitivities of VREF to the Kuijk op-amp's
+offset and to the summer and buffer offsets are 6.8 and 1.0 at tt. The VREF noise from 0.1 to
+10 Hz is an estimate from .noise of the whole circuit (ngspice has no noise in transient): 35.4 uV rms at tt, 30.1 at ss_cold and 42.8 at ff_hot.
+The op-amp's flicker noise, multiplied by R_O/R1, dominates it.
 
 .. image:: model_temperature.png
 
 Curves
 ------
 
-The curves were typed out by doc/plots.py from the folders of RUN_NAME.
+The curves were typed out by doc/plots.py from the folders of that CI run.
 
 .. image:: vref_temperature.png
 
@@ -161,7 +167,18 @@ The curves were typed out by doc/plots.py from the folders of RUN_NAME.
 
 .. image:: startup.png
 
-STARTUP_TEXT_FILLED
+VREF settles long before t0 + 100 us on every ramp with a figure and overshoots its final value by
+1.26% at most (ff_hot, 100 us ramp). The start-up holds the op-amp's first-stage output high until the sensed core
+current passes half its working value, and an over-current clamp keeps the op-amp from winding up
+while VDD is too low for the core's cascoded legs. VOK rises once the core current is past 0.6 of
+its final value. The startup bench gives every node a 1 pS path to ground, about a junction's
+leakage: without it nodes held by off channels alone float while VDD is low and the ss_cold
+ramps stopped in the simulator (design notes, Start-up transients that stop on a Q3 unit). Over
+the 30 fixed-seed mismatch samples on the 10 us ramp at tt, 28 samples gave figures and met every
+start-up row, and two stopped in the simulator (design notes, Start-up over the mismatch set).
+VREF does not rise monotonically on the fast ramps: on the
+10 us ramp at tt it reaches 0.76 V at 14 us, before the core carries current, falls to 0.42 V
+at 18 us and settles by about 25 us. This is not traced yet.
 
 .. image:: trim.png
 
@@ -179,9 +196,14 @@ Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates s
 above the 3.3 V that the process specification allows for hv MOS. The stress bench lists every hv
 MOS above 3.3 V in each state (enabled, disabled, each test selection, start-up) in the run's
 stress_table.txt, and counts the analog devices whose gate oxide sees more than 3.3 V in a DC
-state. STRESS_TEXT
+state. That count is 0 at tt and ss_cold. With EN low at 3.6 V (ff_hot) it is 44: the
+bias mirrors, cascodes and V-to-I devices see VDD across gate and drain. It stays open until the
+power-down state is redesigned. The start-up state shows inner nodes of long stacks near 9 V,
+which the design notes trace to the model rather than the circuit.
 
 Open items
 ----------
 
-OPEN_TEXT
+signoff/pending lists what is open, and CI prints it. The main items are the analog gate oxide
+with EN low at 3.6 V, the transients that stop on a Q3 unit in some mismatch samples, the spread
+of V_REF − V_O over the mismatch run, and the chain's swing before the core starts.

@@ -48,9 +48,9 @@ First round
      - serious
      - bgr_startup raises VOK once the core current is up, bgr_dnshift brings it to VDDL, and READY
        rises START_CYCLES clocks after the synchronised VOK.
-     - logic bench (READY after VOK and the full count); top bench, which prints the VREF error at
-       READY's rising edge but counts 64 clocks instead of 1024 to keep its run short, so the
-       full-count whole-circuit run is still open.
+     - logic bench (READY after VOK and the full count); top bench, which runs bgr_ctrl as built,
+       with 1024 clocks at 10 MHz, and prints the VREF error at READY's rising edge (0.0000% at
+       every corner, READY at 114.7 to 121.3 us, CI run of commit cd05382).
    * - 5
      - The start-up figures as first written could not be measured (VDD never reaching 3.0 V at
        ss_cold behind its source impedance, negative start times on a 1 ms ramp, signed errors).
@@ -152,12 +152,12 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - The start-up pulls the first-stage output to VDD with three times the opposing current,
        and releases, raising VOK, at half of a threshold current taken from bgr_bias.
-     - Partly. The startup bench at every corner and ramp, with the rows startup_fall_back and
-       startup_overshoot: with the over-current clamp no run with a figure falls back and the
-       overshoot is 1.3% at most (CI run named in the README), but at ss_cold the 100 us and
-       1 ms ramps stop in the simulator on a Q3 unit (open list). make startup-mismatch's
-       command over the 30 samples at the 10 us ramp: 29 started once and met every row, sample
-       20 stopped in the simulator at 15.3 us (design notes).
+     - Covered at the corners, partly over the mismatch run. The startup bench at every corner
+       and ramp, with the rows startup_fall_back and startup_overshoot: no run falls back and the
+       overshoot is 1.26% at most (CI run of commit cd05382, every ramp at every corner with a
+       figure, the bench's 1 pS leakage path on every node). make startup-mismatch's command over
+       the 30 samples at the 10 us ramp with the leakage path: 28 met every row, samples 21 and
+       24 stopped in the simulator on a Q3 unit (design notes; q3_convergence on the open list).
    * - 12
      - Four of 30 samples were refused by the trim code, because the npn13G2 card draws each
        instance's area with a 10% sigma whatever its Nx, and V_REF - V_O spread by 3.7 mV sigma
@@ -165,27 +165,29 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - serious
      - Q2 and Q3 of four unit instances each, V_REF - V_O near +20 mV, and a window that covers the
        corners and 5 sigma of the measured spread.
-     - Not yet. The tc bench over the mismatch run (see README for the samples accepted);
-       tests/test_trim.py at the window's edges. Every sample with a figure is accepted (14.7
-       to 24.8 mV), but 6 of 30 give no figure (CI run of commit fec42e5).
+     - Covered. The tc bench over the mismatch run: all 30 samples give a figure and are
+       accepted, V_REF - V_O from 16.1 to 24.8 mV, trim codes -17 to +24 (CI run of commit
+       cd05382); tests/test_trim.py at the window's edges. The spread is wider than planned
+       (summer_offset on the open list).
    * - 13
      - No figure at some corners: the ff_hot start-up's operating point and the ss_cold trim bench's
        first point did not converge, and the tc and trim benches disagreed by 39 mV at ss_cold.
      - serious
      - Final values that exist at every corner with the working-state check kept, and the
        disagreement traced.
-     - Not yet. Every bench at every corner: the trim bench now steps its codes in a transient and
-       gives figures at ss_cold, the start-up bench takes its final values from the ramp.
-       Cause of the 39 mV gap written in the design notes (the trim bench's stalled sweep).
-       The ss_cold start-up with the 100 us ramp and the stress bench at ss_cold and ff_hot
-       still give no figure.
+     - Covered. Every bench gives a figure at every corner in the CI run of commit cd05382: the
+       trim bench steps its codes in a transient, the start-up bench takes its final values from
+       the ramp and gives every node a 1 pS path to ground, and the stress bench's start-up runs
+       at a 0.5 us step limit. Cause of the 39 mV gap written in the design notes (the trim
+       bench's stalled sweep).
    * - 14
      - CI took 42 minutes on 8 cores before the drawn core, the model and the flow.
      - serious
      - Box TC in 1 K steps, a grid that holds the 5 K one, in one sweep from 125 C with one fresh
        operating point, each bench capped at 10 minutes, the top bench on KLU with a 50 ns step
        limit, and the longest benches started first.
-     - Not yet. The CI log's time (README). The CI run of commit fec42e5 took 37 minutes.
+     - Covered. The CI run of commit cd05382, with the drawn core, the model and the flow, took
+       993 s (17 minutes) on 8 cores; its longest single bench run stays under the 10 minutes.
    * - 15
      - The input pair's well on VDD couples about a quarter of its 800 um2 gate capacitance into A
        and B, which limits PSRR to 45 to 53 dB at 10 kHz once PG is fixed.
@@ -237,9 +239,9 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - The CI budget was cut from a run that lacked the drawn core, the model and the flow.
      - minor
      - The drawn core's checks are timed in the whole run, and each bench is capped at 10 minutes.
-     - Covered for what is built. The CI run of commit 0cbcfb1 took 19 minutes on 8 cores; the
-       drawn core's DRC, LVS, extraction and loop bench take about 1 minute. The model and the
-       flow are not built, so they are not in that time.
+     - Covered. The CI run of commit cd05382 took 993 s (17 minutes) on 8 cores with the drawn
+       core's DRC, LVS, extraction and loop bench (about 1 minute), the model bench and the flow
+       bench.
    * - 23
      - With ss MOS and typical passives the tc bench gave 36 ppm/C after trim, because
        V_SG,p - V_GS,n of the V-to-I's followers sat inside I3 and moved with the MOS corner.

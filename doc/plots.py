@@ -103,7 +103,7 @@ def mismatch_histogram():
     axes.axvline(50, color="red", linestyle="--", label="limit 50 ppm/C")
     axes.set_xlabel("box TC after trim (ppm/C)")
     axes.set_ylabel("samples")
-    finish(figure, axes, "tc_mismatch.png", "Box TC over the mismatch run, schematic core, tc bench")
+    finish(figure, axes, "tc_mismatch.png", "Box TC over the mismatch run, extracted core, tc bench")
 
 
 def model_against_transistors():

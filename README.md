@@ -27,51 +27,53 @@ every whole-circuit bench simulates its extracted netlist. The datasheet is doc/
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on commit 0cbcfb1 (2026-12-24, started 19:32
-UTC, fresh clone, empty HOME). The same circuits and benches ran again in the CI run of commit
-d874cf6 (started 19:57 UTC, 1162 s, 19 minutes on 8 cores), which ended SIGNOFF OPEN for bgr.toml
-(every miss on the open list) and SIGNOFF PASS for bgr_core.toml. In every whole-circuit figure
-the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
-schematic with estimated wire loads. The three model rows come from signoff sim runs of the model
-bench on the work tree of commit 42d5ea5 (2026-12-24, about 22:05 UTC), not from a CI run. A dash
-means the run gave no figure there; the open list says why. Only a SIGNOFF PASS is signed off.
+The figures below are from the CI run of `.ci/run` on commit cd05382 (2026-12-25, started 01:55
+UTC, fresh clone, empty HOME, 993 s, 17 minutes on 8 cores), which ended SIGNOFF OPEN for bgr.toml
+(its one miss, stress_analog_oxide at ff_hot, is on the open list) and SIGNOFF PASS for
+bgr_core.toml. In every whole-circuit figure the drawn core (bgr_kuijk with its op-amp) is its
+extracted netlist and every other block is its schematic with estimated wire loads; the mismatch
+rows draw the kit's mismatch on every device, the extracted core's included. The model rows come
+from the model bench and the logic-after-routing rows from the flow bench of the same run.
+doc/characteristics.rst holds every row of that run, typed out by doc/characteristics.py. Only a
+SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0161 V | 1.0191 V | 1.0124 V | met |
 | Box TC after trim, -40 to 125 C in 1 K steps (25 ppm/C) | 5.47 ppm/C | 7.47 ppm/C | 5.59 ppm/C | met |
-| Worst box TC over the mismatch run (50 ppm/C, schematic core) | 29.36 ppm/C, 30 of 30 samples | | | met |
+| Worst box TC over the mismatch run (50 ppm/C) | 29.36 ppm/C, 30 of 30 samples | | | met |
 | VREF after trim minus target over the mismatch run (±3 mV) | -0.76 to +0.74 mV, 30 of 30 | | | met |
+| VREF before trim minus target over the mismatch run (reported) | -34.4 to +28.5 mV | | | printed |
 | PSRR, lowest from DC to 10 kHz (50 dB) | 68.7 dB | 69.8 dB | 61.8 dB | met |
-| PSRR at 1 MHz (30 dB, stretch) | 30.0 dB | 29.5 dB | 30.4 dB | printed |
+| PSRR at 1 MHz (30 dB, stretch) | 30.0 dB | 29.5 dB | 30.4 dB | printed (ss_cold misses the stretch goal) |
 | Trim span down / up at 27 C (40 mV each) | 49.0 / 47.6 mV | 48.3 / 46.9 mV | 49.9 / 48.4 mV | met |
 | Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.52 mV | 1.56 mV | met |
-| Start-up, 10 us ramp: core / bias within 1% (100 us) | 13.0 / 3.8 us | 13.6 / 4.7 us | 5.8 / 1.9 us | open (ss_cold 100 us and 1 ms give no figure) |
-| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0001% | 0.0000% (10 us) | 0.013% | open (as above) |
-| VREF overshoot at start-up (10%, own row) | 0.29% | 0.00% (10 us) | 1.26% (100 us) | open (as above) |
-| Largest npn V_CE, start-up included (1.2 V) | 0.69 V | 0.77 V (10 us) | 0.56 V | open (as above) |
+| Start-up, worst ramp of 10 us to 1 ms: core / bias within 1% (100 us) | 13.0 / 3.8 us | 13.7 / 4.7 us | 5.8 / 42.9 us | met |
+| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0001% | 0.0000% | 0.0126% | met |
+| VREF overshoot at start-up (10%) / starts that fall back (0) | 0.29% / 0 | 0.28% / 0 | 1.26% / 0 | met |
+| Largest npn V_CE, start-up included (1.2 V) | 0.69 V | 0.77 V | 0.56 V | met |
+| VREF at its code with VDDL, CLK and RST_N absent (0.5%) / READY faults (0) | 0% / 0 | 0% / 0 | 0% / 0 | met |
+| Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.0 V / 969.8 mV | 0.0 V / 983.0 mV | 0.0 V / 947.0 mV | met |
 | VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0058 mV | 0.0051 mV | 0.0162 mV | met |
 | Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.011 mV | 0.016 mV | met |
-| Supply current, 3.3 V, 27 C (80 uA) | 54.6 uA | | | met |
-| Phase margin of the core / summer / buffer loops, 2 and 30 pF (45 deg) | | | | met, 66.9 / 61.9 / 68.9 deg worst (ff_hot) |
+| Supply current, 3.3 V, 27 C (80 uA) | 55.0 uA | | | met |
+| Phase margin of the core / summer / buffer loops, 2 and 30 pF (45 deg) | 72.7 / 65.0 / 72.8 deg | 76.5 / 67.4 / 74.9 deg | 66.9 / 61.9 / 69.0 deg | met |
 | Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | | | | met |
-| Analog gate oxide above 3.3 V in a DC state (0, own row) | 0 | 0 | 44 | open |
+| Analog gate oxide above 3.3 V in a DC state (0) | 0 | 0 | 44 | open |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
-| Logic after routing: worst setup / hold slack, slow and fast cell corners with a 5% derate (0 ns) | 9.534 / 0.081 ns | | | met (flow bench, see below) |
-| Logic after routing: violations left by the detailed router (0) | 0 | | | met (flow bench, see below) |
-| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.051 ppm/C | 0.073 ppm/C | 0.041 ppm/C | met, not yet in CI |
-| Model box TC after trim (10 ppm/C at tt, stretch) | 5.42 ppm/C | | | printed |
+| Logic after routing: worst setup / hold slack, slow and fast cell corners with a 5% derate (0 ns) | 9.534 / 0.081 ns | | | met (flow bench) |
+| Logic after routing: violations left by the detailed router (0) | 0 | | | met (flow bench) |
+| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.051 ppm/C | 0.073 ppm/C | 0.041 ppm/C | met |
+| Model box TC after trim (10 ppm/C at tt, stretch) | 5.42 ppm/C | | | met |
 | VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 35.4 uV rms | 30.1 uV rms | 42.8 uV rms | printed |
 
-The faults are caught: the buffer's swapped inputs fail psrr (VREF follows VDD: 0.0 dB at tt in a
-signoff sim of psrr on a patched copy of commit a5ed4bb, and the fault check of the CI run passed), and the drawn
-core's LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
+The start-up rows take the worst of the 10 us, 100 us and 1 ms ramps at each corner; the startup
+bench gives every node a 1 pS path to ground (design notes, Start-up transients that stop on a Q3
+unit). The faults of that run are caught (faults 3 of 3 for bgr.toml, 2 of 2 for bgr_core.toml):
+the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench,
+and the trim chain's LSB unit typed at the wrong length in its generator fails the trim step row; the drawn core's
+LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
 schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
-
-The two logic-after-routing rows are not from a CI run. They come from `signoff sim` of the flow
-bench on commit 43be1e2 (2026-12-24, 21:38 UTC, 56 s on one core), in which bgr_ctrl has 24
-flip-flops, 5 clock buffers and 5 hold buffers. The planted READY timer fault (the count left
-uncleared while VOK is low) fails the logic bench, as the design notes record.
 
 ## Set-up and use
 
