@@ -24,31 +24,6 @@ def rising_edges(time, wave, level):
     return t_a + (level - v_a) * (t_b - t_a) / (v_b - v_a)
 
 
-def window_mean(time, wave, start):
-    """Time average of the waveform from start to the end of the run, with the value at start interpolated."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if time.size != wave.size or not np.all(np.isfinite(wave)):
-        raise measure.MeasureError("mean: the waveform is not finite or differs in length from its time")
-    if not time[0] <= start < time[-1]:
-        raise measure.MeasureError(f"mean: {start:g} s lies outside the run")
-    inside = time > start
-    times = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
-    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
-
-
-def vref_error_pct(time, vref, vref_code, start):
-    """Largest |VREF - the code's value| from start to the end of the run, in percent of that value."""
-    time, vref = np.asarray(time, dtype=float), np.asarray(vref, dtype=float)
-    if not np.all(np.isfinite(vref)) or not np.isfinite(vref_code) or vref_code <= 0:
-        raise measure.MeasureError("VREF error: a waveform or the code's value is not finite and positive")
-    if not time[0] <= start < time[-1]:
-        raise measure.MeasureError(f"VREF error: {start:g} s lies outside the run")
-    inside = time >= start
-    window = np.concatenate(([np.interp(start, time, vref)], vref[inside]))
-    return float(np.max(np.abs(window - vref_code)) / vref_code * 100)
-
-
 def ready_check(time, ready, vok, reset_n, clock, level, cycles=START_CYCLES):
     """READY against VOK, RST_N and the clock: (clocks from the later of VOK and RST_N to READY, or None; failures).
 
@@ -94,12 +69,9 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        rows = np.loadtxt(folder / "sequence_wave.txt", skiprows=1)
-    except (OSError, ValueError) as error:
-        sys.exit(f"sequence: no waveform: {error}")
-    if rows.ndim != 2 or rows.shape[1] != len(NAMES) + 1:
-        sys.exit("sequence: the waveform file has the wrong columns")
-    time, columns = rows[:, 0], dict(zip(NAMES, rows[:, 1:].T))
+        time, columns = measure.read_wave(folder / "sequence_wave.txt", NAMES)
+    except measure.MeasureError as problem:
+        sys.exit(f"sequence: no waveform: {problem}")
 
     # t0: the VDD source passes 3.0 V (its end value at ss_cold)
     reached = np.nonzero(columns["vdd_source"] >= min(3.0, vdd) * (1 - 1e-6))[0]
@@ -110,10 +82,11 @@ def main():
         sys.exit("sequence: the run ends less than 10 us after t0 + 100 us")
 
     try:
-        vref_code = window_mean(time, columns["vref_ref"], start)
+        vref_code = measure.window_mean(time, columns["vref_ref"], start)
         if not VREF_WINDOW[0] <= vref_code <= VREF_WINDOW[1]:
             sys.exit(f"sequence: the reference copy gives VREF = {vref_code:.4f} V, outside its window")
-        error = vref_error_pct(time, columns["vref"], vref_code, start)
+        # largest |VREF - the code's value| from t0 + 100 us to the end, in percent of that value
+        error = measure.settle_error_pct(time, columns["vref"], vref_code, start, time[-1])
         clocks, failures = ready_check(time, columns["ready"], columns["vok_l"], columns["rst_n"],
                                        columns["clk"], vddl / 2)
     except measure.MeasureError as problem:

@@ -47,12 +47,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     tramp, vdd = float(os.environ["SIGNOFF_TRAMP"]), float(os.environ["SIGNOFF_VDD"])
     try:
-        rows = np.loadtxt(folder / "startup_wave.txt", skiprows=1)
-    except (OSError, ValueError) as error:
-        sys.exit(f"startup: no waveform: {error}")
-    if rows.ndim != 2 or rows.shape[1] != len(NAMES) + 1:
-        sys.exit("startup: the waveform file has the wrong columns")
-    time, waves = rows[:, 0], dict(zip(NAMES, rows[:, 1:].T))
+        time, waves = measure.read_wave(folder / "startup_wave.txt", NAMES)
+    except measure.MeasureError as problem:
+        sys.exit(f"startup: no waveform: {problem}")
 
     # t0: VDD source passes 3.0 V; final values 1 ms later
     t0 = tramp * 3.0 / vdd

@@ -67,6 +67,34 @@ def settle_error_pct(time, value, final, start, stop):
     return float(np.max(np.abs(window - final)) / abs(final) * 100)
 
 
+def window_mean(time, wave, start, stop=None):
+    """Time average of the waveform from start to stop (the end of the run if None), ends interpolated."""
+    time, wave = _finite("time", time), _finite("waveform", wave)
+    if time.size != wave.size:
+        raise MeasureError("time and waveform differ in length")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"mean: window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def read_wave(path, names):
+    """A file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames: a header line, then
+    time and one column a vector. Returns time and a dict of the named columns."""
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != len(names) + 1:
+        raise MeasureError(f"{path}: expected time and {len(names)} columns ({', '.join(names)}) on two or more lines")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return rows[:, 0], dict(zip(names, rows[:, 1:].T))
+
+
 def read_columns(path, names):
     """A file that ngspice's wrdata wrote: pairs of (scale, value) columns, one pair a vector."""
     try:

@@ -320,8 +320,8 @@ Start-up transients that stop on a Q3 unit
 
    A charge tolerance of 1e-12 made it worse (the tt 10 us ramp stopped too). The bench keeps gear
    and the 0.5 us step limit and the simulated core keeps the dummies out, because with them the
-   top bench runs too close to its time limit and the stop only moves. The two ss_cold runs stay
-   on the open list, and the cause in the npn13G2 card is not found.
+   top bench runs too close to its time limit and the stop only moves. At this point the two
+   ss_cold runs went on the open list; the cause in the npn13G2 card is not found.
 
    After the level shifters gained their VDDL sense, the CI run of commit 6943883 (2026-12-25,
    1213 s) moved the stops: the ss_cold 100 us ramp ran through, the 10 us ramp stopped at
@@ -669,7 +669,7 @@ tc and trim benches apart at ss_cold
    reaches -13 and +3 and steps by 1.51 mV (1.0012 to 1.0254 V). In a run that converged from
    code -32 to -21, the V-to-I and summer nodes printed along it kept their saturation margins.
 
-Trim sweep at ss_cold (open)
+Trim sweep at ss_cold
    At ss_cold every code step of the trim bench's DC sweep fails Newton from the previous point
    and goes through gmin stepping. Sooner or later one step also fails that, ngspice falls back to
    a fresh pseudo-transient operating point, and that stops with 'timestep too small' in the
@@ -677,12 +677,14 @@ Trim sweep at ss_cold (open)
    four runs (three pseudo-transient settings), while it had converged with the former R_BASE.
    Starting at code 0 converged, but the sweep stopped at code -2
    with the SPARSE solver and at codes -14 and +4 with KLU. Option rshunt=1e12 and itl2=500
-   made it worse. The tc bench's reading transient at ss_cold stops the same way at 5 us. The
-   trim rows at ss_cold have no figure until the whole circuit converges there.
+   made it worse. The tc bench's reading transient at ss_cold stopped the same way at 5 us. Fixed
+   by the trim bench's code walk in transients (Trim bench without a DC sweep, below) and the tc
+   bench's readings after a supply ramp: the trim rows have figures at every corner in the CI run
+   of commit cd05382.
 
 V_O reading loaded by the meter
    The model bench found the tc bench's V_O reading 0.92 to 1.19 mV below the whole circuit's DC
-   V_O at 27 C at the three corners, while its VPTAT and VREF readings agreed within 0.11 mV. The
+   V_O at 27 C at the three corners (reading_v_o_error_mv, CI run of commit cd05382), while its VPTAT and VREF readings agreed within 0.11 mV. The
    100 Mohm meter draws about 10 nA from V_O, and V_O is the tap of the R_O chain reached through
    six NMOS switches of the tap tree, about 100 kohm together with the chain below the tap. A copy
    of the tc bench's readings deck at tt (extracted core with its dummies, which give the same
@@ -1014,7 +1016,7 @@ Spread of V_REF - V_O over the mismatch run (open)
    hand estimate of the summer's offset (0.45 mV sigma) is far below what was seen. The cause has
    not been traced yet.
 
-Internal nodes in the start-up transient (open)
+Internal nodes in the start-up transient
    The stress bench sees the inner nodes of long series stacks (the first cut's ISENSE pull-down
    and op-amp clamp, both 0.3/100 um NMOS, and the summer's cascode bias foot) reach 9 V during the
    10 us ramp at ff_hot, with VDD near 2.5 V. The peaks stay within 1% when the ramp is run again
@@ -1024,8 +1026,10 @@ Internal nodes in the start-up transient (open)
    junction capacitance, and the charge that the model hands to it as the gates ramp has nowhere
    to go. In silicon the node stops rising once the channel beside it is cut off, near its gate
    voltage less a threshold, and a quasi-static model is not meant for channel transit times near
-   1 us (L = 100 um). We read the start-up state's stress figures with this in mind, and the
-   stress bench's own row is judged on the DC states.
+   1 us (L = 100 um). The start-up state's stress figures are read with this in mind, and the
+   stress bench's own row is judged on the DC states. No circuit change was made for it; that
+   silicon stops these nodes near a gate voltage less a threshold is reasoning about the device,
+   not a run.
 
 Python model
 ------------

@@ -80,3 +80,60 @@ def test_read_columns(tmp_path):
         measure.read_columns(path, ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "none.txt", ["a"])
+
+
+def test_settle_error_to_the_end_of_the_run_either_side():
+    time = np.linspace(0, 200e-6, 2001)
+    settling = 1.0 + 0.02 * np.exp(-time / 20e-6)
+    # at 100 us the error is 2% * exp(-5)
+    assert measure.settle_error_pct(time, settling, 1.0, 100e-6, time[-1]) == pytest.approx(2 * math.exp(-5), rel=1e-3)
+    assert measure.settle_error_pct(time, 2.0 - settling, 1.0, 100e-6, time[-1]) == pytest.approx(2 * math.exp(-5), rel=1e-3)
+    # a VREF at another code's value is the whole difference
+    assert measure.settle_error_pct(time, np.full_like(time, 1.012), 1.024, 100e-6, time[-1]) == pytest.approx(1.1719, rel=1e-3)
+
+
+def test_window_mean_on_uneven_steps():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    wave = 2.0 * time
+    # the mean of 2t from 2 to 10 is 12
+    assert measure.window_mean(time, wave, 2.0) == pytest.approx(12.0)
+    assert measure.window_mean(time, np.full_like(time, 1.0275), 0.3) == pytest.approx(1.0275)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, wave, 10.0)
+    # a window inside the run: the mean of 2t from 1 to 3 is 4
+    assert measure.window_mean(time, wave, 1.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, wave, 3.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, wave[:-1], 1.0, 3.0)
+
+
+@pytest.mark.parametrize("vref, code_value, start", [
+    ([1.0, math.nan, 1.0], 1.0, 0.0),
+    ([1.0, 1.0, 1.0], math.nan, 0.0),
+    ([1.0, 1.0, 1.0], 0.0, 0.0),
+    ([1.0, 1.0, 1.0], 1.0, 5.0),
+])
+def test_bad_settle_input_to_the_end_is_refused(vref, code_value, start):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_pct(np.arange(3.0), np.asarray(vref), code_value, start, 2.0)
+
+
+
+
+def test_read_wave(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 1.0 2.0\n 1e-6 1.5 2.5\n")
+    time, columns = measure.read_wave(path, ["a", "b"])
+    assert list(time) == [0.0, 1e-6]
+    assert list(columns["a"]) == [1.0, 1.5] and list(columns["b"]) == [2.0, 2.5]
+    for text in (" time v(a) v(b)\n 0 1.0 2.0\n 1e-6 1.5\n",      # a short line
+                 " time v(a) v(b)\n 0 1.0 2.0\n 1e-6 1.5 x\n",      # garbled
+                 " time v(a)\n 0 1.0\n 1e-6 1.5\n",                 # a column missing
+                 " time v(a) v(b)\n 0 1.0 2.0\n",                    # one line only
+                 " time v(a) v(b)\n 0 1.0 2.0\n 1e-6 nan 2.5\n"):   # not finite
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_wave(path, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(tmp_path / "none.txt", ["a", "b"])

@@ -68,37 +68,6 @@ def test_missing_and_falling_ready_are_failures():
     assert sequence_post.ready_check(time, ready, vok, reset, clock, LEVEL, cycles=16) == (19, 1)
 
 
-def test_vref_error_known_answer_either_side():
-    time = np.linspace(0, 200e-6, 2001)
-    settling = 1.0 + 0.02 * np.exp(-time / 20e-6)
-    # at 100 us the error is 2% * exp(-5)
-    assert sequence_post.vref_error_pct(time, settling, 1.0, 100e-6) == pytest.approx(2 * math.exp(-5), rel=1e-3)
-    assert sequence_post.vref_error_pct(time, 2.0 - settling, 1.0, 100e-6) == pytest.approx(2 * math.exp(-5), rel=1e-3)
-    # a VREF at another code's value is the whole difference
-    assert sequence_post.vref_error_pct(time, np.full_like(time, 1.012), 1.024, 100e-6) == pytest.approx(1.1719, rel=1e-3)
-
-
-def test_window_mean_on_uneven_steps():
-    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
-    wave = 2.0 * time
-    # the mean of 2t from 2 to 10 is 12
-    assert sequence_post.window_mean(time, wave, 2.0) == pytest.approx(12.0)
-    assert sequence_post.window_mean(time, np.full_like(time, 1.0275), 0.3) == pytest.approx(1.0275)
-    with pytest.raises(measure.MeasureError):
-        sequence_post.window_mean(time, wave, 10.0)
-
-
-@pytest.mark.parametrize("vref, code_value, start", [
-    ([1.0, math.nan, 1.0], 1.0, 0.0),
-    ([1.0, 1.0, 1.0], math.nan, 0.0),
-    ([1.0, 1.0, 1.0], 0.0, 0.0),
-    ([1.0, 1.0, 1.0], 1.0, 5.0),
-])
-def test_bad_vref_input_is_refused(vref, code_value, start):
-    with pytest.raises(measure.MeasureError):
-        sequence_post.vref_error_pct(np.arange(3.0), np.asarray(vref), code_value, start)
-
-
 def test_bad_pin_waveforms_are_refused():
     time, ready, vok, reset, clock = _pins(ready_at=38.5e-6)
     with pytest.raises(measure.MeasureError):

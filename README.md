@@ -53,7 +53,7 @@ SIGNOFF PASS is signed off.
 | VREF overshoot at start-up (10%) / starts that fall back (0) | 0.29% / 0 | 0.28% / 0 | 1.26% / 0 | met |
 | Largest npn V_CE, start-up included (1.2 V) | 0.69 V | 0.77 V | 0.56 V | met |
 | VREF at its code with VDDL, CLK and RST_N absent (0.5%) / READY faults (0) | 0% / 0 | 0% / 0 | 0% / 0 | met |
-| Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.0 V / 969.8 mV | 0.0 V / 983.0 mV | 0.0 V / 947.0 mV | met |
+| Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.9 nV / 969.8 mV | 0.01 nV / 983.0 mV | 0.6 uV / 947.0 mV | met |
 | VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0058 mV | 0.0051 mV | 0.0162 mV | met |
 | Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.011 mV | 0.016 mV | met |
 | Supply current, 3.3 V, 27 C (80 uA) | 55.0 uA | | | met |
@@ -95,7 +95,7 @@ benches at the crossings of the ranges), `make model-offsets` (the offsets' mism
 both early, each at trim code +8 and CLK at 1 MHz).
 
 `make flow` takes the control logic through the OpenROAD flow scripts at $FLOW_HOME (platform
-ihp-sg13g2) up to detailed routing, in about a minute on one core, and prints what the flow
+ihp-sg13g2) up to detailed routing, in about a minute on one core (59 s in the CI run of commit cd05382), and prints what the flow
 bench gives to signoff: the worst setup and hold slack over the standard cells' slow and fast
 corners, timed by OpenSTA on the routed and extracted wires with a 5% derate, and the number of
 violations the detailed router left. Its work goes to build/flow/orfs, where the timing reports
