@@ -749,8 +749,8 @@ Shifter state when VDDL collapses
    fall over 100 us. With VDDL absent the shifter draws 1 pA to 1 nA. The same bench on the
    shifter of commit e234622 (a copy of the tree, DET line left out) kept OUT at VDD after both
    losses at all three corners, so its release measures found nothing and the run failed. The
-   four shifters add about 0.4 uA to the supply current at tt, which the idd bench has not been
-   rerun to show.
+   four shifters add about 0.4 uA to the supply current at tt: the idd bench gave 54.96 uA in the
+   CI run of commit cd05382 against 54.6 uA in that of commit 0cbcfb1, before the change.
 
    The whole-circuit benches that use the shifters were run again with the new cell (signoff sim,
    one corner each). The top bench at tt gave VREF 1.0161 V, READY at 119.35 us and a readback
