@@ -5,46 +5,69 @@ stress bench: largest voltage across every hv MOS in each state
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 
-* 1 pS from every node to ground, about a node's junction leakage. Nodes held by off channels
-* alone (EN low, the npn dummies) otherwise leave gmin stepping nowhere to land. Not in the
-* configuration, because the sequence bench at ff_hot stops on a Q3 unit with it.
-.options rshunt=1e12
-
 .param rmeter=1meg
 
 .control
-* no Newton start from zero for the core loop: operating points come from a pseudo-transient
-optran 1 1 1 50n 100u 20u
 set filetype=ascii
+
+* working states
+* Newton from zero does not find the core loop's point, so these come from a pseudo-transient.
+optran 1 1 1 50n 100u 20u
 op
-write stress_enabled.raw all
-alterparam en=0
-reset
-op
-write stress_disabled.raw all
-alterparam en=1
+if length(v(vdd)) > 0
+  write stress_enabled.raw all
+else
+  echo "op failed: enabled"
+end
 alterparam sel0=1
 reset
 op
-write stress_select_v_o.raw all
+if length(v(vdd)) > 0
+  write stress_select_v_o.raw all
+else
+  echo "op failed: select_v_o"
+end
 alterparam sel0=0
 alterparam sel1=1
 reset
 op
-write stress_select_vptat.raw all
+if length(v(vdd)) > 0
+  write stress_select_vptat.raw all
+else
+  echo "op failed: select_vptat"
+end
 alterparam sel1=0
 alterparam sel2=1
 reset
 op
-write stress_select_vref.raw all
+if length(v(vdd)) > 0
+  write stress_select_vref.raw all
+else
+  echo "op failed: select_vref"
+end
 alterparam sel2=0
+
+* power-down state, a true operating point: no pseudo-transient to fall back on
+optran 1 1 1 0 0 0
+alterparam en=0
+reset
+op
+if length(v(vdd)) > 0
+  write stress_disabled.raw all
+else
+  echo "op failed: disabled"
+end
+alterparam en=1
+
+* start-up on a 10 us VDD ramp, from every node at 0 V
 alterparam ramp=1
 alterparam tramp=10u
 reset
-* 0.5 us step limit, as in the startup bench: with 0.2 us the ss_cold run stopped on a Q3 unit
-* at 7.3 us, with 0.1 and 0.5 us it ran through (design notes, Start-up transients that stop on
-* a Q3 unit)
-tran 0.1u 60u 0 0.5u
-write stress_startup.raw all
+tran 0.1u 60u
+if length(time) > 1
+  write stress_startup.raw all
+else
+  echo "tran failed: startup"
+end
 .endc
 .end

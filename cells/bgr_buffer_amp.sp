@@ -3,10 +3,13 @@
 XMEP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
-XMSW IB ENB PG VDD sg13_hv_pmos w=2u l=0.45u ng=1  ; opens the bias input while EN is low
-XMPU PG EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; mirror gates to VDD while EN is low
-XMB PG PG VDD VDD sg13_hv_pmos w=4u l=4u ng=1  ; IB diode, 2 uA
-XMT TAIL PG VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; tail 1 uA
+XMPU IB EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; mirror gates to VDD while EN is low, for the bias block's switch
+XMB IB IB VDD VDD sg13_hv_pmos w=4u l=4u ng=1  ; IB diode, 2 uA
+XMT TP IB VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; tail 1 uA
+* TAIL sits near 1.9 V at ss_cold; the switch drops a few mV of the 0.8 V that XMT has spare
+XMST TP ENB TAIL VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMTU TP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMTD TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; also the pair's wells
 
 XM1 D1 FB TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4  ; 400 um2 each, sigma Vos 0.32 mV
 XM2 X VREF_I TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4
@@ -14,7 +17,7 @@ XM3 D1 D1 VSS VSS sg13_hv_nmos w=4u l=50u ng=1  ; low Vdsat keeps XM4 saturated 
 XM4 X D1 VSS VSS sg13_hv_nmos w=4u l=50u ng=1
 
 XM6 VREF X VSS VSS sg13_hv_nmos w=8u l=1u ng=2  ; gm for the 30 pF output pole, Vgs high enough to keep XM4 saturated
-XM7 VOUT PG VDD VDD sg13_hv_pmos w=10u l=4u ng=1  ; 5 uA output stage
+XM7 VOUT IB VDD VDD sg13_hv_pmos w=10u l=4u ng=1  ; 5 uA output stage
 XMOS VOUT ENB VREF VOUT sg13_hv_pmos w=20u l=0.45u ng=2  ; takes the full VDD drop off XM7 while EN is low, own well for low Vth at VREF = 0.9 V
 XMOU VOUT EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 
@@ -24,7 +27,7 @@ XCC XZ VREF cap_cmim w=73u l=73u  ; 8 pF Miller capacitor
 XMXD X ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMVD VREF ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1  ; VREF to VSS while EN is low
 
-XCW1 PG VSS cparasitic c=3f
+XCW1 IB VSS cparasitic c=3f
 XCW2 TAIL VSS cparasitic c=3f
 XCW3 D1 VSS cparasitic c=3f
 XCW4 X VSS cparasitic c=3f

@@ -5,36 +5,60 @@
 * INP on node B because B rises faster than A with the leg current.
 XAMP VDD VSS B A AMP IBIAS STAGE1 bgr_opamp
 
-* disable
+* power down
+* With EN low PG, the bias input and every mirror drain go to VDD, and VCASC, the cascode sources
+* and the legs' loads to VSS. One switch in each leg carries the supply between the two.
+XMIP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     ; enable inverter
+XMIN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMEN PG EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; holds the mirror off with EN low
+XMIU IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1   ; the op-amp's bias diode, for the bias block's switch
 
 * PTAT mirror, two units for the core legs
 XM0A S0A PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1      ; unit, 50 um2 for matching
 XM0B S0B PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
-XM0CA TOP VCASC S0A VDD sg13_hv_pmos w=10u l=1u ng=1  ; cascode unit
-XM0CB TOP VCASC S0B VDD sg13_hv_pmos w=10u l=1u ng=1
+XM0CA TOP VCASC C0A VDD sg13_hv_pmos w=10u l=1u ng=1  ; cascode unit
+XM0CB TOP VCASC C0B VDD sg13_hv_pmos w=10u l=1u ng=1
 
 * output to the trim chain and Q2
 XMO SO PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
-XMOC IPTAT_O VCASC SO VDD sg13_hv_pmos w=10u l=1u ng=1
+XMOC IPTAT_O VCASC CO VDD sg13_hv_pmos w=10u l=1u ng=1
 
-* test leg into R_T
-XMT ST PG VDD VDD sg13_hv_pmos w=10u l=5u ng=1
-XMTC VPTAT VCT ST VDD sg13_hv_pmos w=10u l=1u ng=1
+* test leg into R_T, off at MT's gate unless PTEST_H
+XMT ST PGT VDD VDD sg13_hv_pmos w=10u l=5u ng=1
+XMTC VPTAT VCASC CT VDD sg13_hv_pmos w=10u l=1u ng=1
+XMTU PGT PTEST_H VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMTN PG PTEST_H PGT VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMTP PG PTEST_HB PGT VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
-* test leg cascode gate, off unless PTEST_H
-XMTU VCT PTEST_H VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XMTN VCASC PTEST_H VCT VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMTP VCASC PTEST_HB VCT VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* leg switches, one a leg between the mirror unit and its cascode
+* Each passes 4 uA at V_SG near 2 V (ss_cold), about 2 mV, which comes off the 0.4 V of V_SD
+* that M0 keeps under the cascode; every leg has the same switch, so the mirror stays matched.
+XMSA S0A ENB C0A VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMSB S0B ENB C0B VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMSO SO ENB CO VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMST ST ENB CT VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMSS SS ENB ISENSE VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMUA S0A EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMUB S0B EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMUO SO EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMUT ST EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMUS SS EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMDA C0A ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDB C0B ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDO CO ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDT CT ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * cascode bias
 * Fed from IBIAS, not PG, because a PG-fed diode rises when PG falls and starves the
 * cascodes, which latched the core at 1.2 uA with PG at VSS (ss, -40 C).
-XMC VCASC IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1   ; half the amplifier bias diode, 1 uA
+XMC VCP IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1     ; half the amplifier bias diode, 1 uA
+XMSC VCP EN VCASC VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; switch, V_GS near 2 V at ss_cold
+XMUC VCP EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMDC VCASC ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMNC VCASC VCASC VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ; about 0.92 V
 
 * start-up sense leg
-XMS ISENSE PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1   ; quarter unit, 1 uA
+XMS SS PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1       ; quarter unit, 1 uA
 
 * R2A
 XRA1 TOP RA1 VSS rppd w=1u l=10u b=0

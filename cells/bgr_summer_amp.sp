@@ -7,10 +7,10 @@ XMEN enb EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * bias from IB, 0.2 uA per finger
 XMB IB IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2 uA diode
-XMT1 tail1 IB VDD VDD sg13_hv_pmos w=22u l=8u ng=11  ; 2.2 uA, pair 1
-XMT2 tail2 IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2.0 uA, pair 2
-XMBC vbc IB VDD VDD sg13_hv_pmos w=2u l=8u ng=1  ; 0.2 uA cascode bias
-XMLD VREF_I IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2 uA second stage
+XMT1 t1p IB VDD VDD sg13_hv_pmos w=22u l=8u ng=11  ; 2.2 uA, pair 1
+XMT2 t2p IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2.0 uA, pair 2
+XMBC bcp IB VDD VDD sg13_hv_pmos w=2u l=8u ng=1  ; 0.2 uA cascode bias
+XMLD ldp IB VDD VDD sg13_hv_pmos w=20u l=8u ng=10  ; 2 uA second stage
 
 * pair 1, V_BE2 - V_BE3, 1.1 copies of pair 2
 XM1A y VBE2 s1a tail1 sg13_hv_pmos w=44u l=20u ng=11  ; 880 um2, sigma 0.15 mV, W/L 0.2 lifts the sources for V_SD at 125 C
@@ -79,10 +79,26 @@ XMO VREF_I y VSS VSS sg13_hv_nmos w=4u l=14u ng=1  ; V_GS close to the mirror, s
 XCC sy VREF_I cap_cmim w=66u l=66u  ; 6.5 pF, 63 deg with the 75 kohm V_O source
 
 * power down
+* Each source off IB is cut by one switch: its drain goes to VDD with EN low, the node it feeds to
+* VSS. Pair tails and VREF_I sit at 1.2 to 1.7 V, and the switches pass 0.2 to 2.2 uA with
+* 0.3 V or more of overdrive at every corner, so they drop tens of mV at most against a
+* source that keeps over 1 V of V_SD; the tail switches sit in the common tails, away from the
+* pairs' matching.
 XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMST1 t1p enb tail1 VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMST2 t2p enb tail2 VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMSBC bcp enb vbc VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XMSLD ldp EN VREF_I VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS, since VREF_I near 1.1 V leaves a PMOS little V_SG
+XMU1 t1p EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMU2 t2p EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMU3 bcp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMU4 ldp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMD1 tail1 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; also the pairs' wells
+XMD2 tail2 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS2 y enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS3 vbc enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS4 VREF_I enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMS5 x enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 XCW1 x VSS cparasitic c=3f
 XCW2 y VSS cparasitic c=3f

@@ -217,10 +217,17 @@ def core_rows(drawing):
     units.append(rppd(drawing, "VSS", "VSS"))
     rows.append(("resistors", units, 0.6))
 
-    # core NMOS
+    # core NMOS: cascode bias, test gate, enable inverter, power-down switch and pulls
     rows.append(("core nmos", [
         mos(drawing, "nmosHV", 2, 10, 1, "VCASC", "VCASC", "VSS"),
-        mos(drawing, "nmosHV", 1, 0.6, 1, "VCASC", "PTEST_H", "VCT"),
+        mos(drawing, "nmosHV", 2, 0.6, 1, "VCP", "EN", "VCASC"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "VCASC", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "PG", "PTEST_H", "PGT"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "ENB", "EN", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "C0A", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "CO", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "CT", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "C0B", "ENB", "VSS"),
     ], GAP))
 
     # mirror units interdigitated with end dummies, then the small PMOS
@@ -228,23 +235,40 @@ def core_rows(drawing):
         mos(drawing, "pmosHV", 10, 5, 1, "VDD", "VDD", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "S0A", "PG", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "SO", "PG", "VDD"),
-        mos(drawing, "pmosHV", 10, 5, 1, "ST", "PG", "VDD"),
+        mos(drawing, "pmosHV", 10, 5, 1, "ST", "PGT", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "S0B", "PG", "VDD"),
         mos(drawing, "pmosHV", 10, 5, 1, "VDD", "VDD", "VDD"),
-        mos(drawing, "pmosHV", 2.5, 5, 1, "ISENSE", "PG", "VDD"),
-        mos(drawing, "pmosHV", 2, 8, 1, "VCASC", "IBIAS", "VDD"),
+        mos(drawing, "pmosHV", 2.5, 5, 1, "SS", "PG", "VDD"),
+        mos(drawing, "pmosHV", 2, 8, 1, "VCP", "IBIAS", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "PG", "EN", "VDD"),
-        mos(drawing, "pmosHV", 1, 0.4, 1, "VCT", "PTEST_H", "VDD"),
-        mos(drawing, "pmosHV", 1, 0.4, 1, "VCASC", "PTEST_HB", "VCT"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "IBIAS", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "VCP", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "ENB", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "PGT", "PTEST_H", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "PG", "PTEST_HB", "PGT"),
+    ], GAP))
+
+    # leg switches in the mirror's order, then the drains' pull-ups
+    rows.append(("leg switches", [
+        mos(drawing, "pmosHV", 4, 0.4, 1, "S0A", "ENB", "C0A"),
+        mos(drawing, "pmosHV", 4, 0.4, 1, "SO", "ENB", "CO"),
+        mos(drawing, "pmosHV", 4, 0.4, 1, "ST", "ENB", "CT"),
+        mos(drawing, "pmosHV", 4, 0.4, 1, "S0B", "ENB", "C0B"),
+        mos(drawing, "pmosHV", 4, 0.4, 1, "SS", "ENB", "ISENSE"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "S0A", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "SO", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "ST", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "S0B", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "SS", "EN", "VDD"),
     ], GAP))
 
     # cascodes in the same order as their mirror units
     rows.append(("cascodes", [
         mos(drawing, "pmosHV", 10, 1, 1, "VDD", "VDD", "VDD"),
-        mos(drawing, "pmosHV", 10, 1, 1, "TOP", "VCASC", "S0A"),
-        mos(drawing, "pmosHV", 10, 1, 1, "IPTAT_O", "VCASC", "SO"),
-        mos(drawing, "pmosHV", 10, 1, 1, "VPTAT", "VCT", "ST"),
-        mos(drawing, "pmosHV", 10, 1, 1, "TOP", "VCASC", "S0B"),
+        mos(drawing, "pmosHV", 10, 1, 1, "TOP", "VCASC", "C0A"),
+        mos(drawing, "pmosHV", 10, 1, 1, "IPTAT_O", "VCASC", "CO"),
+        mos(drawing, "pmosHV", 10, 1, 1, "VPTAT", "VCASC", "CT"),
+        mos(drawing, "pmosHV", 10, 1, 1, "TOP", "VCASC", "C0B"),
         mos(drawing, "pmosHV", 10, 1, 1, "VDD", "VDD", "VDD"),
     ], GAP))
     return rows

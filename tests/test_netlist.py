@@ -17,7 +17,7 @@ XR1 n1 VSS VSS rppd w=1u l=1u
 
 def test_flatten_names_nodes_as_ngspice_does():
     devices = netlist.flatten(netlist.read_subcircuits(TEXT), "xtop", "outer", ["vdd", "0"])
-    assert [path for path, _, _ in devices] == ["xtop.xa.xm1", "xtop.xa.xm2"]
+    assert [path for path, *_ in devices] == ["xtop.xa.xm1", "xtop.xa.xm2"]
     assert devices[0][2] == {"d": "vdd", "g": "xtop.n1", "s": "0", "b": "0"}
     assert devices[1][2]["s"] == "xtop.xa.mid"
 
