@@ -10,6 +10,9 @@ stress bench: largest voltage across every hv MOS in each state
 .control
 set filetype=ascii
 
+* Gate oxide is judged at the top of the supply range, at every corner's process and temperature.
+alterparam vdd=3.6
+
 * working states
 * Newton from zero does not find the core loop's point, so these come from a pseudo-transient.
 optran 1 1 1 50n 100u 20u

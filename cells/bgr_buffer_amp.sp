@@ -25,6 +25,7 @@ XRZ X XZ VSS rppd w=1u l=220u b=0  ; about 58 kohm, puts the compensation zero n
 XCC XZ VREF cap_cmim w=73u l=73u  ; 8 pF Miller capacitor
 
 XMXD X ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDD D1 ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMVD VREF ENB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1  ; VREF to VSS while EN is low
 
 XCW1 IB VSS cparasitic c=3f

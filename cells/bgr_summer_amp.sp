@@ -99,6 +99,9 @@ XMS2 y enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS3 vbc enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS4 VREF_I enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS5 x enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMS6 sx enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMS7 sy enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMS8 nbs enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 XCW1 x VSS cparasitic c=3f
 XCW2 y VSS cparasitic c=3f

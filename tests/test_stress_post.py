@@ -5,16 +5,13 @@ import pytest
 
 from bgr import netlist
 
-_SPEC = importlib.util.spec_from_file_location(
-    "stress_post", Path(__file__).resolve().parent.parent / "benches" / "stress_post.py")
+HERE = Path(__file__).resolve().parent
+CASES = HERE / "cases" / "stress"
+_SPEC = importlib.util.spec_from_file_location("stress_post", HERE.parent / "benches" / "stress_post.py")
 stress_post = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(stress_post)
 
-LIST = """
-# comment
-xtop.xa.xmsw     series switch
-xtop.xshift?.xmp1  shifter latch
-"""
+LIST = (CASES / "rail_to_rail.txt").read_text()
 PATHS = ["xtop.xa.xmsw", "xtop.xa.xmirror", "xtop.xshift0.xmp1", "xtop.xshift1.xmp1", "xtop.xshift1.xmp2"]
 
 
@@ -65,30 +62,8 @@ def test_a_drawn_device_counts_by_the_schematic_devices_it_stands_for():
         stress_post.analog_offenders(peaks, names, exempt)
 
 
-DRAWN = """
-.subckt top VDD VSS EN
-xc VDD VSS EN core
-.ends top
-"""
-SCHEMATIC = DRAWN + """
-.subckt core VDD VSS EN
-XM0A S0A PG VDD VDD sg13_hv_pmos w=10u l=5u
-XMUA S0A EN VDD VDD sg13_hv_pmos w=1u l=0.4u
-XAMP VDD VSS amp
-.ends core
-.subckt amp VDD VSS
-XM1 TAIL TAIL VSS VSS sg13_hv_nmos w=2u l=40u
-.ends amp
-"""
-EXTRACTED = DRAWN + """
-.subckt core VDD VSS EN
-X0 net_5_28_169_3 pg VDD VDD sg13_hv_pmos w=10u l=5u
-X1 VDD EN net_5_28_169_3 VDD sg13_hv_pmos w=1u l=0.4u
-X2 xamp_tail xamp_tail VSS VSS sg13_hv_nmos w=1u l=40u
-X3 xamp_tail xamp_tail VSS VSS sg13_hv_nmos w=1u l=40u
-X4 VDD VDD VDD VDD sg13_hv_pmos w=10u l=5u
-.ends core
-"""
+SCHEMATIC = (CASES / "schematic.sp").read_text()
+EXTRACTED = (CASES / "extracted.sp").read_text()
 
 
 def _flat(text):
@@ -118,3 +93,8 @@ def test_spice_numbers(text, value):
 def test_a_garbled_number_is_an_error():
     with pytest.raises(netlist.NetlistError):
         netlist.spice_number("five")
+
+
+def test_the_bench_list_reads():
+    entries = stress_post.read_rail_to_rail(stress_post.RAIL_TO_RAIL.read_text())
+    assert all(pattern.startswith("xtop.") for pattern, _ in entries)
