@@ -1,9 +1,14 @@
-stress bench: largest voltage across every hv MOS in each state
+stress bench: largest voltage across every hv MOS, enabled, in each test selection and in start-up
 .include $ROOT/cells/bgr_top.sp
 .include $ROOT/cells/bgr_core.sp
 .include $ROOT/cells/bgr_buffer.sp
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
+
+* 1 pS from every node to ground, about a node's junction leakage. Without it the enabled point
+* took the pseudo-transient over 10 minutes at tt. It judges no start and no power-down state:
+* the EN-low state is taken without it in the powerdown bench, with the same post script.
+.options rshunt=1e12
 
 .param rmeter=1meg
 
@@ -16,6 +21,7 @@ alterparam vdd=3.6
 * working states
 * Newton from zero does not find the core loop's point, so these come from a pseudo-transient.
 optran 1 1 1 50n 100u 20u
+reset
 op
 if length(v(vdd)) > 0
   write stress_enabled.raw all
@@ -50,23 +56,14 @@ else
 end
 alterparam sel2=0
 
-* power-down state, a true operating point: no pseudo-transient to fall back on
-optran 1 1 1 0 0 0
-alterparam en=0
-reset
-op
-if length(v(vdd)) > 0
-  write stress_disabled.raw all
-else
-  echo "op failed: disabled"
-end
-alterparam en=1
-
 * start-up on a 10 us VDD ramp, from every node at 0 V
 alterparam ramp=1
 alterparam tramp=10u
 reset
-tran 0.1u 60u
+* 0.5 us step limit, as in the startup bench: with 0.2 us the ss_cold run stopped on a Q3 unit
+* at 7.3 us, with 0.1 and 0.5 us it ran through (design notes, Start-up transients that stop on
+* a Q3 unit)
+tran 0.1u 60u 0 0.5u
 if length(time) > 1
   write stress_startup.raw all
 else

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 from bgr import netlist  # noqa: E402
 
 DC_STATES = ["enabled", "disabled", "select_v_o", "select_vptat", "select_vref"]
-STATES = DC_STATES + ["startup"]
+# The stress bench's states; the powerdown bench names its own (disabled), taken without rshunt
+STRESS_STATES = ["enabled", "select_v_o", "select_vptat", "select_vref", "startup"]
 LIMIT = 3.3           # V, gate-source rating of hv MOS in the process specification
 STARTUP_END = 60e-6   # s, the end of the bench's start-up transient
 RAIL_TO_RAIL = ROOT / "benches" / "stress_rail_to_rail.txt"
@@ -110,18 +111,22 @@ def devices_and_names(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    states = sys.argv[1:] or STRESS_STATES
+    unknown = [state for state in states if state not in DC_STATES + ["startup"]]
+    if unknown:
+        sys.exit(f"stress: no state {', '.join(unknown)}")
     try:
         devices, names, schematic_paths = devices_and_names(folder)
         exempt = exempt_paths(read_rail_to_rail(RAIL_TO_RAIL.read_text()), schematic_paths)
     except (OSError, StressError, netlist.NetlistError) as error:
         sys.exit(f"stress: {error}")
 
-    missing = [state for state in STATES if not (folder / f"stress_{state}.raw").exists()]
+    missing = [state for state in states if not (folder / f"stress_{state}.raw").exists()]
     if missing:
         sys.exit(f"stress: no result for {', '.join(missing)} (op or tran failed, see the run log)")
 
     peaks, worst, over = {}, 0.0, []
-    for state in STATES:
+    for state in states:
         points = netlist.read_ascii_raw(folder / f"stress_{state}.raw")
         if state in DC_STATES and len(points) != 1:
             sys.exit(f"stress: {state} holds {len(points)} points, not one operating point")

@@ -6,7 +6,7 @@ XMEN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMPU IB EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1  ; mirror gates to VDD while EN is low, for the bias block's switch
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=4u ng=1  ; IB diode, 2 uA
 XMT TP IB VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; tail 1 uA
-* TAIL sits near 1.9 V at ss_cold; the switch drops a few mV of the 0.8 V that XMT has spare
+* TAIL sits near 1.9 V at ss_cold; the switch drops about 12 mV (tt) of the 0.8 V that XMT has spare
 XMST TP ENB TAIL VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMTU TP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMTD TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; also the pair's wells

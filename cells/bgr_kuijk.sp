@@ -31,8 +31,8 @@ XMTN PG PTEST_H PGT VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMTP PG PTEST_HB PGT VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * leg switches, one a leg between the mirror unit and its cascode
-* Each passes 4 uA at V_SG near 2 V (ss_cold), about 2 mV, which comes off the 0.4 V of V_SD
-* that M0 keeps under the cascode; every leg has the same switch, so the mirror stays matched.
+* Each drops about 10 mV at 4 uA (tt, 3.6 V), which comes off the 0.4 V of V_SD that M0 keeps
+* under the cascode; every leg has the same switch, so the mirror stays matched.
 XMSA S0A ENB C0A VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMSB S0B ENB C0B VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMSO SO ENB CO VDD sg13_hv_pmos w=4u l=0.4u ng=1
