@@ -30,23 +30,33 @@ XMTU PGT PTEST_H VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMTN PG PTEST_H PGT VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMTP PG PTEST_HB PGT VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
+* test leg enable, TON = EN and PTEST_H
+* A pass gate and a pull-down rather than a NAND, so that no stack node floats with EN low. With
+* the test off, ST is held at VDD under MT's gate and CT at VSS, so neither MT nor its cascode
+* sees the supply, whatever the leakage at the corner.
+XMGN PTEST_H EN TON VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMGP PTEST_H ENB TON VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMGD TON ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMHP TONB TON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMHN TONB TON VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
 * leg switches, one a leg between the mirror unit and its cascode
 * Each drops about 10 mV at 4 uA (tt, 3.6 V), which comes off the 0.4 V of V_SD that M0 keeps
 * under the cascode; every leg has the same switch, so the mirror stays matched.
 XMSA S0A ENB C0A VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMSB S0B ENB C0B VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMSO SO ENB CO VDD sg13_hv_pmos w=4u l=0.4u ng=1
-XMST ST ENB CT VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMST ST TONB CT VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMSS SS ENB ISENSE VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMUA S0A EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMUB S0B EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMUO SO EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XMUT ST EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMUT ST TON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMUS SS EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMDA C0A ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMDB C0B ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMDO CO ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMDT CT ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDT CT TONB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * cascode bias
 * Fed from IBIAS, not PG, because a PG-fed diode rises when PG falls and starves the

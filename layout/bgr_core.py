@@ -217,7 +217,7 @@ def core_rows(drawing):
     units.append(rppd(drawing, "VSS", "VSS"))
     rows.append(("resistors", units, 0.6))
 
-    # core NMOS: cascode bias, test gate, enable inverter, power-down switch and pulls
+    # core NMOS: cascode bias, test gate, enable inverter, power-down switch and pulls, test leg enable
     rows.append(("core nmos", [
         mos(drawing, "nmosHV", 2, 10, 1, "VCASC", "VCASC", "VSS"),
         mos(drawing, "nmosHV", 2, 0.6, 1, "VCP", "EN", "VCASC"),
@@ -226,8 +226,11 @@ def core_rows(drawing):
         mos(drawing, "nmosHV", 1, 0.6, 1, "ENB", "EN", "VSS"),
         mos(drawing, "nmosHV", 1, 0.6, 1, "C0A", "ENB", "VSS"),
         mos(drawing, "nmosHV", 1, 0.6, 1, "CO", "ENB", "VSS"),
-        mos(drawing, "nmosHV", 1, 0.6, 1, "CT", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "CT", "TONB", "VSS"),
         mos(drawing, "nmosHV", 1, 0.6, 1, "C0B", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "PTEST_H", "EN", "TON"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "TON", "ENB", "VSS"),
+        mos(drawing, "nmosHV", 1, 0.6, 1, "TONB", "TON", "VSS"),
     ], GAP))
 
     # mirror units interdigitated with end dummies, then the small PMOS
@@ -246,18 +249,20 @@ def core_rows(drawing):
         mos(drawing, "pmosHV", 1, 0.4, 1, "ENB", "EN", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "PGT", "PTEST_H", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "PG", "PTEST_HB", "PGT"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "PTEST_H", "ENB", "TON"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "TONB", "TON", "VDD"),
     ], GAP))
 
     # leg switches in the mirror's order, then the drains' pull-ups
     rows.append(("leg switches", [
         mos(drawing, "pmosHV", 4, 0.4, 1, "S0A", "ENB", "C0A"),
         mos(drawing, "pmosHV", 4, 0.4, 1, "SO", "ENB", "CO"),
-        mos(drawing, "pmosHV", 4, 0.4, 1, "ST", "ENB", "CT"),
+        mos(drawing, "pmosHV", 4, 0.4, 1, "ST", "TONB", "CT"),
         mos(drawing, "pmosHV", 4, 0.4, 1, "S0B", "ENB", "C0B"),
         mos(drawing, "pmosHV", 4, 0.4, 1, "SS", "ENB", "ISENSE"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "S0A", "EN", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "SO", "EN", "VDD"),
-        mos(drawing, "pmosHV", 1, 0.4, 1, "ST", "EN", "VDD"),
+        mos(drawing, "pmosHV", 1, 0.4, 1, "ST", "TON", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "S0B", "EN", "VDD"),
         mos(drawing, "pmosHV", 1, 0.4, 1, "SS", "EN", "VDD"),
     ], GAP))
