@@ -1,4 +1,4 @@
-"""Stress figures: every hv MOS above 3.3 V, by state, from the stress bench's raw files."""
+"""Oxide stress: every hv MOS above 3.3 V, by state, from the raw files of the stress or powerdown bench."""
 
 import os
 import re
