@@ -13,33 +13,33 @@ XM2 D2 INP TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40   ; 800 um2, weak inversion,
 
 * NMOS bias
 XMPN VBN IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1    ; 1 uA
-XMNB1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; sink unit, 0.5 uA, long L against offset
-XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMNB1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1    ; sink unit, 0.5 uA, long L against offset
+XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
 
 * folding sinks, three units a side
-XMF1A D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XMF1B D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XMF1C D1 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XMF2A D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XMF2B D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
-XMF2C D2 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1
+XMF1A D1 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
+XMF1B D1 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
+XMF1C D1 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
+XMF2A D2 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
+XMF2B D2 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
+XMF2C D2 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
 
 * NMOS cascodes
 XMPC VCN IBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1    ; 0.5 uA
-XMNCD VCN VCN VSS VSS sg13_hv_nmos w=1u l=40u ng=1    ; high overdrive, leaves D1 and D2 near 0.6 V
+XMNCD VCN VCN VSS VSS sg13_hv_nmos w=1.2u l=40u ng=1    ; high overdrive, leaves D1 and D2 near 0.6 V
 XMC1 X1 VCN D1 VSS sg13_hv_nmos w=10u l=2u ng=1       ; weak inversion, 0.5 uA
 XMC2 STAGE1 VCN D2 VSS sg13_hv_nmos w=10u l=2u ng=1
 
 * cascoded PMOS load, M1 side is the diode
 XMCP VCP VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1     ; 0.5 uA
-XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1u l=12u ng=1   ; high overdrive, leaves L1 and L2 about 0.4 V
+XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1.6u l=12u ng=1   ; high overdrive, leaves L1 and L2 about 0.4 V
 XML1 L1 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1      ; 256 um2 and low gm against offset
 XML2 L2 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1
 XMLC1 X1 VCP L1 VDD sg13_hv_pmos w=10u l=2u ng=1      ; weak inversion, small V_DSAT under STAGE1
 XMLC2 STAGE1 VCP L2 VDD sg13_hv_pmos w=10u l=2u ng=1
 
 * output stage
-XMO OUT STAGE1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2   ; weak inversion, high gm against the PG load
+XMO OUT STAGE1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1   ; weak inversion, high gm against the PG load
 * One sink unit: in start-up this sink alone pulls PG down, and a faster fall lets the core
 * overshoot and ring below half its current before the loop catches it.
 XMOS1 OUT VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; 0.5 uA
@@ -47,7 +47,7 @@ XMOS1 OUT VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; 0.5 uA
 * Miller compensation
 * CC runs to STAGE1, whose load is referenced to VDD, so above the loop bandwidth the output
 * stage is a diode from VDD and OUT follows the supply.
-XRZ OUT CZ VSS rppd w=0.5u l=300u b=0                  ; 160 kohm, above 1/gm of XMO for a left-half-plane zero
+XRZ OUT CZ VSS rppd w=0.5u l=450u b=0                  ; 160 kohm, above 1/gm of XMO for a left-half-plane zero
 XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF, 70 deg or more at every corner
 
 * bias-absent clamp

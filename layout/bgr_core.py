@@ -250,6 +250,9 @@ def core_rows(drawing):
     return rows
 
 
+RZ_UNITS = 45
+
+
 def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     """bgr_opamp as instanced in bgr_kuijk: folded cascode and PMOS common-source stage."""
     def n(net):
@@ -264,11 +267,11 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows = []
     # NMOS bias, folding sinks interleaved, cascode bias and output sink
     rows.append(("opamp sinks", [
-        nmos(2, 40, "VBN", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"),
-        nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "VBN", "VBN"),
+        nmos(4, 80, "VBN", "VBN"), nmos(4, 80, "D1", "VBN"), nmos(4, 80, "D2", "VBN"), nmos(4, 80, "D1", "VBN"),
+        nmos(4, 80, "D2", "VBN"), nmos(4, 80, "D1", "VBN"), nmos(4, 80, "D2", "VBN"), nmos(4, 80, "VBN", "VBN"),
     ], GAP))
     rows.append(("opamp nmos", [
-        nmos(2, 40, "VCP", "VBN"), nmos(2, 40, "OUT", "VBN"), nmos(1, 40, "VCN", "VCN"),
+        nmos(2, 40, "VCP", "VBN"), nmos(2, 40, "OUT", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
         nmos(10, 2, "X1", "VCN", "D1"), nmos(10, 2, "STAGE1", "VCN", "D2"),
         nmos(1, 0.6, "QB", "Q"), nmos(1, 0.6, "TAIL", "QB"),
     ], GAP))
@@ -280,8 +283,8 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     ], GAP))
     rows.append(("opamp pmos", [
         pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TAIL", "IBIAS"), pmos(2, 8, "VBN", "IBIAS"), pmos(1, 8, "VCN", "IBIAS"),
-        pmos(1, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "QB", "Q"),
-        pmos(20, 1, "OUT", "STAGE1", ng=2),
+        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "QB", "Q"),
+        pmos(4, 4, "OUT", "STAGE1"),
     ], GAP))
     rows.append(("opamp load", [
         pmos(16, 16, "L1", "X1"), pmos(10, 2, "X1", "VCP", "L1"), pmos(10, 2, "STAGE1", "VCP", "L2"), pmos(16, 16, "L2", "X1"),
@@ -298,11 +301,11 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
         WELL_NETS[id(devices)] = n("TAIL")
         rows.append(("pair", devices, GAP))
 
-    # zero resistor as 30 units of 10 um in series, with end dummies
+    # zero resistor as RZ_UNITS units of 10 um in series, with end dummies
     units = [rppd(drawing, "VSS", "VSS", 0.5)]
-    for k in range(30):
+    for k in range(RZ_UNITS):
         a = n("OUT") if k == 0 else n(f"RZ{k}")
-        b = n("CZ") if k == 29 else n(f"RZ{k + 1}")
+        b = n("CZ") if k == RZ_UNITS - 1 else n(f"RZ{k + 1}")
         units.append(rppd(drawing, a, b, 0.5) if k % 2 == 0 else rppd(drawing, b, a, 0.5))
     units.append(rppd(drawing, "VSS", "VSS", 0.5))
     rows.append(("zero resistor", units, 0.6))
