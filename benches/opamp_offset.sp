@@ -89,5 +89,43 @@ if m_casp2 < vds_margin
   let vds_margin = m_casp2
 end
 echo "first_stage_margin_mv = $&vds_margin"
+
+* drops of the power-down switches in the signal and bias paths, and the clamp's state
+let drop_max = 0
+let drop_xmst = abs(@n.xamp.xmst.nsg13_hv_nmos[vds]) * 1e3
+if drop_xmst > drop_max
+  let drop_max = drop_xmst
+end
+let drop_xmsn = abs(@n.xamp.xmsn.nsg13_hv_nmos[vds]) * 1e3
+if drop_xmsn > drop_max
+  let drop_max = drop_xmsn
+end
+let drop_xmsc = abs(@n.xamp.xmsc.nsg13_hv_nmos[vds]) * 1e3
+if drop_xmsc > drop_max
+  let drop_max = drop_xmsc
+end
+let drop_xms1 = abs(@n.xamp.xms1.nsg13_hv_pmos[vds]) * 1e3
+if drop_xms1 > drop_max
+  let drop_max = drop_xms1
+end
+let drop_xms2 = abs(@n.xamp.xms2.nsg13_hv_pmos[vds]) * 1e3
+if drop_xms2 > drop_max
+  let drop_max = drop_xms2
+end
+let drop_xms3 = abs(@n.xamp.xms3.nsg13_hv_pmos[vds]) * 1e3
+if drop_xms3 > drop_max
+  let drop_max = drop_xms3
+end
+let drop_xms4 = abs(@n.xamp.xms4.nsg13_hv_pmos[vds]) * 1e3
+if drop_xms4 > drop_max
+  let drop_max = drop_xms4
+end
+echo "switch_drop_max_mv = $&drop_max"
+let tail_switch_drop_mv = drop_xmst
+echo "tail_switch_drop_mv = $&tail_switch_drop_mv"
+let q_v = v(xamp.q)
+let qb_v = v(xamp.qb)
+echo "q_v = $&q_v"
+echo "qb_v = $&qb_v"
 .endc
 .end

@@ -3,7 +3,9 @@
 
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
-XMT TAIL IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1    ; 2 uA tail
+XMT TS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1      ; 2 uA tail
+XMST TS Q TAIL VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
+XMUT TS Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
 
 * input pair
 * The wells sit on TAIL: in weak inversion a quarter of the gate capacitance goes to the body,
@@ -12,7 +14,9 @@ XM1 D1 INN TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40   ; 800 um2, weak inversion,
 XM2 D2 INP TAIL TAIL sg13_hv_pmos w=400u l=2u ng=40   ; 800 um2, weak inversion, sigma Vos 0.16 mV
 
 * NMOS bias
-XMPN VBN IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1    ; 1 uA
+XMPN PN IBIAS VDD VDD sg13_hv_pmos w=2u l=8u ng=1     ; 1 uA
+XMSN VBN Q PN VSS sg13_hv_nmos w=1u l=0.6u ng=1       ; switch
+XMUN PN Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
 XMNB1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1    ; sink unit, 0.5 uA, long L against offset
 XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
 
@@ -25,13 +29,21 @@ XMF2B D2 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
 XMF2C D2 VBN VSS VSS sg13_hv_nmos w=4u l=80u ng=1
 
 * NMOS cascodes
-XMPC VCN IBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1    ; 0.5 uA
+XMPC PC IBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1     ; 0.5 uA
+XMSC VCN Q PC VSS sg13_hv_nmos w=1u l=0.6u ng=1       ; switch
+XMUC PC Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
 XMNCD VCN VCN VSS VSS sg13_hv_nmos w=1.2u l=40u ng=1    ; high overdrive, leaves D1 and D2 near 0.6 V
-XMC1 X1 VCN D1 VSS sg13_hv_nmos w=10u l=2u ng=1       ; weak inversion, 0.5 uA
-XMC2 STAGE1 VCN D2 VSS sg13_hv_nmos w=10u l=2u ng=1
+XMC1 K1 VCN D1 VSS sg13_hv_nmos w=10u l=2u ng=1       ; weak inversion, 0.5 uA
+XMC2 K2 VCN D2 VSS sg13_hv_nmos w=10u l=2u ng=1
+XMS1 K1 QB X1 VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
+XMS2 K2 QB STAGE1 VDD sg13_hv_pmos w=1u l=0.4u ng=1   ; switch
+XMD1 K1 QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
+XMD2 K2 QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 
 * cascoded PMOS load, M1 side is the diode
-XMCP VCP VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1     ; 0.5 uA
+XMCP K3 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1      ; 0.5 uA
+XMS3 K3 QB VCP VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; switch
+XMD3 K3 QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 XMPCD VCP VCP VDD VDD sg13_hv_pmos w=1.6u l=12u ng=1   ; high overdrive, leaves L1 and L2 about 0.4 V
 XML1 L1 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1      ; 256 um2 and low gm against offset
 XML2 L2 X1 VDD VDD sg13_hv_pmos w=16u l=16u ng=1
@@ -42,7 +54,9 @@ XMLC2 STAGE1 VCP L2 VDD sg13_hv_pmos w=10u l=2u ng=1
 XMO OUT STAGE1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1   ; weak inversion, high gm against the PG load
 * One sink unit: in start-up this sink alone pulls PG down, and a faster fall lets the core
 * overshoot and ring below half its current before the loop catches it.
-XMOS1 OUT VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1    ; 0.5 uA
+XMOS1 K4 VBN VSS VSS sg13_hv_nmos w=2u l=40u ng=1     ; 0.5 uA
+XMS4 K4 QB OUT VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; switch
+XMD4 K4 QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 
 * Miller compensation
 * CC runs to STAGE1, whose load is referenced to VDD, so above the loop bandwidth the output
@@ -52,16 +66,22 @@ XCC CZ STAGE1 cap_cmim w=40u l=40u                     ; 2.4 pF, 70 deg or more 
 
 * bias-absent clamp
 * With no bias STAGE1 floats and can turn the output stage on, so it is held at VDD until IBIAS
-* carries current.
-XMQP Q IBIAS VDD VDD sg13_hv_pmos w=1u l=1u ng=1
-XMQN1 Q VDD Q1 VSS sg13_hv_nmos w=0.3u l=100u ng=1    ; about 0.2 uA
-XMQN2 Q1 VDD Q2 VSS sg13_hv_nmos w=0.3u l=100u ng=1
-XMQN3 Q2 VDD Q3 VSS sg13_hv_nmos w=0.3u l=100u ng=1
-XMQN4 Q3 VDD VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
-XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch
+* carries current. Q is high while IBIAS carries current and low once it is pulled to VDD.
+* The stack's gates sit one V_SG below VDD, not on VDD, to keep its oxide under 3.3 V.
+XMQG G G VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMQH G G VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
+XMQP Q IBIAS VDD VDD sg13_hv_pmos w=1u l=1u ng=1      ; switch, pulls Q to VDD once IBIAS carries current
+XMQN1 Q G Q1 VSS sg13_hv_nmos w=0.3u l=100u ng=1
+XMQN2 Q1 G Q2 VSS sg13_hv_nmos w=0.3u l=100u ng=1
+XMQN3 Q2 G Q3 VSS sg13_hv_nmos w=0.3u l=100u ng=1
+XMQN4 Q3 G VSS VSS sg13_hv_nmos w=0.3u l=100u ng=1
 XMIP QB Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-* TAIL and the pair's wells float once the bias is off, and the EN-low operating point then
-* has no solution, so TAIL is pulled to VSS as well.
+
+* power-down
+* Every path from a node on the PMOS side to one on the NMOS side has one switch, and each
+* node is held at its own rail while Q is low.
+XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch
+XMUX X1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
 XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch
 .ends bgr_opamp

@@ -271,20 +271,30 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
         nmos(4, 80, "D2", "VBN"), nmos(4, 80, "D1", "VBN"), nmos(4, 80, "D2", "VBN"), nmos(4, 80, "VBN", "VBN"),
     ], GAP))
     rows.append(("opamp nmos", [
-        nmos(2, 40, "VCP", "VBN"), nmos(2, 40, "OUT", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
-        nmos(10, 2, "X1", "VCN", "D1"), nmos(10, 2, "STAGE1", "VCN", "D2"),
+        nmos(2, 40, "K3", "VBN"), nmos(2, 40, "K4", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
+        nmos(10, 2, "K1", "VCN", "D1"), nmos(10, 2, "K2", "VCN", "D2"),
         nmos(1, 0.6, "QB", "Q"), nmos(1, 0.6, "TAIL", "QB"),
     ], GAP))
-    rows.append(("opamp clamp", [
-        nmos(0.3, 100, "Q", "VDD", "Q1"), nmos(0.3, 100, "Q1", "VDD", "Q2"),
+    rows.append(("opamp switches", [
+        nmos(2, 0.6, "TS", "Q", "TAIL"), nmos(1, 0.6, "VBN", "Q", "PN"), nmos(1, 0.6, "VCN", "Q", "PC"),
+        nmos(1, 0.6, "K1", "QB"), nmos(1, 0.6, "K2", "QB"), nmos(1, 0.6, "K3", "QB"), nmos(1, 0.6, "K4", "QB"),
     ], GAP))
     rows.append(("opamp clamp", [
-        nmos(0.3, 100, "Q2", "VDD", "Q3"), nmos(0.3, 100, "Q3", "VDD", "VSS"),
+        nmos(0.3, 100, "Q", "G", "Q1"), nmos(0.3, 100, "Q1", "G", "Q2"),
     ], GAP))
+    rows.append(("opamp clamp", [
+        nmos(0.3, 100, "Q2", "G", "Q3"), nmos(0.3, 100, "Q3", "G", "VSS"),
+    ], GAP))
+    rows.append(("opamp clamp", [nmos(0.3, 100, "G", "G")], GAP))
     rows.append(("opamp pmos", [
-        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TAIL", "IBIAS"), pmos(2, 8, "VBN", "IBIAS"), pmos(1, 8, "VCN", "IBIAS"),
-        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "QB", "Q"),
+        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TS", "IBIAS"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
+        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
         pmos(4, 4, "OUT", "STAGE1"),
+    ], GAP))
+    rows.append(("opamp pmos switches", [
+        pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "X1", "Q"), pmos(1, 0.4, "TS", "Q"), pmos(1, 0.4, "PN", "Q"),
+        pmos(1, 0.4, "PC", "Q"), pmos(1, 0.4, "K1", "QB", "X1"), pmos(1, 0.4, "K2", "QB", "STAGE1"),
+        pmos(1, 0.4, "K3", "QB", "VCP"), pmos(1, 0.4, "K4", "QB", "OUT"),
     ], GAP))
     rows.append(("opamp load", [
         pmos(16, 16, "L1", "X1"), pmos(10, 2, "X1", "VCP", "L1"), pmos(10, 2, "STAGE1", "VCP", "L2"), pmos(16, 16, "L2", "X1"),
