@@ -171,6 +171,18 @@ def main():
         estimate = {candidate: box_tc(temps, vref_low + (candidate - low) / (high - low) * (vref_high - vref_low))
                     for candidate in range(low, high + 1)}
         best = min(estimate, key=estimate.get)
+
+        # Continuous setting of least box TC, the trim target's reference: a coarse pass over the
+        # codes, then steps of a thousandth of a code around the best one
+        def interpolated(setting):
+            return vref_low + (setting - low) / (high - low) * (vref_high - vref_low)
+
+        fine = np.arange(best - 1, best + 1.0005, 0.001)
+        fine_tc = [box_tc(temps, interpolated(setting)) for setting in fine]
+        zero_tc = float(fine[int(np.argmin(fine_tc))])
+        print(f"zero_tc_code = {zero_tc:.3f}")
+        print(f"zero_tc_box_tc_ppm = {min(fine_tc):.4f}")
+        print(f"zero_tc_vref_v = {at_27(temps, interpolated(zero_tc)):.6f}")
         temps_best, vref_best = sweep(folder, best)
         print(f"best_code = {best}")
         print(f"best_box_tc_estimate_ppm = {estimate[best]:.4f}")

@@ -5,7 +5,7 @@ import math
 import sys
 
 # Design constants of the trim chain, at 27 C
-VREF_TARGET = 1.0161       # V, VREF at 27 C at the nominal code on a typical part (tc bench, tt)
+VREF_TARGET = 1.0143       # V, VREF at 27 C at the setting of least box TC on a typical part (tc bench, tt)
 R_LSB_OVER_R_T = 0.02868   # R_LSB / R_T: one w=1u l=1.2u rppd unit over five w=1u l=10u units, tt 27 C
 K_V = 0.971                # share of a V_O step that reaches VREF, I3 following V_O/R6 (trim bench, tt)
 CODE_MIN, CODE_MAX = -32, 31

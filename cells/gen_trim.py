@@ -6,7 +6,7 @@ import pathlib
 parser = argparse.ArgumentParser()
 # R_BASE puts the lowest box TC at tt on the nominal code (tc bench)
 parser.add_argument("--base-units", type=int, default=25)
-parser.add_argument("--base-extra-l", type=float, default=3.6, help="um, extra unit of R_BASE")
+parser.add_argument("--base-extra-l", type=float, default=1.9, help="um, extra unit of R_BASE")
 parser.add_argument("--lsb-l", type=float, default=1.2, help="um, one LSB unit")
 parser.add_argument("--out", default=str(pathlib.Path(__file__).with_name("bgr_trim.sp")))
 args = parser.parse_args()

@@ -250,7 +250,7 @@ def core_rows(drawing):
     return rows
 
 
-RZ_UNITS = 45
+RZ_UNITS = 90
 
 
 def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
