@@ -250,7 +250,8 @@ def core_rows(drawing):
     return rows
 
 
-RZ_UNITS = 90
+RZ_UNITS = 45
+RZ_UNIT_L = 20
 
 
 def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
@@ -311,13 +312,19 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
         WELL_NETS[id(devices)] = n("TAIL")
         rows.append(("pair", devices, GAP))
 
-    # zero resistor as RZ_UNITS units of 10 um in series, with end dummies
-    units = [rppd(drawing, "VSS", "VSS", 0.5)]
+    # zero resistor as RZ_UNITS units of 20 um in series, with end dummies. Twice as many 10 um
+    # units made the drawn core's source stepping at ss_cold several times slower.
+    def rz_unit(top, bottom):
+        cell = drawing.pcell("rppd", {"w": "0.5u", "l": f"{RZ_UNIT_L}u", "b": 0})
+        terminals = [Terminal(top, 0.25, RZ_UNIT_L + 0.28, "up"), Terminal(bottom, 0.25, -0.28, "down")]
+        return Device(cell, (-0.3, -0.7, 1.3, RZ_UNIT_L + 0.7), terminals)
+
+    units = [rz_unit("VSS", "VSS")]
     for k in range(RZ_UNITS):
         a = n("OUT") if k == 0 else n(f"RZ{k}")
         b = n("CZ") if k == RZ_UNITS - 1 else n(f"RZ{k + 1}")
-        units.append(rppd(drawing, a, b, 0.5) if k % 2 == 0 else rppd(drawing, b, a, 0.5))
-    units.append(rppd(drawing, "VSS", "VSS", 0.5))
+        units.append(rz_unit(a, b) if k % 2 == 0 else rz_unit(b, a))
+    units.append(rz_unit("VSS", "VSS"))
     rows.append(("zero resistor", units, 0.6))
 
     rows.append(("miller", [mim(drawing, n("CZ"), n("STAGE1"), 40)], GAP))
