@@ -268,8 +268,8 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows = []
     # NMOS bias, folding sinks interleaved, cascode bias and output sink
     rows.append(("opamp sinks", [
-        nmos(4, 80, "VBN", "VBN"), nmos(4, 80, "D1", "VBN"), nmos(4, 80, "D2", "VBN"), nmos(4, 80, "D1", "VBN"),
-        nmos(4, 80, "D2", "VBN"), nmos(4, 80, "D1", "VBN"), nmos(4, 80, "D2", "VBN"), nmos(4, 80, "VBN", "VBN"),
+        nmos(3, 60, "VBN", "VBN"), nmos(3, 60, "D1", "VBN"), nmos(3, 60, "D2", "VBN"), nmos(3, 60, "D1", "VBN"),
+        nmos(3, 60, "D2", "VBN"), nmos(3, 60, "D1", "VBN"), nmos(3, 60, "D2", "VBN"), nmos(3, 60, "VBN", "VBN"),
     ], GAP))
     rows.append(("opamp nmos", [
         nmos(2, 40, "K3", "VBN"), nmos(2, 40, "K4", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
@@ -278,7 +278,7 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     ], GAP))
     rows.append(("opamp switches", [
         nmos(2, 0.6, "TS", "Q", "TAIL"), nmos(1, 0.6, "VBN", "Q", "PN"), nmos(1, 0.6, "VCN", "Q", "PC"),
-        nmos(1, 0.6, "K1", "QB"), nmos(1, 0.6, "K2", "QB"), nmos(1, 0.6, "K3", "QB"), nmos(1, 0.6, "K4", "QB"),
+        nmos(0.3, 20, "K1", "QB"), nmos(0.3, 20, "K2", "QB"), nmos(0.3, 20, "K3", "QB"), nmos(0.3, 20, "K4", "QB"),
     ], GAP))
     rows.append(("opamp clamp", [
         nmos(0.3, 100, "Q", "G", "Q1"), nmos(0.3, 100, "Q1", "G", "Q2"),
@@ -289,12 +289,12 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows.append(("opamp clamp", [nmos(0.3, 100, "G", "G")], GAP))
     rows.append(("opamp pmos", [
         pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TS", "IBIAS"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
-        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
+        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 4, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
         pmos(4, 4, "OUT", "STAGE1"),
     ], GAP))
     rows.append(("opamp pmos switches", [
-        pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "X1", "Q"), pmos(1, 0.4, "TS", "Q"), pmos(1, 0.4, "PN", "Q"),
-        pmos(1, 0.4, "PC", "Q"), pmos(1, 0.4, "K1", "QB", "X1"), pmos(1, 0.4, "K2", "QB", "STAGE1"),
+        pmos(1, 0.4, "STAGE1", "Q"), pmos(0.3, 20, "X1", "Q"), pmos(0.3, 20, "TS", "Q"), pmos(0.3, 20, "PN", "Q"),
+        pmos(0.3, 20, "PC", "Q"), pmos(1, 0.4, "K1", "QB", "X1"), pmos(1, 0.4, "K2", "QB", "STAGE1"),
         pmos(1, 0.4, "K3", "QB", "VCP"), pmos(1, 0.4, "K4", "QB", "OUT"),
     ], GAP))
     rows.append(("opamp load", [
