@@ -279,6 +279,10 @@ def core_rows(drawing):
     return rows
 
 
+RZ_UNITS = 45
+RZ_UNIT_L = 20
+
+
 def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     """bgr_opamp as instanced in bgr_kuijk: folded cascode and PMOS common-source stage."""
     def n(net):
@@ -293,24 +297,34 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows = []
     # NMOS bias, folding sinks interleaved, cascode bias and output sink
     rows.append(("opamp sinks", [
-        nmos(2, 40, "VBN", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"),
-        nmos(2, 40, "D2", "VBN"), nmos(2, 40, "D1", "VBN"), nmos(2, 40, "D2", "VBN"), nmos(2, 40, "VBN", "VBN"),
+        nmos(3, 60, "VBN", "VBN"), nmos(3, 60, "D1", "VBN"), nmos(3, 60, "D2", "VBN"), nmos(3, 60, "D1", "VBN"),
+        nmos(3, 60, "D2", "VBN"), nmos(3, 60, "D1", "VBN"), nmos(3, 60, "D2", "VBN"), nmos(3, 60, "VBN", "VBN"),
     ], GAP))
     rows.append(("opamp nmos", [
-        nmos(2, 40, "VCP", "VBN"), nmos(2, 40, "OUT", "VBN"), nmos(1, 40, "VCN", "VCN"),
-        nmos(10, 2, "X1", "VCN", "D1"), nmos(10, 2, "STAGE1", "VCN", "D2"),
+        nmos(2, 40, "K3", "VBN"), nmos(2, 40, "K4", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
+        nmos(10, 2, "K1", "VCN", "D1"), nmos(10, 2, "K2", "VCN", "D2"),
         nmos(1, 0.6, "QB", "Q"), nmos(1, 0.6, "TAIL", "QB"),
     ], GAP))
-    rows.append(("opamp clamp", [
-        nmos(0.3, 100, "Q", "VDD", "Q1"), nmos(0.3, 100, "Q1", "VDD", "Q2"),
+    rows.append(("opamp switches", [
+        nmos(2, 0.6, "TS", "Q", "TAIL"), nmos(1, 0.6, "VBN", "Q", "PN"), nmos(1, 0.6, "VCN", "Q", "PC"),
+        nmos(0.3, 20, "K1", "QB"), nmos(0.3, 20, "K2", "QB"), nmos(0.3, 20, "K3", "QB"), nmos(0.3, 20, "K4", "QB"),
     ], GAP))
     rows.append(("opamp clamp", [
-        nmos(0.3, 100, "Q2", "VDD", "Q3"), nmos(0.3, 100, "Q3", "VDD", "VSS"),
+        nmos(0.3, 100, "Q", "G", "Q1"), nmos(0.3, 100, "Q1", "G", "Q2"),
     ], GAP))
+    rows.append(("opamp clamp", [
+        nmos(0.3, 100, "Q2", "G", "Q3"), nmos(0.3, 100, "Q3", "G", "VSS"),
+    ], GAP))
+    rows.append(("opamp clamp", [nmos(0.3, 100, "G", "G")], GAP))
     rows.append(("opamp pmos", [
-        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TAIL", "IBIAS"), pmos(2, 8, "VBN", "IBIAS"), pmos(1, 8, "VCN", "IBIAS"),
-        pmos(1, 12, "VCP", "VCP"), pmos(1, 1, "Q", "IBIAS"), pmos(1, 0.4, "STAGE1", "Q"), pmos(1, 0.4, "QB", "Q"),
-        pmos(20, 1, "OUT", "STAGE1", ng=2),
+        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TS", "IBIAS"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
+        pmos(1.6, 12, "VCP", "VCP"), pmos(1, 4, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
+        pmos(4, 4, "OUT", "STAGE1"),
+    ], GAP))
+    rows.append(("opamp pmos switches", [
+        pmos(1, 0.4, "STAGE1", "Q"), pmos(0.3, 20, "X1", "Q"), pmos(0.3, 20, "TS", "Q"), pmos(0.3, 20, "PN", "Q"),
+        pmos(0.3, 20, "PC", "Q"), pmos(1, 0.4, "K1", "QB", "X1"), pmos(1, 0.4, "K2", "QB", "STAGE1"),
+        pmos(1, 0.4, "K3", "QB", "VCP"), pmos(1, 0.4, "K4", "QB", "OUT"),
     ], GAP))
     rows.append(("opamp load", [
         pmos(16, 16, "L1", "X1"), pmos(10, 2, "X1", "VCP", "L1"), pmos(10, 2, "STAGE1", "VCP", "L2"), pmos(16, 16, "L2", "X1"),
@@ -327,13 +341,19 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
         WELL_NETS[id(devices)] = n("TAIL")
         rows.append(("pair", devices, GAP))
 
-    # zero resistor as 30 units of 10 um in series, with end dummies
-    units = [rppd(drawing, "VSS", "VSS", 0.5)]
-    for k in range(30):
+    # zero resistor as RZ_UNITS units of 20 um in series, with end dummies. Twice as many 10 um
+    # units made the drawn core's source stepping at ss_cold several times slower.
+    def rz_unit(top, bottom):
+        cell = drawing.pcell("rppd", {"w": "0.5u", "l": f"{RZ_UNIT_L}u", "b": 0})
+        terminals = [Terminal(top, 0.25, RZ_UNIT_L + 0.28, "up"), Terminal(bottom, 0.25, -0.28, "down")]
+        return Device(cell, (-0.3, -0.7, 1.3, RZ_UNIT_L + 0.7), terminals)
+
+    units = [rz_unit("VSS", "VSS")]
+    for k in range(RZ_UNITS):
         a = n("OUT") if k == 0 else n(f"RZ{k}")
-        b = n("CZ") if k == 29 else n(f"RZ{k + 1}")
-        units.append(rppd(drawing, a, b, 0.5) if k % 2 == 0 else rppd(drawing, b, a, 0.5))
-    units.append(rppd(drawing, "VSS", "VSS", 0.5))
+        b = n("CZ") if k == RZ_UNITS - 1 else n(f"RZ{k + 1}")
+        units.append(rz_unit(a, b) if k % 2 == 0 else rz_unit(b, a))
+    units.append(rz_unit("VSS", "VSS"))
     rows.append(("zero resistor", units, 0.6))
 
     rows.append(("miller", [mim(drawing, n("CZ"), n("STAGE1"), 40)], GAP))
