@@ -17,6 +17,8 @@ R_BASE, R_LSB = 66970.0, 378.0
 R6 = 470e3
 SUMMER_OFFSET = 0.020
 RESIDUAL_SLOPE = 20e-6   # V/K left in VREF at code 0 with G = 0
+# VREF extrapolated to 0 K at code 0, so that the ideal part sits on the trim target at 27 C
+VREF_0 = trim.VREF_TARGET - RESIDUAL_SLOPE * 300.15
 TEMPS = np.arange(125.0, -41.0, -1.0)
 
 
@@ -37,12 +39,12 @@ def ideal_runs(gain=0.0, shift=0.0):
     """Block-run tables of the ideal bandgap.
 
     V_BE of one unit is V0(T) + V_T ln(I / 1 uA). V0 is chosen so that Q2 (four units at
-    I_PTAT) has V_BE2 = 0.99 V + shift - b T exactly, which leaves VREF(T) = 1.01 V + shift +
+    I_PTAT) has V_BE2 = VREF_0 - 20 mV + shift - b T exactly, which leaves VREF(T) = VREF_0 + shift +
     RESIDUAL_SLOPE T at code 0 when G = 0.
     """
     kelvin = TEMPS + 273.15
     slope_b = ptat_slope(0) - RESIDUAL_SLOPE
-    v0 = 0.99 + shift - slope_b * kelvin - thermal_voltage(TEMPS) * np.log(ptat_current(TEMPS) / 4 / 1e-6)
+    v0 = VREF_0 - SUMMER_OFFSET + shift - slope_b * kelvin - thermal_voltage(TEMPS) * np.log(ptat_current(TEMPS) / 4 / 1e-6)
     currents = np.asarray(model.NPN_CURRENTS)
     npn = v0[:, None] + thermal_voltage(TEMPS)[:, None] * np.log(currents / 1e-6)[None, :]
     codes = np.asarray(model.CHAIN_CODES)
@@ -62,7 +64,7 @@ def ideal_runs(gain=0.0, shift=0.0):
 def test_first_order_box_tc_by_hand():
     parameters = model.fit(ideal_runs())
     values = model.vref(parameters, 0)["vref"]
-    vref_27 = 1.01 + RESIDUAL_SLOPE * 300.15
+    vref_27 = VREF_0 + RESIDUAL_SLOPE * 300.15
     assert values[model.room_index(parameters)] == pytest.approx(vref_27, abs=2e-6)
     # a straight line: (max - min) / (VREF at 27 C x 165 K) is the slope over VREF at 27 C
     assert model.box_tc(parameters.temps, values) == pytest.approx(RESIDUAL_SLOPE / vref_27 * 1e6, rel=0.01)
@@ -94,7 +96,7 @@ def test_trim_code_and_box_tc_after_trim():
     parameters = model.fit(ideal_runs(shift=3 * step))
     result = model.trimmed(parameters)
     assert result["code"] == -3
-    vref_27 = 1.01 + 3 * step + RESIDUAL_SLOPE * 300.15 - 3 * R_LSB * ptat_current(27.0)
+    vref_27 = VREF_0 + 3 * step + RESIDUAL_SLOPE * 300.15 - 3 * R_LSB * ptat_current(27.0)
     slope = ptat_slope(-3) - (ptat_slope(0) - RESIDUAL_SLOPE)
     assert result["vref"][model.room_index(parameters)] == pytest.approx(vref_27, abs=2e-6)
     assert result["box_tc_ppm"] == pytest.approx(abs(slope) / vref_27 * 1e6, rel=0.01)
