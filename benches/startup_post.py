@@ -43,6 +43,25 @@ def fall_back_time(time, value, final, reach=REACH_LEVEL, level=FALL_LEVEL):
     return None if below.size == 0 else float(time[first + below[0]])
 
 
+def vok_drops(time, vok, vdd, start=0.0, high=0.7, low=0.3, vdd_min=1.0):
+    """Falls of VOK from above high*VDD to below low*VDD from time start on, while VDD is above vdd_min."""
+    waves = [np.asarray(wave, dtype=float) for wave in (time, vok, vdd)]
+    if len({wave.size for wave in waves}) != 1 or waves[0].size < 2:
+        raise measure.MeasureError("VOK drops: the waveforms differ in length or are too short")
+    if not all(np.all(np.isfinite(wave)) for wave in waves):
+        raise measure.MeasureError("VOK drops: a waveform is not finite")
+    time, vok, vdd = waves
+    if not time[0] <= start <= time[-1]:
+        raise measure.MeasureError(f"VOK drops: start {start:g} s lies outside the run")
+    drops, armed = 0, False
+    for value, supply in zip(vok[(time >= start) & (vdd > vdd_min)], vdd[(time >= start) & (vdd > vdd_min)]):
+        if value > high * supply:
+            armed = True
+        elif armed and value < low * supply:
+            drops, armed = drops + 1, False
+    return drops
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     tramp, vdd = float(os.environ["SIGNOFF_TRAMP"]), float(os.environ["SIGNOFF_VDD"])
@@ -89,6 +108,7 @@ def main():
     print(f"npn_vce_max_v = {vce:.4f}")
     print(f"vref_overshoot_pct = {overshoot:.3f}")
     print(f"vok_core_ratio = {vok_ratio:.4f}")
+    print(f"vok_drops = {vok_drops(time, waves['vok'], waves['vdd'])}")
     # overshoot and fall-back are judged by rows of their own, so the other figures still count
     print(f"core_fall_backs = {0 if fall is None else 1}")
     if fall is not None:

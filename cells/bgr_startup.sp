@@ -1,21 +1,48 @@
 * bgr_startup: start-up of the core and the bias loop, over-current clamp and ready output
 .subckt bgr_startup VDD VSS EN STUP VBN PG STAGE1 ISENSE VOK
 
-* threshold sink from the bias
-* The bias current tracks I_PTAT, so the sense leg passes this sink at half its working current
-* at every corner.
-XMTH ISENSE VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1    ; a quarter of the bias diode, 0.5 uA
+* enable inverter
+XMEIP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMEIN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* sense input
+* ISENSE swings to VDD once the sense leg wins, so the analog side hangs below an NMOS switch
+* gated by EN, which also clamps SN one threshold below VDD. With EN low ISENSE sits at VDD,
+* where the core's sense leg (its gate on VDD) sees no voltage.
+XMSW ISENSE EN SN VSS sg13_hv_nmos w=2u l=0.6u ng=1     ; switch
+XMSU ISENSE EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1    ; switch
+
+* threshold sinks from the bias, with hysteresis
+* The bias current tracks I_PTAT, and a 1/20 um sink at VBN carries a quarter of the sense
+* leg's working current at every corner. While the core is down a second one is switched in,
+* so the pull lets go at half the working current and comes back only below a quarter.
+XMTH1 SN VBN TH1 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMTH2 TH1 VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMTH3 SN VBN TH3 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMTH4 TH3 VBN TH4 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMTHS TH4 DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1    ; switch
+
+* gate of the always-on stack, two NMOS diodes above VSS
+* The stack's gate on VSS put all of VDD on its top device. Off with EN low, G then at VDD.
+XMGP G G VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1
+XMGN1 G G GM VSS sg13_hv_nmos w=2u l=1u ng=1
+XMGN2 GM GM GS VSS sg13_hv_nmos w=2u l=1u ng=1
+XMGS GS EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1        ; switch
+XMGU G EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1         ; switch
 
 * bias-dead detect, high while the bias sinks carry nothing
-XMDU1 DEAD VSS U1 VDD sg13_hv_pmos w=0.3u l=100u ng=1    ; about 0.1 uA, always on
-XMDU2 U1 VSS U2 VDD sg13_hv_pmos w=0.3u l=100u ng=1
-XMDU3 U2 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1
-XMDS DEAD VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1      ; 0.5 uA once the bias runs
+XMDU1 DEAD G U1 VDD sg13_hv_pmos w=0.3u l=100u ng=1     ; tens of nA, always on
+XMDU2 U1 G U2 VDD sg13_hv_pmos w=0.3u l=100u ng=1
+XMDU3 U2 G VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1
+XMDSW DEAD EN DS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
+XMDS DS VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1        ; 0.5 uA once the bias runs
+XMDSD DS ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
+XMDUP DEAD EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     ; switch
 
-* ISENSE pull-down while the bias is dead
+* SN pull-down while the bias is dead
 * A dead bias must read as a dead core, or a core that runs without its op-amp bias would never
-* kick the bias loop.
-XMDP ISENSE DEAD VSS VSS sg13_hv_nmos w=1u l=1u ng=1     ; beats the sense leg of a runaway core
+* kick the bias loop. With EN low DEAD is high and this holds SN at VSS.
+XMDP SN DEAD VSS VSS sg13_hv_nmos w=1u l=1u ng=1        ; beats the sense leg of a runaway core
 
 * core-down detect, high while the sensed current is low
 XMI1P DOWN ISENSE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
@@ -31,35 +58,56 @@ XMI2N REL DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * capacitor, so the core ran 30% above its final current (ff_hot, 100 us ramp). A replica of the
 * sense leg carries what the legs would carry at this PG, and its excess over the threshold pulls
 * STAGE1 down, which holds PG near its working point and STAGE1 where the output stage conducts.
-XMCR OVER PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1      ; the sense leg's size
-XMCT1 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1     ; three XMTH units, 1.34 times the sense current
+* Both paths are cut by a switch with EN low, where PG and STAGE1 sit at VDD.
+XMCR OR PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1        ; the sense leg's size
+XMCRU OR EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
+XMCRS OR EN OVER VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
+XMCT1 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1     ; three 0.5 uA units, 1.34 times the sense current
 XMCT2 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMCT3 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 * The excess diode and its mirror are stacks: OVER rests near 0.2 V at ff_hot while the clamp is
 * off, and a single 4 um mirror leaked enough into STAGE1 to move VREF by -0.9 mV there.
 XMCD1 OVER OVER MID VSS sg13_hv_nmos w=1u l=2u ng=1
 XMCD2 MID MID VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMCM1 STAGE1 OVER CM VSS sg13_hv_nmos w=4u l=2u ng=1    ; 4:1, beats the first stage's push
+XMCMS STAGE1 EN CMT VSS sg13_hv_nmos w=8u l=0.6u ng=1   ; switch
+XMCM1 CMT OVER CM VSS sg13_hv_nmos w=4u l=2u ng=1       ; 4:1, beats the first stage's push
 XMCM2 CM MID VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMCMD CMT ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1     ; switch
 
 * leg replica for VOK
 * The sense leg has no cascode, so on slow ramps it passed the threshold while the cascoded legs
 * were still starved, and VOK rose at 0.14% of the final core current. This leg has the legs'
 * cascode, its gate from a diode at the density of the core's cascode bias, so it starves at the
-* same VDD as the legs.
+* same VDD as the legs. With EN low LC and LEG sit at VDD, which turns the replica off.
 XMLB LC STUP VDD VDD sg13_hv_pmos w=2u l=10u ng=1       ; half a bias mirror unit
-XMLD LC LC VSS VSS sg13_hv_nmos w=1u l=10u ng=1         ; the density of the core's cascode diode
+XMLU LC EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1        ; switch
+XMLS LC EN LD VSS sg13_hv_nmos w=1u l=0.6u ng=1         ; switch
+XMLD LD LD VSS VSS sg13_hv_nmos w=1u l=10u ng=1         ; the density of the core's cascode diode
 XMLR LS PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1        ; the sense leg's size
 XMLC LEG LC LS VDD sg13_hv_pmos w=2.5u l=1u ng=1        ; the density of the legs' cascodes
-XMLT LEG VBN VSS VSS sg13_hv_nmos w=1.4u l=10u ng=1     ; 0.6 of the sense current, so VOK means half the core current
+XMLEU LEG EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; switch
+XMLTS LEG EN LT VSS sg13_hv_nmos w=1u l=0.6u ng=1       ; switch
+XMLT LT VBN VSS VSS sg13_hv_nmos w=1.4u l=10u ng=1      ; 0.6 of the sense current, so VOK means half the core current
+XMLTD LT ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 
-* ready output, high once both the sense leg and the leg replica pass their thresholds
+* ready latch
+* Set once the bias runs, the pull has let go and the leg replica passes its threshold, and
+* cleared only by EN, so a ring of the core after release does not drop VOK. The keeper is long,
+* so that both the set stack and the clear switch override it.
 XMLIP LEGB LEG VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMLIN LEGB LEG VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMV1P VOKP DOWN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMV2P VOK LEGB VOKP VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMV1N VOK DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMV2N VOK LEGB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMLHP LEGH LEGB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMLHN LEGH LEGB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMDBP DEADB DEAD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMDBN DEADB DEAD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMRS1 VOKB REL RS1 VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRS2 RS1 LEGH RS2 VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRS3 RS2 DEADB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRC VOKB EN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XMKP VOKB VOK VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMKN VOKB VOK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMVP VOK VOKB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMVN VOK VOKB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * first-stage pull-up
 * Holding the op-amp's first-stage output near VDD turns its output stage off, and the output
@@ -76,11 +124,12 @@ XMK1 STUP DEAD K1 VSS sg13_hv_nmos w=0.3u l=100u ng=1   ; under 1 uA, enough to 
 XMK2 K1 EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * wire load
-XCW1 ISENSE VSS cparasitic c=3f
+XCW1 SN VSS cparasitic c=3f
 XCW2 DOWN VSS cparasitic c=3f
 XCW3 DEAD VSS cparasitic c=3f
 XCW4 PU VSS cparasitic c=3f
 XCW5 OVER VSS cparasitic c=3f
 XCW6 LEG VSS cparasitic c=3f
 XCW7 REL VSS cparasitic c=3f
+XCW8 VOKB VSS cparasitic c=3f
 .ends bgr_startup

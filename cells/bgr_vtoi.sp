@@ -1,6 +1,6 @@
 * V_O forced across R6 by an NMOS-input amplifier and a PMOS pass device; the pass device's
 * twin copies its current into Q3. Every path from VDD to ground holds at most a PMOS, its
-* low-voltage cascode and R6 or Q3, so I3 reaches its final value from VDD near 1.4 V at tt.
+* low-voltage cascode, a switch and R6 or Q3, so I3 reaches its final value from VDD near 1.4 V at tt.
 .subckt bgr_vtoi VDD VSS EN V_O IB VBE3 VC VFB
 
 * enable
@@ -9,18 +9,22 @@ XMEN enb EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 * bias from IB, 0.5 uA per finger; V_SG of the diode (about 1.0 V) also sets the cascode gates
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=4u ng=4  ; 2 uA diode
-XMBN nb IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the NMOS diode
+XMBN nbp IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the NMOS diode
+XMSBN nbp EN nb VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
 XMND nb nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; tail reference, same density as the tail
 XMT tail nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1  ; 1 uA tail, about 0.2 V of V_DS sat
-XMBC nc IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the cascode bias diode
+XMBC ncp IB VDD VDD sg13_hv_pmos w=2u l=4u ng=2  ; 1 uA into the cascode bias diode
+XMSBC ncp EN nc VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
 XMNC nc nc nm VSS sg13_hv_nmos w=2u l=4u ng=1  ; two diodes, near 1.6 V, so the pair keeps about 0.4 V of V_DS
 XMNM nm nm VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * NMOS input pair: its gates near 1.0 V leave the tail about 0.4 V, so no headroom is taken from VDD
 XM1 c1 VFB tail VSS sg13_hv_nmos w=20u l=2u ng=2  ; weak inversion, 40 um2, 1.1 mV sigma is 0.1% of I3
 XM2 c2 V_O tail VSS sg13_hv_nmos w=20u l=2u ng=2
-XMC1 d1 nc c1 VSS sg13_hv_nmos w=10u l=1u ng=1  ; cascodes, their sources the low-impedance nodes that take Cc
-XMC2 g nc c2 VSS sg13_hv_nmos w=10u l=1u ng=1
+XMC1 d1c nc c1 VSS sg13_hv_nmos w=10u l=1u ng=1  ; cascodes, their sources the low-impedance nodes that take Cc
+XMC2 gc nc c2 VSS sg13_hv_nmos w=10u l=1u ng=1
+XMSC1 d1 EN d1c VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; switch
+XMSC2 g EN gc VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; switch
 XML1 d1 d1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1  ; 0.5 uA at the pass device's current density, so g sits at its V_SG
 XML2 g d1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
@@ -31,9 +35,14 @@ XCG g VDD cap_cmim w=26u l=26u  ; 1 pF: lowers the loop gain past the buffer zer
 
 * pass device into R6, and its twin into Q3, both with a low-voltage cascode on IB
 XMP xp g VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; 32 um2 for matching with MO
-XMCP VC IB xp VDD sg13_hv_pmos w=16u l=1u ng=2  ; low V_SG, so MP keeps about 0.25 V
+XMCP vcp IB xp VDD sg13_hv_pmos w=16u l=1u ng=2  ; low V_SG, so MP keeps about 0.25 V
+XMSP vcp EN VC VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; switch
 XMO xo g VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; I3 out, 1:1
-XMCO VBE3 IB xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCP, so MO sees the V_SD of MP
+XMCO xl IB xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCP, so MO sees the V_SD of MP
+* Current limit of the twin: with the amplifier at its rail MO alone pushed hundreds of uA into
+* Q3. This switch saturates at a few times I3 and sits in triode at I3, where it drops about
+* 0.3 V under MCO.
+XMSO xl EN VBE3 VSS sg13_hv_nmos w=1u l=15u ng=1  ; switch and current limit
 XR6_1 VC r6_1 VSS rppd w=1u l=50u b=0  ; 36 units, about 470 kohm, V_REF - V_O near +20 mV
 XR6_2 r6_1 r6_2 VSS rppd w=1u l=50u b=0
 XR6_3 r6_2 r6_3 VSS rppd w=1u l=50u b=0
@@ -71,10 +80,25 @@ XR6_34 r6_33 r6_34 VSS rppd w=1u l=50u b=0
 XR6_35 r6_34 r6_35 VSS rppd w=1u l=50u b=0
 XR6_36 r6_35 VSS VSS rppd w=1u l=50u b=0
 
-* power down: IB and g to VDD turn off the bias, the cascodes and the pass device, nb to ground the tail
-XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; small switches, rail-to-rail gates
-XMS2 g EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMS3 nb enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* power down
+* IB, g and d1 go to VDD and turn off the bias, the cascodes and the pass devices. Every path
+* from a PMOS node to an NMOS node is cut by one of the switches above, and each node on the
+* NMOS side goes to VSS, so only the switches carry VDD.
+XMS1 IB EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS2 g EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS4 d1 EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS5 nbp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS6 ncp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS7 xp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS8 xo EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS9 vcp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS10 xl EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  ; switch
+XMS3 nb enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
+XMS11 tail enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
+XMS12 d1c enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
+XMS13 gc enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
+XMS14 c1 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
+XMS15 c2 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; switch
 
 XCW1 tail VSS cparasitic c=3f
 XCW2 d1 VSS cparasitic c=3f

@@ -58,3 +58,39 @@ def test_a_core_that_never_starts_is_refused():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(measure.MeasureError):
         startup_post.fall_back_time(time, np.zeros_like(time) + 0.1, 1.0)
+
+
+def test_vok_drops_counted():
+    time = np.linspace(0, 10e-6, 1001)
+    vdd = np.full_like(time, 3.3)
+    vok = np.where(time > 2e-6, 3.3, 0.0)
+    assert startup_post.vok_drops(time, vok, vdd) == 0
+    vok[(time > 5e-6) & (time < 6e-6)] = 0.0
+    assert startup_post.vok_drops(time, vok, vdd) == 1
+    vok[(time > 8e-6) & (time < 8.5e-6)] = 0.1
+    assert startup_post.vok_drops(time, vok, vdd) == 2
+    # a dip that stays above the low level, or one before start, is no drop
+    assert startup_post.vok_drops(time, np.where(time > 2e-6, 3.3, 0.0) - 2.0 * ((time > 5e-6) & (time < 6e-6)), vdd) == 0
+    assert startup_post.vok_drops(time, vok, vdd, start=7e-6) == 1
+
+
+def test_vok_drops_follow_the_supply():
+    # VOK tracks a rising VDD; a fall below 30% of VDD while VDD is under 1 V does not count
+    time = np.linspace(0, 10e-6, 1001)
+    vdd = np.minimum(3.3, time / 5e-6 * 3.3)
+    vok = vdd.copy()
+    vok[(time > 1e-6) & (time < 1.2e-6)] = 0.0
+    assert startup_post.vok_drops(time, vok, vdd) == 0
+    vok[(time > 7e-6) & (time < 7.2e-6)] = 0.0
+    assert startup_post.vok_drops(time, vok, vdd) == 1
+
+
+@pytest.mark.parametrize("time, vok, vdd, start", [
+    ([0.0, 1e-6], [3.3, math.nan], [3.3, 3.3], 0.0),
+    ([0.0, 1e-6], [3.3, 0.0], [3.3], 0.0),
+    ([0.0], [3.3], [3.3], 0.0),
+    ([0.0, 1e-6], [3.3, 0.0], [3.3, 3.3], 2e-6),
+])
+def test_vok_drops_refuses_garbled_input(time, vok, vdd, start):
+    with pytest.raises(measure.MeasureError):
+        startup_post.vok_drops(np.array(time), np.array(vok), np.array(vdd), start=start)

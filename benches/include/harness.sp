@@ -1,5 +1,7 @@
 * Bench surroundings of bgr_top: supplies through their source impedance, static pins, loads
 .param acvdd=0 ramp=0 tramp=1e-4 code=0 sel0=0 sel1=0 sel2=0 en=1 rmeter=100meg cmeter=10p cload=10p
+* with en=0, EN rises at ten over tedge; the default ten lies past every run
+.param ten=1 tedge=100n
 * tester sequence in a transient: each select is raised from ton to toff, and the 1 Mohm meter is switched in at tmeter
 .param ton0=1 toff0=2 ton1=1 toff1=2 ton2=1 toff2=2 tmeter=1
 
@@ -18,7 +20,8 @@ rcodestep codestep 0 1meg
 .func tapcode(c) {c + 64*u(-c - 0.5) + 0.5}
 
 * static VDD-level pins follow the supply, each through a 1 kohm driver
-een en_source 0 vdd_source 0 {en}
+ven_level en_level 0 dc {en} pwl(0 {en} {ten} {en} {ten+tedge} 1)
+ben en_source 0 v='v(vdd_source)*v(en_level)'
 ren en_source en 1k
 btrim0 trim0_source 0 v='v(vdd_source)*(floor(tapcode({code} + v(codestep))/1) - 2*floor(tapcode({code} + v(codestep))/2))'
 rtrim0 trim0_source trim0 1k
