@@ -1,25 +1,35 @@
-start bench: EN rising at a steady VDD, from the power-down operating point
+start bench: EN rising at a steady VDD from power-down, or EN tied to VDD on a VDD ramp from 0 V
 .include $ROOT/cells/bgr_top.sp
 .include $ROOT/cells/bgr_core.sp
 .include $ROOT/cells/bgr_buffer.sp
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
-.param en=0 ten=2u tedge=100n
 
+* tvdd=0: VDD steady, EN rising at 2 us through its 1 kohm driver over 100 ns.
+* tvdd>0: VDD ramps from 0 V over tvdd with EN following it.
+.param tvdd=0
+.param ramp={tvdd > 0} tramp={max(tvdd, 1u)} en={tvdd > 0} ten=2u tedge=100n
+.csparam tvdd={tvdd}
+.csparam t_stop={(tvdd > 0 ? tvdd*3.0/vdd : 2u) + 200.2u}
+
+* No leakage path and no step limit: either could start or hold the circuit.
 .control
-* power-down state; the run stops here if it has no operating point
-op
-let core = v(xtop.iptat_o) - v(xtop.vbe2)
-let bias = v(xtop.xbias.rs)
-let idd = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata start_op.txt core bias idd v(xtop.pg) v(xtop.stup) v(xtop.vok) v(vref)
 
-* EN edge at 2 us; final values from the end of the run, 200 us after it
-tran 0.1u 202.1u
+* power-down state; the run stops here if it has no operating point
+if tvdd = 0
+  op
+  let core = v(xtop.iptat_o) - v(xtop.vbe2)
+  let bias = v(xtop.xbias.rs)
+  let idd = -i(vsupply)
+  wrdata start_op.txt core bias idd v(xtop.pg) v(xtop.stup) v(xtop.vok) v(vref)
+end
+
+* final values from the end of the run, 200 us after EN's edge or VDD passing 3.0 V
+tran 0.1u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
-wrdata start_wave.txt v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i)
+wrdata start_wave.txt v(vdd_source) v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i) v(xtop.stup)
 .endc
 .end

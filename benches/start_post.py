@@ -1,4 +1,4 @@
-"""Start-up figures from the start bench: EN rising at a steady VDD, from the power-down point."""
+"""Start-up figures from the start bench: EN rising from power-down at a steady VDD, or on a VDD ramp."""
 
 import math
 import os
@@ -14,10 +14,11 @@ from bgr import measure  # noqa: E402
 from startup_post import CORE_MIN, VREF_WINDOW, fall_back_time, overshoot_pct, vok_drops  # noqa: E402
 
 POWER_DOWN_MAX = 1e-3      # V across the R_O chain and R_W; the working state gives hundreds of mV
-SETTLE = 100e-6            # VREF is judged from the EN edge + 100 us to the end of the run
+SETTLE = 100e-6            # VREF is judged from t0 + 100 us to the end of the run
+RUN_AFTER = 200e-6         # the run ends this long after t0
 OP_NAMES = ["core", "bias", "idd", "pg", "stup", "vok", "vref"]
-NAMES = ["en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd", "isense",
-         "v_o", "iptat_o", "vref_i"]
+NAMES = ["vdd_source", "en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd",
+         "isense", "v_o", "iptat_o", "vref_i", "stup"]
 
 
 def read_op(path, names):
@@ -44,46 +45,54 @@ def edge_time(time, wave, level):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    tvdd = float(os.environ.get("SIGNOFF_TVDD", "0"))
     try:
-        point = read_op(folder / "start_op.txt", OP_NAMES)
         time, waves = measure.read_wave(folder / "start_wave.txt", NAMES)
-        t_en = edge_time(time, waves["en"], 0.1 * vdd)
+        if tvdd > 0:
+            # EN follows VDD: t0 is VDD's source passing 3.0 V, as in the startup bench
+            t0 = tvdd * 3.0 / vdd
+        else:
+            point = read_op(folder / "start_op.txt", OP_NAMES)
+            t0 = edge_time(time, waves["en"], 0.5 * vdd)
     except measure.MeasureError as problem:
         sys.exit(f"start: {problem}")
 
-    # the run must start from power-down: no current in the core or the bias
+    # with EN low the run must start from power-down: no current in the core or the bias
     failures = []
-    for name, value in (("core", point["core"]), ("bias", point["bias"]),
-                        ("core at the first time point", waves["core"][0]), ("bias at the first time point", waves["bias"][0])):
-        if abs(value) > POWER_DOWN_MAX:
-            failures.append(f"{name} {value * 1e3:.3f} mV with EN low, not the power-down state")
-    print(f"pd_idd_ua = {point['idd'] * 1e6:.4f}")
-    print(f"pd_core_mv = {point['core'] * 1e3:.4f}")
+    if tvdd == 0:
+        for name, value in (("core", point["core"]), ("bias", point["bias"]),
+                            ("core at the first time point", waves["core"][0]),
+                            ("bias at the first time point", waves["bias"][0])):
+            if abs(value) > POWER_DOWN_MAX:
+                failures.append(f"{name} {value * 1e3:.3f} mV with EN low, not the power-down state")
+        print(f"pd_idd_ua = {point['idd'] * 1e6:.4f}")
+        print(f"pd_core_mv = {point['core'] * 1e3:.4f}")
     if failures:
         sys.exit("start: " + "; ".join(failures))
 
     final = {name: float(waves[name][-1]) for name in ("vref", "core", "bias")}
+    if time[-1] < t0 + RUN_AFTER:
+        failures.append("the run ends before t0 + 200 us")
     if final["core"] < CORE_MIN:
         failures.append(f"no PTAT current at the end of the run ({final['core']:.3f} V across the chain)")
     if not VREF_WINDOW[0] <= final["vref"] <= VREF_WINDOW[1]:
         failures.append(f"VREF {final['vref']:.4f} V at the end of the run lies outside {VREF_WINDOW[0]} to {VREF_WINDOW[1]} V")
-    if time[-1] < t_en + 1.5 * SETTLE:
-        failures.append("the run ends too soon after the EN edge")
     if failures:
         sys.exit("start: " + "; ".join(failures))
 
-    settle = measure.settle_error_pct(time, waves["vref"], final["vref"], t_en + SETTLE, time[-1])
-    core = measure.start_time(time, waves["core"], final["core"], t_en)
-    bias = measure.start_time(time, waves["bias"], final["bias"], t_en)
+    settle = measure.settle_error_pct(time, waves["vref"], final["vref"], t0 + SETTLE, time[-1])
+    core = measure.start_time(time, waves["core"], final["core"], t0)
+    bias = measure.start_time(time, waves["bias"], final["bias"], t0)
     vce = max(waves[name].max() for name in ("vbe2", "vbe3", "qa", "qb"))
     overshoot = overshoot_pct(time, waves["vref"], final["vref"])
-    after = time >= t_en
+    after = time >= min(t0, time[-1])
     fall = fall_back_time(time[after], waves["core"][after], final["core"])
-    drops = vok_drops(time, waves["vok"], waves["vdd"], start=t_en)
+    drops = vok_drops(time, waves["vok"], waves["vdd"], start=t0 if tvdd == 0 else 0.0)
     vok_high = waves["vok"] > 0.5 * waves["vdd"]
-    vok_rise = edge_time(time, waves["vok"] / waves["vdd"], 0.5) - t_en if vok_high[-1] else math.nan
+    rises = np.nonzero(vok_high[1:] & ~vok_high[:-1])[0] + 1
+    vok_rise = float(time[rises[-1]]) - t0 if rises.size and vok_high[-1] else math.nan
 
-    print(f"en_edge_us = {t_en * 1e6:.4f}")
+    print(f"t0_us = {t0 * 1e6:.4f}")
     print(f"vref_final_v = {final['vref']:.6f}")
     print(f"settle_error_pct = {settle:.5f}")
     print(f"core_start_us = {core * 1e6:.4f}")
@@ -93,7 +102,7 @@ def main():
     print(f"vref_overshoot_pct = {overshoot:.3f}")
     print(f"core_fall_backs = {0 if fall is None else 1}")
     if fall is not None:
-        print(f"core_fall_back_us = {(fall - t_en) * 1e6:.2f}")
+        print(f"core_fall_back_us = {(fall - t0) * 1e6:.2f}")
     print(f"vok_drops = {drops}")
 
     if not vok_high[-1]:
