@@ -5,7 +5,7 @@ BUILD := build
 # Python with the klayout module, for the layout script and its rules
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic flow crossings startup-mismatch model-offsets model-yield top-variants clean
+.PHONY: all rtl layout extract layout-rules layout-picture test signoff pending check main logic flow crossings startup-mismatch start-mismatch model-offsets model-yield top-variants clean
 
 all: rtl
 
@@ -87,6 +87,15 @@ crossings: rtl
 startup-mismatch: rtl
 	$(SIGNOFF) sim signoff/bgr.toml startup --corner tt --samples 30 --at tramp=1e-05 -j 2 \
 	  --out $(BUILD)/signoff/startup_mismatch
+
+# Start from power-down (EN rising at a steady VDD) over the fixed-seed mismatch set at tt and
+# ss_cold, outside CI (60 runs of about a minute each). Every sample's figures or failure is kept in
+# the log; values.csv and table.md sit beside it.
+start-mismatch: rtl
+	mkdir -p $(BUILD)/start_mismatch
+	@status=0; $(SIGNOFF) sim signoff/bgr.toml start --corner tt,ss_cold --samples 30 --at tvdd=0 -j 2 \
+	  --out $(BUILD)/start_mismatch/runs > $(BUILD)/start_mismatch/start_mismatch.log 2>&1 || status=1; \
+	  cat $(BUILD)/start_mismatch/start_mismatch.log; exit $$status
 
 # Offsets that the model's yield draws: 30 fixed-seed mismatch samples at tt of the Kuijk op-amp
 # in the closed core, and of the summer with buffer and the V-to-I. Not part of CI.

@@ -5,16 +5,13 @@ startup bench: VDD ramp from 0 V, settling of the core, the bias and VREF
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 .param ramp=1 tramp=1e-4
-* 1 pS from every node to ground, about a node's junction leakage. Without it the nodes between
-* the start-up's long always-on PMOS (U1, U2 of the bias-dead detect) float while VDD is under
-* their threshold, swing to -1.4 V, and the ss_cold runs stopped on a Q3 unit.
-.options rshunt=1e12
+* No leakage path and no step limit: either could start or hold the circuit.
 .csparam t_stop={tramp*3.0/vdd + 1.05e-3}
 
 .control
 * Final values are read from the ramp itself 1 ms after t0, so every corner gives them even where
 * a DC operating point of the working state does not converge.
-tran 0.1u $&t_stop 0 0.5u
+tran 0.1u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
 set wr_singlescale
