@@ -17,19 +17,16 @@ start bench: EN rising at a steady VDD from power-down, or EN tied to VDD on a V
 set wr_singlescale
 set wr_vecnames
 
-* power-down state; the run stops here if it has no operating point
-if tvdd = 0
-  op
-  let core = v(xtop.iptat_o) - v(xtop.vbe2)
-  let bias = v(xtop.xbias.rs)
-  let idd = -i(vsupply)
-  wrdata start_op.txt core bias idd v(xtop.pg) v(xtop.stup) v(xtop.vok) v(vref)
-end
-
-* final values from the end of the run, 200 us after EN's edge or VDD passing 3.0 V
+* The run's first point is the power-down state with EN low, and the run stops there if it has
+* no operating point. Nodes held only by off channels left gmin and source stepping without a
+* solution at tt (over 9 minutes), so the point comes from a pseudo-transient, which brings VDD
+* up with EN low as the chip does. Final values from the end of the run, 200 us after EN's edge
+* or VDD passing 3.0 V.
+optran 1 1 1 50n 100u 20u
 tran 0.1u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
-wrdata start_wave.txt v(vdd_source) v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i) v(xtop.stup)
+let idd = -i(vsupply)
+wrdata start_wave.txt idd v(vdd_source) v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i) v(xtop.stup)
 .endc
 .end

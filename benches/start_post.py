@@ -16,20 +16,8 @@ from startup_post import CORE_MIN, VREF_WINDOW, fall_back_time, overshoot_pct, v
 POWER_DOWN_MAX = 1e-3      # V across the R_O chain and R_W; the working state gives hundreds of mV
 SETTLE = 100e-6            # VREF is judged from t0 + 100 us to the end of the run
 RUN_AFTER = 200e-6         # the run ends this long after t0
-OP_NAMES = ["core", "bias", "idd", "pg", "stup", "vok", "vref"]
-NAMES = ["vdd_source", "en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd",
+NAMES = ["idd", "vdd_source", "en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd",
          "isense", "v_o", "iptat_o", "vref_i", "stup"]
-
-
-def read_op(path, names):
-    """The one line that wrdata writes after an op: the first vector as its scale, then one column a name."""
-    try:
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
-    if rows.shape != (1, len(names) + 1) or not np.all(np.isfinite(rows)):
-        raise measure.MeasureError(f"{path}: expected one line of {len(names) + 1} finite numbers")
-    return dict(zip(names, rows[0, 1:]))
 
 
 def edge_time(time, wave, level):
@@ -48,25 +36,19 @@ def main():
     tvdd = float(os.environ.get("SIGNOFF_TVDD", "0"))
     try:
         time, waves = measure.read_wave(folder / "start_wave.txt", NAMES)
-        if tvdd > 0:
-            # EN follows VDD: t0 is VDD's source passing 3.0 V, as in the startup bench
-            t0 = tvdd * 3.0 / vdd
-        else:
-            point = read_op(folder / "start_op.txt", OP_NAMES)
-            t0 = edge_time(time, waves["en"], 0.5 * vdd)
+        # with EN tied to VDD, t0 is VDD's source passing 3.0 V, as in the startup bench
+        t0 = tvdd * 3.0 / vdd if tvdd > 0 else edge_time(time, waves["en"], 0.5 * vdd)
     except measure.MeasureError as problem:
         sys.exit(f"start: {problem}")
 
     # with EN low the run must start from power-down: no current in the core or the bias
     failures = []
     if tvdd == 0:
-        for name, value in (("core", point["core"]), ("bias", point["bias"]),
-                            ("core at the first time point", waves["core"][0]),
-                            ("bias at the first time point", waves["bias"][0])):
-            if abs(value) > POWER_DOWN_MAX:
-                failures.append(f"{name} {value * 1e3:.3f} mV with EN low, not the power-down state")
-        print(f"pd_idd_ua = {point['idd'] * 1e6:.4f}")
-        print(f"pd_core_mv = {point['core'] * 1e3:.4f}")
+        for name in ("core", "bias"):
+            if abs(waves[name][0]) > POWER_DOWN_MAX:
+                failures.append(f"{name} {waves[name][0] * 1e3:.3f} mV with EN low, not the power-down state")
+        print(f"pd_idd_ua = {waves['idd'][0] * 1e6:.4f}")
+        print(f"pd_core_mv = {waves['core'][0] * 1e3:.4f}")
     if failures:
         sys.exit("start: " + "; ".join(failures))
 

@@ -30,11 +30,10 @@ def _run(folder, core_final=0.38, core_at_start=0.0, vok_dip=False, tvdd=0.0):
     waves.update(vdd_source=vdd, vdd=vdd, en=en, vref=1.016 * up, core=core_final * up + core_at_start,
                  bias=0.0613 * up, vbe2=0.66 * up, vbe3=0.65 * up, qa=0.68 * up, qb=0.63 * up)
     waves["vok"] = np.where(up > 0.5, vdd, 0.0)
+    waves["idd"] = np.where(time > t0, 60e-6, 0.4e-6)
     if vok_dip:
         waves["vok"][(time > t0 + 50e-6) & (time < t0 + 51e-6)] = 0.0
     _write(folder / "start_wave.txt", start_post.NAMES, np.column_stack([time] + [waves[name] for name in start_post.NAMES]))
-    point = dict(core=core_at_start, bias=0.0, idd=0.4e-6, pg=VDD, stup=VDD, vok=0.0, vref=0.0)
-    _write(folder / "start_op.txt", start_post.OP_NAMES, np.array([[VDD] + [point[name] for name in start_post.OP_NAMES]]))
 
 
 @pytest.fixture
@@ -59,12 +58,12 @@ def test_a_clean_start_from_power_down(bench, capsys):
     assert figures["core_fall_backs"] == 0
     assert figures["vok_drops"] == 0
     assert figures["pd_core_mv"] == 0
+    assert figures["pd_idd_ua"] == pytest.approx(0.4)
 
 
-def test_a_start_on_a_ramp_reads_no_operating_point(bench, monkeypatch, capsys):
+def test_a_start_on_a_ramp_has_no_power_down_figures(bench, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TVDD", "1e-05")
     _run(bench, tvdd=1e-5)
-    (bench / "start_op.txt").unlink()
     start_post.main()
     figures = _figures(capsys.readouterr().out)
     assert figures["t0_us"] == pytest.approx(1e-5 * 3.0 / VDD * 1e6, abs=1e-3)
@@ -89,23 +88,11 @@ def test_a_run_that_does_not_start_from_power_down_fails(bench):
         start_post.main()
 
 
-def test_a_missing_operating_point_fails(bench):
+def test_a_missing_waveform_fails(bench):
     _run(bench)
-    (bench / "start_op.txt").unlink()
+    (bench / "start_wave.txt").unlink()
     with pytest.raises(SystemExit):
         start_post.main()
-
-
-def test_operating_point_file_of_the_wrong_shape_is_refused(tmp_path):
-    path = tmp_path / "op.txt"
-    _write(path, ["a", "b"], np.array([[1.0, 2.0, 3.0], [1.0, 2.0, 3.0]]))
-    with pytest.raises(measure.MeasureError):
-        start_post.read_op(path, ["a", "b"])
-    _write(path, ["a", "b"], np.array([[1.0, 2.0, np.nan]]))
-    with pytest.raises(measure.MeasureError):
-        start_post.read_op(path, ["a", "b"])
-    _write(path, ["a", "b"], np.array([[1.0, 2.0, 3.0]]))
-    assert start_post.read_op(path, ["a", "b"]) == {"a": 2.0, "b": 3.0}
 
 
 def test_edge_time_interpolates_and_refuses_a_missing_edge():
