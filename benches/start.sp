@@ -18,11 +18,8 @@ set wr_singlescale
 set wr_vecnames
 
 * The run's first point is the power-down state with EN low, and the run stops there if it has
-* no operating point. Nodes held only by off channels left gmin and source stepping without a
-* solution at tt (over 9 minutes), so the point comes from a pseudo-transient, which brings VDD
-* up with EN low as the chip does. Final values from the end of the run, 200 us after EN's edge
-* or VDD passing 3.0 V.
-optran 1 1 1 50n 100u 20u
+* no operating point. Final values from the end of the run, 200 us after EN's edge or VDD passing
+* 3.0 V.
 tran 0.1u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
