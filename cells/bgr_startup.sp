@@ -94,7 +94,8 @@ XMLTD LT ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 * Set once the bias runs, the pull has let go and the leg replica passes its threshold. Cleared
 * by EN and while the pull is on, so a ring of the core after release does not drop VOK, and on a
 * VDD ramp with EN tied high the latch cannot power up set (it did at VDD near 0.8 V). The keeper
-* is long, so that the set stack and both clears override it.
+* is long, so that the set stack and both clears override it. The clear by the pull acts on VOK,
+* because as a second pull-up on VOKB it left the power-down point without a solution at tt.
 XMLIP LEGB LEG VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMLIN LEGB LEG VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMLHP LEGH LEGB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
@@ -105,7 +106,7 @@ XMRS1 VOKB REL RS1 VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMRS2 RS1 LEGH RS2 VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMRS3 RS2 DEADB VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMRC VOKB EN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMRD VOKB REL VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XMRD VOK DOWN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1     ; beats XMVP, then the keeper flips
 XMKP VOKB VOK VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMKN VOKB VOK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 XMVP VOK VOKB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
