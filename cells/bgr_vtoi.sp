@@ -1,6 +1,6 @@
 * V_O forced across R6 by an NMOS-input amplifier and a PMOS pass device; the pass device's
 * twin copies its current into Q3. Every path from VDD to ground holds at most a PMOS, its
-* low-voltage cascode, a switch and R6 or Q3, so I3 reaches its final value from VDD near 1.4 V at tt.
+* low-voltage cascode, a switch and R6 or Q3, so I3 comes up early on a VDD ramp.
 .subckt bgr_vtoi VDD VSS EN V_O IB VBE3 VC VFB
 
 * enable
@@ -40,8 +40,8 @@ XMSP vcp EN VC VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; switch
 XMO xo g VDD VDD sg13_hv_pmos w=8u l=4u ng=2  ; I3 out, 1:1
 XMCO xl IB xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCP, so MO sees the V_SD of MP
 * Current limit of the twin: with the amplifier at its rail MO alone pushed hundreds of uA into
-* Q3. This switch saturates at a few times I3 and sits in triode at I3, where it drops about
-* 0.3 V under MCO.
+* Q3. This switch saturates near 10 uA, five times I3 at tt, and sits in triode at I3, where it
+* drops about 0.15 V under MCO and MCO stays saturated.
 XMSO xl EN VBE3 VSS sg13_hv_nmos w=1u l=15u ng=1  ; switch and current limit
 XR6_1 VC r6_1 VSS rppd w=1u l=50u b=0  ; 36 units, about 470 kohm, V_REF - V_O near +20 mV
 XR6_2 r6_1 r6_2 VSS rppd w=1u l=50u b=0
