@@ -19,8 +19,9 @@ set wr_vecnames
 
 * The run's first point is the power-down state with EN low, and the run stops there if it has
 * no operating point. Final values from the end of the run, 200 us after EN's edge or VDD passing
-* 3.0 V.
-tran 0.1u $&t_stop
+* 3.0 V. The 0.5 us step is ngspice's only step limit here; at 0.1 us the ss_cold run took over
+* 10 minutes.
+tran 0.5u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
 let idd = -i(vsupply)
