@@ -43,6 +43,10 @@ XMCO xl IB xo VDD sg13_hv_pmos w=16u l=1u ng=2  ; as MCP, so MO sees the V_SD of
 * Q3. This switch saturates near 10 uA, five times I3 at tt, and sits in triode at I3, where it
 * drops about 0.15 V under MCO and MCO stays saturated.
 XMSO xl EN VBE3 VSS sg13_hv_nmos w=1u l=15u ng=1  ; switch and current limit
+* Without a capacitor on xl, the startup bench's 10 us ramp at tt stopped with 'timestep too
+* small' on a Q3 unit at 15.8 us while the amplifier was in its linear range. With 20 fF the run
+* goes through.
+XCXL xl VSS cap_cmim w=3.7u l=3.7u  ; 20 fF
 XR6_1 VC r6_1 VSS rppd w=1u l=50u b=0  ; 36 units, about 470 kohm, V_REF - V_O near +20 mV
 XR6_2 r6_1 r6_2 VSS rppd w=1u l=50u b=0
 XR6_3 r6_2 r6_3 VSS rppd w=1u l=50u b=0
