@@ -58,10 +58,12 @@ XMI2N REL DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * capacitor, so the core ran 30% above its final current (ff_hot, 100 us ramp). A replica of the
 * sense leg carries what the legs would carry at this PG, and its excess over the threshold pulls
 * STAGE1 down, which holds PG near its working point and STAGE1 where the output stage conducts.
-* Both paths are cut by a switch with EN low, where PG and STAGE1 sit at VDD.
+* Both paths are cut by a switch with EN low, where PG and STAGE1 sit at VDD. The replica's switch
+* is a PMOS, because an NMOS one with its gate at VDD could not pass OVER's diode voltage below
+* VDD = 1.9 V, where the clamp is needed, and VREF overshot by 13% at ff_hot on the 100 us ramp.
 XMCR OR PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1        ; the sense leg's size
 XMCRU OR EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch
-XMCRS OR EN OVER VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
+XMCRS OR ENB OVER VDD sg13_hv_pmos w=2u l=0.4u ng=1     ; switch
 XMCT1 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1     ; three 0.5 uA units, 1.34 times the sense current
 XMCT2 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 XMCT3 OVER VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
