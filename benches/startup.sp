@@ -5,13 +5,14 @@ startup bench: VDD ramp from 0 V, settling of the core, the bias and VREF
 .include $ROOT/cells/bgr_summer.sp
 .include $ROOT/benches/include/harness.sp
 .param ramp=1 tramp=1e-4
-* No leakage path and no step limit: either could start or hold the circuit.
+* No leakage path and no step limit: either could start or hold the circuit. The 0.5 us output
+* step is ngspice's only step limit here; at 0.1 us the ss_cold 10 us ramp ran past 10 minutes.
 .csparam t_stop={tramp*3.0/vdd + 1.05e-3}
 
 .control
 * Final values are read from the ramp itself 1 ms after t0, so every corner gives them even where
 * a DC operating point of the working state does not converge.
-tran 0.1u $&t_stop
+tran 0.5u $&t_stop
 let core = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
 set wr_singlescale
