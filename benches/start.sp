@@ -22,9 +22,12 @@ set wr_vecnames
 * 3.0 V. The 0.5 us step is ngspice's only step limit here; at 0.1 us the ss_cold run took over
 * 10 minutes.
 tran 0.5u $&t_stop
-let core = v(xtop.iptat_o) - v(xtop.vbe2)
+* The core's own current as I_PTAT R1 across R1: the chain voltage swings before the output
+* leg carries current, pushed by the summer through V_O, so it does not tell whether the core runs.
+let core = v(xtop.xcore.xloop.b) - v(xtop.xcore.xloop.c)
+let chain = v(xtop.iptat_o) - v(xtop.vbe2)
 let bias = v(xtop.xbias.rs)
 let idd = -i(vsupply)
-wrdata start_wave.txt idd v(vdd_source) v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i) v(xtop.stup)
+wrdata start_wave.txt idd v(vdd_source) v(en) v(vref) core bias v(xtop.vbe2) v(xtop.vbe3) v(xtop.xcore.xloop.a) v(xtop.xcore.xloop.c) v(xtop.pg) v(xtop.stage1) v(xtop.vok) v(vdd) v(xtop.isense) v(xtop.v_o) v(xtop.iptat_o) v(xtop.vref_i) v(xtop.stup) chain
 .endc
 .end

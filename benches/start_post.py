@@ -11,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bgr import measure  # noqa: E402
-from startup_post import CORE_MIN, VREF_WINDOW, fall_back_time, overshoot_pct, vok_drops  # noqa: E402
+from startup_post import VREF_WINDOW, fall_back_time, overshoot_pct, vok_drops  # noqa: E402
 
-POWER_DOWN_MAX = 1e-3      # V across the R_O chain and R_W; the working state gives hundreds of mV
+CORE_MIN = 0.03            # V across R1 at the end; the working core gives about 55 mV
+POWER_DOWN_MAX = 1e-3      # V across R1 and R_W; the working state gives tens to hundreds of mV
 SETTLE = 100e-6            # VREF is judged from t0 + 100 us to the end of the run
 RUN_AFTER = 200e-6         # the run ends this long after t0
 NAMES = ["idd", "vdd_source", "en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd",
-         "isense", "v_o", "iptat_o", "vref_i", "stup"]
+         "isense", "v_o", "iptat_o", "vref_i", "stup", "chain"]
 
 
 def edge_time(time, wave, level):
@@ -56,7 +57,7 @@ def main():
     if time[-1] < t0 + RUN_AFTER:
         failures.append("the run ends before t0 + 200 us")
     if final["core"] < CORE_MIN:
-        failures.append(f"no PTAT current at the end of the run ({final['core']:.3f} V across the chain)")
+        failures.append(f"no PTAT current at the end of the run ({final['core'] * 1e3:.1f} mV across R1)")
     if not VREF_WINDOW[0] <= final["vref"] <= VREF_WINDOW[1]:
         failures.append(f"VREF {final['vref']:.4f} V at the end of the run lies outside {VREF_WINDOW[0]} to {VREF_WINDOW[1]} V")
     if failures:
@@ -86,6 +87,12 @@ def main():
     if fall is not None:
         print(f"core_fall_back_us = {(fall - t0) * 1e6:.2f}")
     print(f"vok_drops = {drops}")
+
+    # the chain's swing while the core is still starting, from the summer's coupling through V_O
+    early = (time >= t0) & (time <= t0 + core)
+    if early.any():
+        print(f"chain_high_before_start_v = {waves['chain'][early].max():.4f}")
+        print(f"chain_low_before_start_v = {waves['chain'][early].min():.4f}")
 
     if not vok_high[-1]:
         sys.exit("start: VOK is low at the end of the run")

@@ -19,7 +19,7 @@ def _write(path, names, rows):
     np.savetxt(path, rows, header=header, comments="")
 
 
-def _run(folder, core_final=0.38, core_at_start=0.0, vok_dip=False, tvdd=0.0):
+def _run(folder, core_final=0.055, core_at_start=0.0, vok_dip=False, tvdd=0.0):
     # an EN edge at 2 us (or a VDD ramp), the core and bias settling within 10 us of it
     t0 = 2e-6 if tvdd == 0 else tvdd * 3.0 / VDD
     time = np.linspace(0, t0 + 200.2e-6, 20001)
