@@ -17,6 +17,10 @@ CORE_MIN = 0.03            # V across R1 at the end; the working core gives abou
 POWER_DOWN_MAX = 1e-3      # V across R1 and R_W; the working state gives tens to hundreds of mV
 SETTLE = 100e-6            # VREF is judged from t0 + 100 us to the end of the run
 RUN_AFTER = 200e-6         # the run ends this long after t0
+# A start counts once the core has held 90% of its final current for 1 us. At EN's edge the
+# charge that power-down left on the mirror drains flows through R1 for a few ns and reads as
+# a start that falls back, while no mirror current flows.
+HOLD = 1e-6
 NAMES = ["idd", "vdd_source", "en", "vref", "core", "bias", "vbe2", "vbe3", "qa", "qb", "pg", "stage1", "vok", "vdd",
          "isense", "v_o", "iptat_o", "vref_i", "stup", "chain"]
 
@@ -69,7 +73,7 @@ def main():
     vce = max(waves[name].max() for name in ("vbe2", "vbe3", "qa", "qb"))
     overshoot = overshoot_pct(time, waves["vref"], final["vref"])
     after = time >= min(t0, time[-1])
-    fall = fall_back_time(time[after], waves["core"][after], final["core"])
+    fall = fall_back_time(time[after], waves["core"][after], final["core"], hold=HOLD)
     drops = vok_drops(time, waves["vok"], waves["vdd"], start=t0 if tvdd == 0 else 0.0)
     vok_high = waves["vok"] > 0.5 * waves["vdd"]
     rises = np.nonzero(vok_high[1:] & ~vok_high[:-1])[0] + 1

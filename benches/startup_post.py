@@ -28,8 +28,8 @@ def overshoot_pct(time, value, final):
     return max(0.0, float(value.max() - final) / final * 100)
 
 
-def fall_back_time(time, value, final, reach=REACH_LEVEL, level=FALL_LEVEL):
-    """First time the waveform drops below level*final after it first reached reach*final, or None."""
+def fall_back_time(time, value, final, reach=REACH_LEVEL, level=FALL_LEVEL, hold=0.0):
+    """First time the waveform drops below level*final after it first held reach*final for hold, or None."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
         raise measure.MeasureError("fall-back: needs a finite waveform as long as its time")
@@ -38,7 +38,16 @@ def fall_back_time(time, value, final, reach=REACH_LEVEL, level=FALL_LEVEL):
     started = value >= reach * final
     if not started.any():
         raise measure.MeasureError("fall-back: the waveform never reaches its starting level")
-    first = int(np.argmax(started))
+    first = None
+    rises = np.nonzero(started & ~np.concatenate(([False], started[:-1])))[0]
+    for rise in rises:
+        ends = np.nonzero(~started[rise:])[0]
+        end_time = time[rise + ends[0]] if ends.size else math.inf
+        if end_time - time[rise] >= hold:
+            first = int(rise)
+            break
+    if first is None:
+        raise measure.MeasureError(f"fall-back: the waveform never holds its starting level for {hold:g} s")
     below = np.nonzero(value[first:] < level * final)[0]
     return None if below.size == 0 else float(time[first + below[0]])
 

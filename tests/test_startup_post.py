@@ -94,3 +94,17 @@ def test_vok_drops_follow_the_supply():
 def test_vok_drops_refuses_garbled_input(time, vok, vdd, start):
     with pytest.raises(measure.MeasureError):
         startup_post.vok_drops(np.array(time), np.array(vok), np.array(vdd), start=start)
+
+
+def test_a_pulse_shorter_than_the_hold_is_not_a_start():
+    time = np.linspace(0, 20e-6, 20001)
+    core = np.where(time > 10e-6, 1.0, 0.0)
+    core[(time > 1e-6) & (time < 1.005e-6)] = 0.95
+    assert startup_post.fall_back_time(time, core, 1.0) is not None
+    assert startup_post.fall_back_time(time, core, 1.0, hold=1e-6) is None
+
+
+def test_a_start_that_holds_and_then_falls_is_counted_with_the_hold():
+    time = np.linspace(0, 20e-6, 20001)
+    core = np.where((time > 5e-6) & (time < 8e-6), 1.0, 0.0) + np.where(time > 12e-6, 1.0, 0.0)
+    assert startup_post.fall_back_time(time, core, 1.0, hold=1e-6) == pytest.approx(8e-6, abs=2e-9)
