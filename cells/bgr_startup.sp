@@ -31,9 +31,9 @@ XMGS GS EN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1        ; switch
 XMGU G EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1         ; switch
 
 * bias-dead detect, high while the bias sinks carry nothing
-XMDU1 DEAD G U1 VDD sg13_hv_pmos w=0.3u l=100u ng=1     ; tens of nA, always on
-XMDU2 U1 G U2 VDD sg13_hv_pmos w=0.3u l=100u ng=1
-XMDU3 U2 G VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1
+* One device, not a stack: the inner nodes of a stack of 100 um channels have only junction
+* capacitance, and the model's channel charge drove them past 20 V at EN's edge.
+XMDU DEAD G VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1      ; about 0.1 uA, always on
 XMDSW DEAD EN DS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch
 XMDS DS VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1        ; 0.5 uA once the bias runs
 XMDSD DS ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1      ; switch

@@ -69,8 +69,9 @@ XMNY sy x VSS VSS sg13_hv_nmos w=18u l=60u ng=2
 XMCY y vbc sy VSS sg13_hv_nmos w=8u l=2u ng=2
 
 * cascode bias, V_GS + V_DSAT
-XMB1 vbc vbc nbs VSS sg13_hv_nmos w=1u l=5u ng=1
-XMB2 nbs vbc VSS VSS sg13_hv_nmos w=1u l=100u ng=1
+* One long diode in place of a short one over a long one: the stack's inner node took the
+* model's channel charge at start-up and rose past 15 V.
+XMCB vbc vbc VSS VSS sg13_hv_nmos w=1u l=100u ng=1  ; 0.2 uA
 
 * second stage
 XMO VREF_I y VSS VSS sg13_hv_nmos w=4u l=14u ng=1  ; V_GS close to the mirror, so y sits near x
@@ -101,7 +102,6 @@ XMS4 VREF_I enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS5 x enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS6 sx enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS7 sy enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMS8 nbs enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 
 XCW1 x VSS cparasitic c=3f
 XCW2 y VSS cparasitic c=3f
