@@ -1,4 +1,4 @@
-stress bench: largest voltage across every hv MOS, enabled, in each test selection and in start-up
+stress bench: largest voltage across every hv MOS, enabled, in each test selection and in two start-ups
 .include $ROOT/cells/bgr_top.sp
 .include $ROOT/cells/bgr_core.sp
 .include $ROOT/cells/bgr_buffer.sp
@@ -68,6 +68,18 @@ if length(time) > 1
   write stress_startup.raw all
 else
   echo "tran failed: startup"
+end
+
+* start from power-down: EN rising at 2 us with VDD at 3.6 V
+alterparam ramp=0
+alterparam en=0
+alterparam ten=2u
+reset
+tran 0.1u 60u 0 0.5u
+if length(time) > 1
+  write stress_start_en.raw all
+else
+  echo "tran failed: start_en"
 end
 .endc
 .end

@@ -12,9 +12,10 @@ from bgr import netlist  # noqa: E402
 
 DC_STATES = ["enabled", "disabled", "select_v_o", "select_vptat", "select_vref"]
 # The stress bench's states; the powerdown bench names its own (disabled), taken without rshunt
-STRESS_STATES = ["enabled", "select_v_o", "select_vptat", "select_vref", "startup"]
+STRESS_STATES = ["enabled", "select_v_o", "select_vptat", "select_vref", "startup", "start_en"]
 LIMIT = 3.3           # V, gate-source rating of hv MOS in the process specification
-STARTUP_END = 60e-6   # s, the end of the bench's start-up transient
+# s, the end of each start-up transient: a VDD ramp with EN tied to VDD, and EN rising at 3.6 V
+TRANSIENT_END = {"startup": 60e-6, "start_en": 60e-6}
 RAIL_TO_RAIL = ROOT / "benches" / "stress_rail_to_rail.txt"
 WRAPPERS = ("bgr_top", "bgr_core", "bgr_buffer", "bgr_summer")
 DRAWN = ("bgr_kuijk", "bgr_opamp")
@@ -112,7 +113,7 @@ def devices_and_names(folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     states = sys.argv[1:] or STRESS_STATES
-    unknown = [state for state in states if state not in DC_STATES + ["startup"]]
+    unknown = [state for state in states if state not in DC_STATES + list(TRANSIENT_END)]
     if unknown:
         sys.exit(f"stress: no state {', '.join(unknown)}")
     try:
@@ -130,8 +131,8 @@ def main():
         points = netlist.read_ascii_raw(folder / f"stress_{state}.raw")
         if state in DC_STATES and len(points) != 1:
             sys.exit(f"stress: {state} holds {len(points)} points, not one operating point")
-        if state == "startup" and points[-1].get("time", 0.0) < STARTUP_END * (1 - 1e-6):
-            sys.exit(f"stress: the start-up transient stopped at {points[-1].get('time', 0.0):.3g} s")
+        if state in TRANSIENT_END and points[-1].get("time", 0.0) < TRANSIENT_END[state] * (1 - 1e-6):
+            sys.exit(f"stress: the {state} transient stopped at {points[-1].get('time', 0.0):.3g} s")
         peak = {}
         for point in points:
             for path, _, vgs, vgd, vds in netlist.worst_stress(devices, point):

@@ -18,9 +18,12 @@ XMSU ISENSE EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1    ; switch
 * so the pull lets go at half the working current and comes back only below a quarter.
 XMTH1 SN VBN TH1 VSS sg13_hv_nmos w=1u l=10u ng=1
 XMTH2 TH1 VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMTH3 SN VBN TH3 VSS sg13_hv_nmos w=1u l=10u ng=1
-XMTH4 TH3 VBN TH4 VSS sg13_hv_nmos w=1u l=10u ng=1
-XMTHS TH4 DOWN VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1    ; switch
+* The switch sits above the second sink, so that with it open the stack's inner nodes still
+* reach VSS through the sink; below it they floated and took the model's channel charge to 4.3 V
+* at EN's edge (ff_hot).
+XMTHS SN DOWN TH2 VSS sg13_hv_nmos w=1u l=0.6u ng=1     ; switch
+XMTH3 TH2 VBN TH3 VSS sg13_hv_nmos w=1u l=10u ng=1
+XMTH4 TH3 VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 
 * gate of the always-on stack, two NMOS diodes above VSS
 * The stack's gate on VSS put all of VDD on its top device. Off with EN low, G then at VDD.

@@ -67,6 +67,10 @@ XMNX sx x VSS VSS sg13_hv_nmos w=18u l=60u ng=2  ; 1080 um2, Vov 0.3 V, load off
 XMCX x vbc sx VSS sg13_hv_nmos w=8u l=2u ng=2
 XMNY sy x VSS VSS sg13_hv_nmos w=18u l=60u ng=2
 XMCY y vbc sy VSS sg13_hv_nmos w=8u l=2u ng=2
+* 1 pF on each cascode source: while vbc lags x on a VDD ramp, XMCX is off and the model's
+* channel charge of the 2160 um2 load drove sx to 4.8 V. Both sides get one, for matching.
+XCSX sx VSS cap_cmim w=26u l=26u
+XCSY sy VSS cap_cmim w=26u l=26u
 
 * cascode bias, V_GS + V_DSAT
 * One long diode in place of a short one over a long one: the stack's inner node took the
@@ -93,7 +97,7 @@ XMSLD ldp EN VREF_I VSS sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS, since VREF_I near
 XMU1 t1p EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMU2 t2p EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMU3 bcp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XMU4 ldp EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMU4 ldp EN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1  ; holds ldp up while XMSLD and XMS4 overlap at EN's edge
 XMD1 tail1 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; also the pairs' wells
 XMD2 tail2 enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMS2 y enb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
