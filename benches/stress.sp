@@ -60,10 +60,10 @@ alterparam sel2=0
 alterparam ramp=1
 alterparam tramp=10u
 reset
-* 0.5 us step limit, as in the startup bench: with 0.2 us the ss_cold run stopped on a Q3 unit
-* at 7.3 us, with 0.1 and 0.5 us it ran through (design notes, Start-up transients that stop on
-* a Q3 unit)
-tran 0.1u 60u 0 0.5u
+* 0.2 us step limit: this bench judges no start, and at ss_cold the ramp stopped on a Q3 unit at
+* 1.4 us with 0.5 us and with trapezoidal integration, and ran through with 0.2 us (design notes,
+* Start-up transients that stop on a Q3 unit)
+tran 0.1u 60u 0 0.2u
 if length(time) > 1
   write stress_startup.raw all
 else
@@ -75,7 +75,7 @@ alterparam ramp=0
 alterparam en=0
 alterparam ten=2u
 reset
-tran 0.1u 60u 0 0.5u
+tran 0.1u 60u 0 0.2u
 if length(time) > 1
   write stress_start_en.raw all
 else

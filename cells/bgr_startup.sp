@@ -89,6 +89,7 @@ XMLU LC EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1        ; switch
 XMLS LC EN LD VSS sg13_hv_nmos w=1u l=0.6u ng=1         ; switch
 XMLD LD LD VSS VSS sg13_hv_nmos w=1u l=10u ng=1         ; the density of the core's cascode diode
 XMLR LS PG VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1        ; the sense leg's size
+XMLSU LS EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       ; switch, LS otherwise floats between two off devices
 XMLC LEG LC LS VDD sg13_hv_pmos w=2.5u l=1u ng=1        ; the density of the legs' cascodes
 XMLEU LEG EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      ; switch
 XMLTS LEG EN LT VSS sg13_hv_nmos w=1u l=0.6u ng=1       ; switch
