@@ -561,6 +561,100 @@ Crossings of the ranges
    sim runs, build/stab_rs_*), each on KLU in under a minute, where the tt runs had needed
    SPARSE and took 96 to 192 s.
 
+Power-down state with no operating point
+   With EN low at a steady VDD the whole circuit had no operating point without the benches' 1 pS
+   path from every node to ground, because nodes held only by off channels floated. Every node
+   is now set with EN low by a device to the rail on which its own mirror's source sits, and each
+   path from a PMOS-side node to an NMOS-side node is cut by one series switch, the only device
+   that carries VDD. The core's legs get the same 4/0.4 um PMOS switch between each mirror unit
+   and its cascode (about 10 mV at 4 uA), the bias legs NMOS switches or, on STUP, a transmission
+   gate, and the op-amp, which has no EN input, takes its cuts from its own bias detector Q. The
+   powerdown bench now finds the operating point by Newton, gmin and source stepping alone at
+   every corner, with no leakage path (figures in the datasheet).
+
+Test leg's drain left floating with the test off
+   With the test leg off at MT's gate, ST floated to 0 V at ss_cold with MT's gate at VDD, and
+   XMT carried 3.59 V gate-drain. The leg's switch and its pulls are now driven by TON (EN and
+   PTEST_H), so ST is held at VDD and CT at VSS whenever the test is off.
+
+Stacks whose inner node takes the model's channel charge
+   Counted in the start-up transients at 3.6 V, the inner nodes of three stacks of long devices
+   reached 9 to 22 V: the start-up's always-on bias-dead pull-up (three 0.3/100 um PMOS), the
+   summer's cascode bias diode (1/5 um over 1/100 um) and the start-up's second threshold sink
+   with its hysteresis switch below it. Each inner node had only junction capacitance while its
+   stack was off. The pull-up and the cascode bias diode are now single long devices, which have
+   no inner node, and the hysteresis switch sits above its sink, so that the sink's inner node
+   still reaches VSS through the sink with the switch open. The summer's cascode sources sx and
+   sy rose to 4.8 V on the VDD ramp while vbc lagged, and got 1 pF each.
+
+Switches that overlap at EN's edge
+   At EN's edge the summer's second-stage switch XMSLD turned on before the VREF_I pull-down let
+   go, which pulled ldp to 0.25 V with XMLD's gate still at VDD (3.35 V gate-drain for about
+   10 ns, tt). The pull-up of ldp is twice as strong now.
+
+Start from power-down
+   The start-up rows all passed with both start-up pulls removed, because a VDD ramp from 0 V with
+   every node at 0 V turns the PMOS mirrors on by itself. The start bench starts from the
+   power-down operating point and raises EN through 1 kohm in 100 ns, at every corner, with no
+   leakage path; the fault startup_pull_removed, with the first-stage pull-up's gate tied to its
+   source, leaves the core at zero current there and must fail. The startup bench, which ramps
+   VDD with EN tied to it, lost its leakage path and its step limit too.
+
+Charge on the mirror drains at EN's edge
+   With EN low the mirror drains sit at VDD. When the leg switches close, that charge runs through
+   the cascodes into R2A, R2B and R1 for a few ns, and the core's own current across R1 reached
+   94% of its final value and fell back, while PG stayed at VDD and no mirror current flowed. The
+   start bench counts a start once the core holds 90% of its current for 1 us. The chain voltage
+   IPTAT_O - VBE2 was first used for the core current, as in the startup bench, but it swings to
+   0.85 V (tt) before the output leg carries any current, pushed by the summer through V_O (see
+   Chain swing before start), so the start bench reads the core across R1.
+
+VOK dropped after the start-up let go
+   After the 10 us ramp at ff_hot the core rang down to 0.49 of its current and VOK dropped for
+   about 1 us, because the detector released and re-engaged at one threshold. A second threshold
+   sink is now switched in while the core is down, so the pull lets go near one half of the
+   working current and comes back only below a quarter, and VOK comes from a latch that EN clears.
+   With EN alone clearing it, the latch powered up set near VDD = 0.8 V on a ramp with EN tied to
+   VDD, so the start-up pull clears it too: VOK falls when the core falls below a quarter of its
+   current.
+
+Over-current clamp dead at low VDD
+   With an NMOS switch in the clamp's replica leg the clamp could not act below VDD = 1.9 V, and
+   VREF overshot 13.1% on the 100 us ramp at ff_hot. The switch is a PMOS, and the overshoot is
+   2.19% there.
+
+Q3 surge with the V-to-I amplifier at its rail
+   With its amplifier at a rail the pass device's twin pushed hundreds of microamps into Q3. A
+   1/15 um NMOS in the twin's leg, which is also its power-down switch, saturates at 10.3 uA with
+   the amplifier at its low rail (bgr_vtoi alone, tt, IB of 2 to 40 uA), 4.8 times I3, and drops
+   about 0.15 V at I3. A 20 fF capacitor on the node between the twin's cascode and this device
+   let the tt 10 us ramp run past 15.8 us, where it had stopped on a Q3 unit with the amplifier in
+   its linear range.
+
+First stage out of headroom at ff_hot
+   The first stage's output cascode kept 15 mV of V_SD and the input pair 0.14 V at ff_hot. The
+   output device is 4/4 um, for about 0.7 V of V_SG at ff_hot (0.82 V at tt, 0.91 V at ss_cold),
+   and the cascode bias diodes are wider. The opamp bench prints each first-stage device's V_SD
+   above its V_DSAT at every corner, with a least margin of 129 mV at tt, 113 mV at ss_cold and
+   121 mV at ff_hot (op-amp alone, row opamp_headroom, at least 100 mV).
+
+Folding sinks in the op-amp's offset
+   The 2/40 um folding sinks added about 0.19 mV to sigma(V_OS1). With 3/60 um units the sinks
+   give 0.13 mV against the pair's 0.26 mV (100-sample runs of the op-amp alone with mismatch on
+   one group at a time), and the opamp bench over the 30 fixed-seed samples gives 0.365 mV at tt.
+   Units of 4/80 um cut the sinks' share to 0.10 mV, but their gate load slowed VBN so much at
+   start-up that the core fell back to 0.2 of its current after the 10 us ramp at tt.
+
+Core loop margin with the smaller output device
+   The 4/4 um output device moved the output pole, and the core loop's margin fell from 70 to 42
+   deg. The zero resistor was doubled to 900 um (45 units of 20 um in the drawn core), which gave
+   64.0 deg at tt in the stability bench.
+
+Op-amp pulls that held Q between the rails
+   The op-amp's power-down pulls were first of switch size. During the VDD ramp its detector
+   output Q then sat between the rails and fed VDD into VBN, which pulled PG down. The pulls
+   beside the switches are 0.3/20 um.
+
 Trim, V-to-I and summer
 -----------------------
 
@@ -703,6 +797,18 @@ Planted trim chain fault
    target and a box TC of 54.48 ppm/C on the model against 54.46 ppm/C on the transistors
    (signoff sim runs, 2026-12-24 22:25 to 22:31 UTC). The fault is aimed at the trim bench, the
    shortest one that catches it.
+
+Trim target one code off zero TC
+   VREF_TARGET was VREF at code 0 on a typical part, but the tc bench's least box TC at tt lay at
+   code -1, so the target carried one code of slope: the nominal box TC was 5.47 ppm/C (CI run of
+   commit cd05382) where the model gave about 2.2 at the zero-TC VREF. The tc bench now prints the
+   continuous setting of least box TC at tt, interpolated between codes, and VREF at 27 C there.
+   It lay at -1.22 codes with 1.72 ppm/C and VREF = 1.01422 V. VREF_TARGET became 1.0143 V and
+   the chain's base length was cut from 3.6 to 1.9 um of extra length (one code is 378 ohm, and
+   rppd gives 257 ohm/um), in two attempts: 1.8 um left the setting at +0.067 code (2.00 ppm/C),
+   1.9 um at -0.006 code (1.82 ppm/C). With the re-sized op-amp and the power-down switches
+   the tc bench at tt trims to code 0 with a box TC of 1.74 ppm/C, and the setting of least box
+   TC lies at -0.023 code (signoff sim of the tc bench on commit 368d761 at tt).
 
 Buffer, test mux, shifters and logic
 ------------------------------------
