@@ -37,7 +37,10 @@ xok_n vok down 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 xpull stage1 vok vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 
 .control
-optran 1 1 1 50n 100u 20u
+* Straight to the pseudo-transient operating point: at ss_cold gmin and source stepping fail on
+* the drawn core at each of the three operating points and took the run past 10 minutes. A reset
+* drops the setting, so it is given again before each AC run.
+optran 1 0 0 50n 100u 20u
 op
 let iptat_ua = (v(iptat_o) - v(vbe2)) / 75k * 1e6
 echo "iptat_ua = $&iptat_ua"
@@ -52,12 +55,14 @@ end
 
 alterparam vac=1
 reset
+optran 1 0 0 50n 100u 20u
 ac dec 40 10 100meg
 let vx = v(amp)
 let ix = i(vprobe)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 1 0 0 50n 100u 20u
 ac dec 40 10 100meg
 let d = 2*(ac1.ix*v(amp) - ac1.vx*i(vprobe)) + ac1.vx + i(vprobe)
 let loop_db = db(-1/(1 - 1/d))
