@@ -3,7 +3,12 @@
 
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
-XMT TS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1      ; 2 uA tail
+* The tail mirrors the cascode bias diode, whose current comes from a sink unit at VBN, so it
+* can never run ahead of the folding sinks. Fed from IBIAS, it came up while VBN was still
+* charging the sinks' 1600 um2 of gate, pulled D1 and D2 up to TAIL and cut the cascodes off.
+* The first stage then stayed dead for 7 us after a 10 us ramp, and when it woke the core
+* fell to a quarter of its current (tt).
+XMT TS VCP VDD VDD sg13_hv_pmos w=6.4u l=12u ng=1     ; 2 uA tail, four times XMPCD
 XMST TS Q TAIL VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
 XMUT TS Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
 

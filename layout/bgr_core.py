@@ -317,7 +317,7 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     ], GAP))
     rows.append(("opamp clamp", [nmos(0.3, 100, "G", "G")], GAP))
     rows.append(("opamp pmos", [
-        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TS", "IBIAS"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
+        pmos(4, 8, "IBIAS", "IBIAS"), pmos(6.4, 12, "TS", "VCP"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
         pmos(1.6, 12, "VCP", "VCP"), pmos(1, 4, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
         pmos(4, 4, "OUT", "STAGE1"),
     ], GAP))
