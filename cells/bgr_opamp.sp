@@ -30,7 +30,8 @@ XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 
 * folding sinks, three units a side
 * Units of 4/80 halve the sinks' share of the offset again, but their 12 pF of gate load slows
-* VBN at start-up, and after a 10 us ramp the core current fell back to 0.2 of its final value.
+* VBN at start-up. With the tail still fed from IBIAS the core current then fell back to 0.2 of
+* its final value after a 10 us ramp; with the tail on VCP they have not been tried.
 XMF1A D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 XMF1B D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 XMF1C D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
