@@ -98,6 +98,7 @@ XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch, pull-up
 XMUX X1 Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
 * The tail's pull-down is weak as well. QB flips while VDD ramps with the bias still dead, and
 * a 1/0.6 pull then dropped TAIL in nanoseconds; the pair's gate capacitance took A and B below
-* VSS, where the npn card stopped the transient (tt 100 us ramp, ss_cold 10 us ramp).
-XMOFT TAIL QB VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1  ; switch, pull-down
+* VSS, where the npn card stopped the transient (tt 100 us ramp). At 0.5/20 or weaker the
+* power-down point was not found without the leakage path.
+XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=20u ng=1    ; switch, pull-down
 .ends bgr_opamp

@@ -303,7 +303,7 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows.append(("opamp nmos", [
         nmos(2, 40, "K3", "VBN"), nmos(2, 40, "K4", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
         nmos(10, 2, "K1", "VCN", "D1"), nmos(10, 2, "K2", "VCN", "D2"),
-        nmos(1, 0.6, "QB", "Q"), nmos(0.3, 20, "TAIL", "QB"),
+        nmos(1, 0.6, "QB", "Q"), nmos(1, 20, "TAIL", "QB"),
     ], GAP))
     rows.append(("opamp switches", [
         nmos(2, 0.6, "TS", "Q", "TAIL"), nmos(1, 0.6, "VBN", "Q", "PN"), nmos(1, 0.6, "VCN", "Q", "PC"),
