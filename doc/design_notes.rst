@@ -359,6 +359,19 @@ Start-up transients that stop on a Q3 unit
    bench that runs a transient keeps the setting under which all its runs give figures, and the
    open list keeps the Q3 node's convergence as an item.
 
+   With the power-down scheme every bench that judges a start lost its leakage path and its
+   step limit. In the whole run on commit 69a67db the startup bench then stopped on a Q3 unit
+   (x277) at ss_cold on all three ramps, at tt on the 100 us and 1 ms ramps and at ff_hot on the
+   1 ms ramp (x281), and the sequence bench at ss_cold at 2.48 us. The tt 100 us stop came with
+   A and B driven below VSS by the op-amp's tail pull-down and went away with a weaker one (see
+   Ring after release from the op-amp's tail). The ss_cold 10 us start with EN tied to VDD stops
+   at 10.7 us with VDD already steady at 3.0 V, the bias not started and no node moving more than
+   0.14 V in the last 0.3 us, which points at the npn13G2 card at near-zero current and -40 C. A
+   shorter bias-dead pull-up (0.3/30 um) lets that run through, but VOK then rises for 65 ns
+   before the core runs, so it was not taken. The stress bench, which judges no start, runs its
+   two start-ups at a 0.2 us step limit: at 0.5 us and with trapezoidal integration its ss_cold
+   ramp stopped at 1.4 us and 2.1 us. The rows that lose their figure stand on the open list.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
@@ -654,6 +667,29 @@ Op-amp pulls that held Q between the rails
    The op-amp's power-down pulls were first of switch size. During the VDD ramp its detector
    output Q then sat between the rails and fed VDD into VBN, which pulled PG down. The pulls
    beside the switches are 0.3/20 um.
+
+The core starts without the first-stage pull
+   The planted fault startup_pull_removed ties the first-stage pull-up's gate to its source. In
+   the whole run on commit 69a67db the core still started from power-down at every corner (core
+   start 9.5 us at tt, 15.4 us at ss_cold and 12.6 us at ff_hot after EN), so the start bench
+   does not catch the fault and it stands on the open list. What lifts the core out of its zero
+   state without the pull is not traced: the charge left on the mirror drains at EN's edge (see
+   Charge on the mirror drains at EN's edge) and the op-amp's output at zero input are the two
+   candidates. The design is not made weaker to catch the fault.
+
+Ring after release from the op-amp's tail
+   On the 10 us ramp at tt the core overshot to 1.5 times its current after the start-up let go,
+   rang with the over-current clamp at about 0.7 us and fell to a quarter of its current. The
+   op-amp's tail, fed from IBIAS, switched on while VBN was still charging the folding sinks'
+   1600 um2 of gate, pulled D1 and D2 up and cut the NMOS cascodes off, so the first stage was dead
+   until 19.7 us and STAGE1 was driven by the clamp alone. The tail now takes its gate from the
+   PMOS cascode bias diode (6.4/12 um, four times that diode), so it follows the sink units and
+   cannot run ahead of them. The tt runs of the startup bench and the start bench then showed no
+   fall-back, and the 1 ms ramp's overshoot at tt rose from 3.81% to 9.89%, close to the 10% row
+   (signoff sim runs on the work tree of commit c8c5100). With the tail switched on, a flip of QB
+   on the 100 us ramp at tt drove A and B below VSS through the strong tail pull-down, and the run
+   stopped on a Q3 unit; the pull-down is 1/20 um, the weakest that still keeps the power-down
+   operating point without the leakage path.
 
 Trim, V-to-I and summer
 -----------------------
