@@ -3,12 +3,7 @@
 
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
-* The tail mirrors the cascode bias diode, whose current comes from a sink unit at VBN, so it
-* can never run ahead of the folding sinks. Fed from IBIAS, it came up while VBN was still
-* charging the sinks' 1600 um2 of gate, pulled D1 and D2 up to TAIL and cut the cascodes off.
-* The first stage then stayed dead for 7 us after a 10 us ramp, and when it woke the core
-* fell to a quarter of its current (tt).
-XMT TS VCP VDD VDD sg13_hv_pmos w=6.4u l=12u ng=1     ; 2 uA tail, four times XMPCD
+XMT TS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1      ; 2 uA tail
 XMST TS Q TAIL VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
 XMUT TS Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
 
@@ -30,8 +25,7 @@ XMNB2 VBN VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 
 * folding sinks, three units a side
 * Units of 4/80 halve the sinks' share of the offset again, but their 12 pF of gate load slows
-* VBN at start-up. With the tail still fed from IBIAS the core current then fell back to 0.2 of
-* its final value after a 10 us ramp; with the tail on VCP they have not been tried.
+* VBN at start-up, and after a 10 us ramp the core current fell back to 0.2 of its final value.
 XMF1A D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 XMF1B D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
 XMF1C D1 VBN VSS VSS sg13_hv_nmos w=3u l=60u ng=1
@@ -96,9 +90,5 @@ XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * and strong pulls then drove VDD through the half-closed switches into VBN and pulled PG down.
 XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch, pull-up
 XMUX X1 Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
-* The tail's pull-down is weak as well. QB flips while VDD ramps with the bias still dead, and
-* a 1/0.6 pull then dropped TAIL in nanoseconds; the pair's gate capacitance took A and B below
-* VSS, where the npn card stopped the transient (tt 100 us ramp). At 0.5/20 or weaker the
-* power-down point was not found without the leakage path.
-XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=20u ng=1    ; switch, pull-down
+XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch, pull-down
 .ends bgr_opamp

@@ -303,7 +303,7 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     rows.append(("opamp nmos", [
         nmos(2, 40, "K3", "VBN"), nmos(2, 40, "K4", "VBN"), nmos(1.2, 40, "VCN", "VCN"),
         nmos(10, 2, "K1", "VCN", "D1"), nmos(10, 2, "K2", "VCN", "D2"),
-        nmos(1, 0.6, "QB", "Q"), nmos(1, 20, "TAIL", "QB"),
+        nmos(1, 0.6, "QB", "Q"), nmos(1, 0.6, "TAIL", "QB"),
     ], GAP))
     rows.append(("opamp switches", [
         nmos(2, 0.6, "TS", "Q", "TAIL"), nmos(1, 0.6, "VBN", "Q", "PN"), nmos(1, 0.6, "VCN", "Q", "PC"),
@@ -317,7 +317,7 @@ def opamp_rows(drawing, prefix="XAMP_", inp="B", inn="A", out="AMP"):
     ], GAP))
     rows.append(("opamp clamp", [nmos(0.3, 100, "G", "G")], GAP))
     rows.append(("opamp pmos", [
-        pmos(4, 8, "IBIAS", "IBIAS"), pmos(6.4, 12, "TS", "VCP"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
+        pmos(4, 8, "IBIAS", "IBIAS"), pmos(4, 8, "TS", "IBIAS"), pmos(2, 8, "PN", "IBIAS"), pmos(1, 8, "PC", "IBIAS"),
         pmos(1.6, 12, "VCP", "VCP"), pmos(1, 4, "Q", "IBIAS"), pmos(1, 1, "G", "G"), pmos(1, 0.4, "QB", "Q"),
         pmos(4, 4, "OUT", "STAGE1"),
     ], GAP))
