@@ -688,8 +688,12 @@ Ring after release from the op-amp's tail
    fall-back, and the 1 ms ramp's overshoot at tt rose from 3.81% to 9.89%, close to the 10% row
    (signoff sim runs on the work tree of commit c8c5100). With the tail switched on, a flip of QB
    on the 100 us ramp at tt drove A and B below VSS through the strong tail pull-down, and the run
-   stopped on a Q3 unit; the pull-down is 1/20 um, the weakest that still keeps the power-down
-   operating point without the leakage path.
+   stopped on a Q3 unit; a 1/20 um pull-down, the weakest that still kept the power-down operating
+   point without the leakage path, removed that stop. In the whole run on commit e8b36a6 with
+   this op-amp, though, the start from power-down at ss_cold stopped on a Q3 unit at 13.3 us, the
+   stress bench's start-ups stopped at two corners and two tc samples stopped, none of which
+   stopped without it, so the change was taken out again. The ring stays open
+   (startup_fall_back on the open list).
 
 Trim, V-to-I and summer
 -----------------------
