@@ -3,7 +3,7 @@ Bandgap reference datasheet
 
 The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
 curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
-figures on this page come from the CI run of commit cd05382 (2026-12-25, started 01:55 UTC, fresh clone of the project, empty HOME, 993 s on 8 cores). Its transistor-level runs simulate the drawn core (npn
+figures on this page come from the CI run of commit {CIRUN}. Its transistor-level runs simulate the drawn core (npn
 array, Kuijk op-amp and core resistors) as its extracted netlist and every other block as its
 schematic with estimated wire loads. Figures from the Python model say so.
 
@@ -45,8 +45,9 @@ extracted netlist.
 Why about 1.01 V and not 1.2 V
    The kit's npn13G2 card scales the emission coefficient with temperature (TNF) but keeps its
    nominal value inside IS(T). The extrapolated band gap that the circuit sees is therefore about
-   1.01 V, and VREF follows it. VREF_TARGET is 1.0161 V, VREF at 27 C at the nominal code on a
-   typical part (tc bench at tt, whose best code is -1, next to the nominal one).
+   1.01 V, and VREF follows it. VREF_TARGET is 1.0143 V, VREF at 27 C at the continuous trim
+   setting of least box TC on a typical part, and the chain's base resistor is centred so that
+   the nominal code lands on it (tc bench at tt: setting -0.023 code, trimmed box TC 1.74 ppm/C).
 
 Pins
 ----
@@ -149,18 +150,26 @@ fitted to block runs at the same corner: V_BE(I, T) of single npn13G2 units, I_P
 extracted core, the trim chain's resistances, I3(T) of bgr_vtoi and the summer's gain. It trims
 itself with the product code on its own 27 C readings. At every corner the model's box TC lies
 within 0.1 ppm/C of the transistors' at the same code, and its VREF within 10 uV of theirs over
-the whole range (model bench in that CI run: 0.051, 0.073 and 0.041 ppm/C at tt, ss_cold and ff_hot). The box TC after trim on the model at tt is 5.42 ppm/C
+the whole range (model bench in that CI run: {AGREE} ppm/C at tt, ss_cold and ff_hot). The box TC after trim on the model at tt is {MODELTC} ppm/C
 (the specification's stretch goal is 10 ppm/C). The sensitivities of VREF to the Kuijk op-amp's
 offset and to the summer and buffer offsets are 6.8 and 1.0 at tt. The VREF noise from 0.1 to
 10 Hz is an estimate from .noise of the whole circuit (ngspice has no noise in transient): 35.4 uV rms at tt, 30.1 at ss_cold and 42.8 at ff_hot.
 The op-amp's flicker noise, multiplied by R_O/R1, dominates it.
+
+The model also shows what a slip in the trim chain does. With the chain's LSB unit typed at the
+wrong length in its generator (the planted fault trim_lsb_length_slip), the model bench at tt on
+a patched copy of commit dd4a967 trims to code -20, leaves VREF 19.4 mV under its target and
+gives a box TC of 59.67 ppm/C on the model and 59.65 ppm/C on the transistors, against 1.72 ppm/C
+without the patch.
 
 .. image:: model_temperature.png
 
 Curves
 ------
 
-The curves were typed out by doc/plots.py from the folders of that CI run.
+The curves were typed out by doc/plots.py from the folders of the CI run of commit cd05382,
+before the power-down scheme, the re-sized op-amp and the re-centred trim target, and were not
+typed out again for this revision.
 
 .. image:: vref_temperature.png
 
@@ -168,20 +177,24 @@ The curves were typed out by doc/plots.py from the folders of that CI run.
 
 .. image:: startup.png
 
-VREF settles long before t0 + 100 us on every ramp at every corner and overshoots its final value by
-1.26% at most (ff_hot, 100 us ramp). The start-up holds the op-amp's first-stage output high until the sensed core
-current passes half its working value, and an over-current clamp keeps the op-amp from winding up
-while VDD is too low for the core's cascoded legs. VOK rises once the core current is past 0.6 of
-its final value. The startup bench gives every node a 1 pS path to ground, about a junction's
-leakage: without it nodes held by off channels alone float while VDD is low and the ss_cold
-ramps stopped in the simulator (design notes, Start-up transients that stop on a Q3 unit). Over
-the 30 fixed-seed mismatch samples on the 10 us ramp at tt, 28 samples gave figures and met every
-start-up row, and two stopped in the simulator (design notes, Start-up over the mismatch set).
-VREF does not rise monotonically on the fast ramps: on the
-10 us ramp at tt it reaches 0.78 V at 14.2 us, before the core carries its current, falls to
-0.42 V at 17.9 us and is within 1% from 24.7 us. The 10 us ramps at ss_cold and ff_hot fall by
-0.33 and 0.34 V the same way, and the 100 us ramps at tt and ss_cold by 0.22 and 0.07 V (startup
-bench in the same CI run). This is not traced yet.
+The start is judged from the state the chip starts from. With EN low every node is held by a
+device at the rail of its own mirror, each path from VDD to VSS is cut by one switch, and the
+whole circuit has an operating point with no leakage path at every corner; it draws {PDIDD} with
+EN low (powerdown bench). From there EN rises through 1 kohm in 100 ns at a steady VDD, and the
+start bench, with no leakage path and no step limit, finds the core within 1% of its current
+{STARTCORE} after EN and VREF within 0.01% from 100 us on, with no fall-back and no fall of VOK
+at tt, ss_cold and ff_hot. The start-up holds the op-amp's first-stage output high until the
+sensed core current passes half its working value and engages again only below a quarter, and
+VOK comes from a latch that EN clears. The core also starts with the first-stage pull removed
+(the planted fault startup_pull_removed is not caught), which is on the open list.
+
+On VDD ramps with EN tied to VDD, the startup bench now runs with no leakage path and no step
+limit, and most of its runs stop in the simulator on an npn unit at near-zero current (open list,
+q3_convergence). The 10 us ramp at tt runs through but falls back: after the start-up lets go the
+core rings with the over-current clamp and drops to 0.37 of its current before it settles, which
+is open (startup_fall_back). The startup curve below is from the CI run of commit cd05382, with
+the leakage path of that time, and the chain's swing and VREF's dip before the core carries
+current remain open items of the summer.
 
 .. image:: trim.png
 
@@ -189,24 +202,24 @@ bench in the same CI run). This is not traced yet.
 
 .. image:: layout.png
 
-The drawn core measures about 170,800 um2 (signoff's area figure). It passes the kit's DRC and
-matches its schematic in LVS.
+The drawn core measures about {AREA} um2 (signoff's area figure), larger than before with the
+power-down switches, the longer folding sinks and the doubled zero resistor; the picture is from
+the earlier drawing. It passes the kit's DRC and matches its schematic in LVS.
 
 Device stress
 -------------
 
 Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates see up to 3.6 V,
-above the 3.3 V that the process specification allows for hv MOS. The stress bench lists every hv
-MOS above 3.3 V in each state (enabled, disabled, each test selection, start-up) in the run's
-stress_table.txt, and counts the analog devices whose gate oxide sees more than 3.3 V in a DC
-state. That count is 0 at tt and ss_cold. With EN low at 3.6 V (ff_hot) it is 44: the
-bias mirrors, cascodes and V-to-I devices see VDD across gate and drain. It stays open until the
-power-down state is redesigned. The start-up state shows inner nodes of long stacks near 9 V,
-which the design notes trace to the model rather than the circuit.
+above the 3.3 V that the process specification allows for hv MOS. They are named one by one in
+benches/stress_rail_to_rail.txt, each with its reason. Every other hv MOS stays at 3.3 V or less
+gate-source and gate-drain at 3.6 V at every corner: enabled, in each test selection, on a 10 us
+VDD ramp and with EN rising at 3.6 V (stress bench), and with EN low (powerdown bench).
 
 Open items
 ----------
 
-signoff/pending lists what is open, and CI prints it. The main items are the analog gate oxide
-with EN low at 3.6 V, the transients that stop on a Q3 unit in some mismatch samples, the spread
-of V_REF − V_O over the mismatch run, and the chain's swing before the core starts.
+signoff/pending lists what is open, and CI prints it. The main items are the transients that
+stop on an npn unit at near-zero current, now that no start is simulated with a leakage path or
+a step limit, the ring after release on the 10 us ramp at tt, the start-up fault that the start
+bench does not catch, the spread of V_REF − V_O over the mismatch run, and the chain's swing
+before the core starts.

@@ -21,7 +21,8 @@ synthesisable SystemVerilog run inside ngspice through d_cosim under Icarus.
 
 The reference is about 1.016 V rather than 1.2 V because the kit's npn13G2 card scales NF with
 temperature (TNF) but keeps the nominal NF inside IS(T), which lowers the extrapolated V_GO to
-about 1.01 V. VREF_TARGET is VREF at 27 C at the nominal code on a typical part. The core (npn
+about 1.01 V. VREF_TARGET is VREF at 27 C at the continuous trim setting of least box TC on a
+typical part, and the trim chain is centred so that the nominal code lands on it. The core (npn
 array, Kuijk op-amp and core resistors) is drawn by layout/bgr_core.py with the kit's PCells, and
 every whole-circuit bench simulates its extracted netlist. The datasheet is doc/datasheet.rst.
 
@@ -67,13 +68,11 @@ SIGNOFF PASS is signed off.
 | Model box TC after trim (10 ppm/C at tt, stretch) | 5.42 ppm/C | | | met |
 | VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 35.4 uV rms | 30.1 uV rms | 42.8 uV rms | printed |
 
-The start-up rows take the worst of the 10 us, 100 us and 1 ms ramps at each corner; the startup
-bench gives every node a 1 pS path to ground (design notes, Start-up transients that stop on a Q3
-unit). The faults of that run are caught (faults 3 of 3 for bgr.toml, 2 of 2 for bgr_core.toml):
-the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench,
-and the trim chain's LSB unit typed at the wrong length in its generator fails the trim step row; the drawn core's
-LVS catches both a QB unit wired to A's node and the Kuijk op-amp's inputs swapped in its
-schematic. The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
+The start rows begin in the power-down state, with EN rising at a steady VDD, and the startup
+rows on VDD ramps of 10 us, 100 us and 1 ms with EN tied to VDD. No bench that judges a start has
+a leakage path or a step limit; most startup runs stop in the simulator on an npn unit at
+near-zero current and give no figure (open list, q3_convergence). {FAULTS}
+The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
 ## Set-up and use
 
@@ -88,7 +87,7 @@ wide-metal spacing rules), the unit tests (pytest), then `signoff run` on every 
 signoff/ (bgr.toml, kind models, for the whole reference, and bgr_core.toml, kind analog, for the
 drawn core), then prints the list in signoff/pending. `make main` needs the Python packages of
 requirements.txt, which .ci/run installs into build/venv. Longer runs are make targets outside CI:
-`make startup-mismatch` (start-up over the 30 mismatch samples), `make crossings` (the short
+`make startup-mismatch` (start-up over the 30 mismatch samples), `make start-mismatch` (the start from power-down over the 30 samples at tt and ss_cold, not run yet), `make crossings` (the short
 benches at the crossings of the ranges), `make model-offsets` (the offsets' mismatch runs),
 `make model-yield` (10,000 draws of the offsets and npn areas through the model) and
 `make top-variants` (whole-circuit start-up with VDDL 1 ms late, with RST_N held low, and with
