@@ -150,7 +150,7 @@ fitted to block runs at the same corner: V_BE(I, T) of single npn13G2 units, I_P
 extracted core, the trim chain's resistances, I3(T) of bgr_vtoi and the summer's gain. It trims
 itself with the product code on its own 27 C readings. At every corner the model's box TC lies
 within 0.1 ppm/C of the transistors' at the same code, and its VREF within 10 uV of theirs over
-the whole range (model bench in that CI run: {AGREE} ppm/C at tt, ss_cold and ff_hot). The box TC after trim on the model at tt is {MODELTC} ppm/C
+the whole range (model bench in that CI run: 0.005, 0.046 and 0.018 ppm/C at tt, ss_cold and ff_hot). The box TC after trim on the model at tt is 1.73 ppm/C
 (the specification's stretch goal is 10 ppm/C). The sensitivities of VREF to the Kuijk op-amp's
 offset and to the summer and buffer offsets are 6.8 and 1.0 at tt. The VREF noise from 0.1 to
 10 Hz is an estimate from .noise of the whole circuit (ngspice has no noise in transient): 35.4 uV rms at tt, 30.1 at ss_cold and 42.8 at ff_hot.
@@ -179,10 +179,10 @@ typed out again for this revision.
 
 The start is judged from the state the chip starts from. With EN low every node is held by a
 device at the rail of its own mirror, each path from VDD to VSS is cut by one switch, and the
-whole circuit has an operating point with no leakage path at every corner; it draws {PDIDD} with
+whole circuit has an operating point with no leakage path at every corner; it draws 0.90 uA at tt and 3.3 V (0.66 uA at ss_cold and 3.0 V, 1.06 uA at ff_hot and 3.6 V), most of it in the level shifters' VDDL sense legs and the op-amp's always-on clamp bias with
 EN low (powerdown bench). From there EN rises through 1 kohm in 100 ns at a steady VDD, and the
 start bench, with no leakage path and no step limit, finds the core within 1% of its current
-{STARTCORE} after EN and VREF within 0.01% from 100 us on, with no fall-back and no fall of VOK
+10.2 us (tt), 11.6 us (ss_cold) and 9.2 us (ff_hot) after EN and VREF within 0.01% from 100 us on, with no fall-back and no fall of VOK
 at tt, ss_cold and ff_hot. The start-up holds the op-amp's first-stage output high until the
 sensed core current passes half its working value and engages again only below a quarter, and
 VOK comes from a latch that EN clears. The core also starts with the first-stage pull removed

@@ -256,3 +256,131 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - The window covers every corner and 5 sigma of mismatch, with its low end above +3 mV.
      - Covered. bgr/trim.py's window (4.5 to 36 mV) from the corners and 5 sigma of the mismatch run;
        tests at its edges.
+Fourth round
+------------
+
+The revised circuit with the drawn core was run whole and read again, cell by cell, bench by bench
+and in its drawn GDS and extraction, and single benches were run to test each suspicion. Rows 25
+to 33 and 39 to 42 are answered in this revision; rows 34 to 38 belong to the redrawn core and
+row 31's fix and row 40 to the summer's revision, and are marked not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - Every start-up run ramped VDD from 0 V with every node at 0 V, which turns the PMOS mirrors on
+       by itself: with both start-up pulls disabled the start-up rows still passed at tt. The
+       start-up circuit was never shown to work.
+     - serious
+     - The start bench starts from the power-down operating point with EN rising at a steady VDD,
+       at every corner, with no leakage path and no step limit. The startup bench (VDD ramps with
+       EN tied to VDD) lost its leakage path and step limit. A planted fault removes the
+       first-stage pull.
+     - Partly. The start bench meets every start row at tt, ss_cold and ff_hot from EN's edge (the CI run of commit eb48061: core within 1% 10.2, 11.6 and 9.2 us after EN at tt, ss_cold and ff_hot, VREF settle error 0.00001% at most, overshoot 0.064% at most, no fall-back, no fall of VOK). The startup bench's VDD ramps without aids stop on an npn unit in most runs, and the 10 us ramp at tt falls back (open list: q3_convergence, startup_fall_back). The planted fault is not caught: the core starts without the pull (open list).
+   * - 26
+     - With EN low at a steady VDD the whole circuit had no operating point without the 1 pS path
+       from every node to ground.
+     - serious
+     - Every node is set with EN low by a device to its own mirror's rail, with one series switch
+       in each cut path.
+     - Covered. The powerdown bench converges by Newton, gmin and source stepping at every corner with no leakage path (the CI run of commit eb48061: 0.90, 0.66 and 1.06 uA with EN low at tt, ss_cold and ff_hot at the corner's VDD, 1.22 and 1.37 uA at 3.6 V at tt and ss_cold).
+   * - 27
+     - With the leakage path, EN rising at a steady VDD stopped at ss_cold 11 us after EN on a Q3
+       unit.
+     - serious
+     - The twin's current into Q3 is limited, the detector has hysteresis, and the run is made
+       without the leakage path.
+     - Covered for the EN edge: the start at ss_cold runs through with no leakage path and no step limit (the CI run of commit eb48061: core within 1% 11.6 us after EN). The VDD ramps at ss_cold still stop on an npn unit (q3_convergence).
+   * - 28
+     - With EN low at 3.6 V, 38 devices carried the whole supply from gate to drain.
+     - serious
+     - One series switch per cut path carries VDD, each node clamped to its own rail.
+     - Covered. Row powerdown_analog_oxide: 0 at every corner (the CI run of commit eb48061).
+   * - 29
+     - In the working state at 3.6 V four devices exceeded 3.3 V, and the stress bench exempted
+       devices by net name.
+     - serious
+     - Test leg off at MT's gate with its drain held by TON, always-on stacks gated a threshold
+       from the rail, ISENSE behind a switch that holds the sense node a threshold below VDD, and
+       exemptions by the instance list benches/stress_rail_to_rail.txt. The count takes the
+       working states, each test selection and two start-ups (a VDD ramp and EN rising at 3.6 V);
+       the EN-low state is the powerdown bench's.
+     - Covered. Row stress_analog_oxide: 0 at every corner (the CI run of commit eb48061); the instance list has a reason on every line, and an entry that names no device stops the bench.
+   * - 30
+     - Core op-amp at ff_hot: the first stage's output cascode kept 15 mV of V_SD and the pair
+       0.14 V.
+     - moderate
+     - Output device 4/4 um (0.69 V of V_SG at ff_hot), wider cascode bias diodes, each V_SD
+       printed by the opamp bench.
+     - Covered. Row opamp_headroom (129, 113 and 121 mV of least V_SD above V_DSAT at tt, ss_cold and ff_hot, the CI run of commit eb48061).
+   * - 31
+     - The summer's pair-2 PMOS at V_O has its well on tail2, so V_O follows tail2.
+     - moderate
+     - Belongs to the summer's revision.
+     - Not yet. Traced with the start bench: the chain voltage IPTAT_O - VBE2 reaches +0.66 V at tt, +0.36 V at ss_cold and +1.13 V at ff_hot (the CI run of commit eb48061) before the core carries current on the EN edge, and VREF rises and falls back before the core starts (open list).
+   * - 32
+     - The start-up detector released and re-engaged at one threshold, and VOK dropped after the
+       ring at ff_hot.
+     - moderate
+     - A second threshold sink while the core is down (release near one half, re-engage below a
+       quarter) and a ready latch cleared by EN and by the start-up pull.
+     - Covered at the EN edge: start_vok_drops 0 at every corner (the CI run of commit eb48061). VOK also falls if the core falls below a quarter of its current, which the start-up pull clears, a departure from holding VOK until EN falls.
+   * - 33
+     - The stops on a Q3 unit coincided with the V-to-I amplifier at its rail.
+     - moderate
+     - A 1/15 um NMOS in the twin's leg limits its current to 10.3 uA (4.8 times I3, tt).
+     - Partly. The limit is shown on bgr_vtoi alone at tt. Without the leakage path and step limit the VDD ramps still stop on Q3 units (q3_convergence).
+   * - 34
+     - About 311 ohm of wiring in series with R1.
+     - serious
+     - Belongs to the redrawn core.
+     - Not yet.
+   * - 35
+     - Drawn core area 0.171 mm2, devices 11% of it.
+     - serious
+     - Belongs to the redrawn core.
+     - Not yet. The area is {AREA} um2 with this revision's switches and op-amp.
+   * - 36
+     - The layout script is a small channel router.
+     - moderate
+     - Belongs to the redrawn core.
+     - Not yet.
+   * - 37
+     - Op-amp inputs A and B run beside VDD with AMP between them.
+     - moderate
+     - Belongs to the redrawn core.
+     - Not yet.
+   * - 38
+     - The npn array returns its emitters through one via per row.
+     - moderate
+     - Belongs to the redrawn core.
+     - Not yet.
+   * - 39
+     - The trim target carried one code of slope: 5.4 ppm/C at the nominal code where the model
+       gives 2.2 at the zero-TC VREF.
+     - serious
+     - VREF_TARGET is VREF at 27 C at the continuous setting of least box TC at tt (1.0143 V), and
+       R_BASE is re-centred on it (base extra length 1.9 um).
+     - Covered. The tc bench at tt trims to code 0 with a box TC of 1.74 ppm/C (the CI run of commit eb48061), from 5.47 ppm/C; the setting of least box TC lies at -0.023 code.
+   * - 40
+     - The curvature is under-corrected.
+     - moderate
+     - Belongs to the summer's revision.
+     - Not yet.
+   * - 41
+     - The op-amp's offset dominated the mismatch run, with the folding sinks adding about 0.17 mV.
+     - moderate
+     - 3/60 um folding sinks (0.13 mV against the pair's 0.26 mV); sigma(V_OS1) printed by the
+       opamp bench over the 30 samples.
+     - Covered. Row opamp_offset_sigma prints 0.365 mV over the 30 samples at tt (the CI run of commit eb48061); the worst box TC over the mismatch run is 22.87 ppm/C. The model's yield run was not repeated.
+   * - 42
+     - The model-moving fault's move of the model's box TC was only claimed in its patch.
+     - minor
+     - A recorded run of the model bench on the patched copy.
+     - Covered. The model bench at tt on a copy of commit dd4a967 with the patch applied gives trim code -20 and a box TC of 59.67 ppm/C on the model (59.65 ppm/C on the transistors), against 1.72 ppm/C without it (signoff sim runs on that copy).

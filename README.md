@@ -28,50 +28,51 @@ every whole-circuit bench simulates its extracted netlist. The datasheet is doc/
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on commit cd05382 (2026-12-25, started 01:55
-UTC, fresh clone, empty HOME, 993 s, 17 minutes on 8 cores), which ended SIGNOFF OPEN for bgr.toml
-(its one miss, stress_analog_oxide at ff_hot, is on the open list) and SIGNOFF PASS for
-bgr_core.toml. In every whole-circuit figure the drawn core (bgr_kuijk with its op-amp) is its
-extracted netlist and every other block is its schematic with estimated wire loads; the mismatch
-rows draw the kit's mismatch on every device, the extracted core's included. The model rows come
-from the model bench and the logic-after-routing rows from the flow bench of the same run.
-doc/characteristics.rst holds every row of that run, typed out by doc/characteristics.py. Only a
-SIGNOFF PASS is signed off.
+The figures below are from the CI run of `.ci/run` on commit eb48061 (2026-12-25, started 08:56
+UTC, fresh clone, empty HOME, {CITIME} on 8 cores), which ended SIGNOFF OPEN for bgr.toml (every
+row it missed is on the open list, signoff/pending) {COREVERDICT}. In every whole-circuit figure
+the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
+schematic with estimated wire loads; the mismatch rows draw the kit's mismatch on every device,
+the extracted core's included. The model rows come from the model bench and the
+logic-after-routing rows from the flow bench of the same run. doc/characteristics.rst holds every
+row of that run, typed out by doc/characteristics.py. Only a SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0161 V | 1.0191 V | 1.0124 V | met |
-| Box TC after trim, -40 to 125 C in 1 K steps (25 ppm/C) | 5.47 ppm/C | 7.47 ppm/C | 5.59 ppm/C | met |
-| Worst box TC over the mismatch run (50 ppm/C) | 29.36 ppm/C, 30 of 30 samples | | | met |
-| VREF after trim minus target over the mismatch run (±3 mV) | -0.76 to +0.74 mV, 30 of 30 | | | met |
-| VREF before trim minus target over the mismatch run (reported) | -34.4 to +28.5 mV | | | printed |
-| PSRR, lowest from DC to 10 kHz (50 dB) | 68.7 dB | 69.8 dB | 61.8 dB | met |
-| PSRR at 1 MHz (30 dB, stretch) | 30.0 dB | 29.5 dB | 30.4 dB | printed (ss_cold misses the stretch goal) |
+| VREF at the nominal code, whole circuit with logic (0.95 to 1.10 V tt, 0.90 to 1.15 V corners) | 1.0143 V | 1.0177 V | 1.0106 V | met |
+| Box TC after trim, -40 to 125 C in 1 K steps (25 ppm/C) | 1.74 ppm/C | 2.65 ppm/C | 2.21 ppm/C | met |
+| Worst box TC over the mismatch run (50 ppm/C) | 22.87 ppm/C, 30 of 30 samples | | | met |
+| VREF after trim minus target over the mismatch run (±3 mV) | -0.71 to +0.90 mV, 30 of 30 | | | met |
+| VREF before trim minus target over the mismatch run (reported) | -23.8 to +33.5 mV | | | printed |
+| PSRR, lowest from DC to 10 kHz (50 dB) | 59.3 dB | 54.1 dB | 59.8 dB | met |
+| PSRR at 1 MHz (30 dB, stretch) | 30.0 dB | 29.6 dB | 30.4 dB | printed (ss_cold misses the stretch goal) |
 | Trim span down / up at 27 C (40 mV each) | 49.0 / 47.6 mV | 48.3 / 46.9 mV | 49.9 / 48.4 mV | met |
 | Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.52 mV | 1.56 mV | met |
-| Start-up, worst ramp of 10 us to 1 ms: core / bias within 1% (100 us) | 13.0 / 3.8 us | 13.7 / 4.7 us | 5.8 / 42.9 us | met |
-| VREF error 100 us after VDD reaches 3.0 V, all ramps (0.5%) | 0.0001% | 0.0000% | 0.0126% | met |
-| VREF overshoot at start-up (10%) / starts that fall back (0) | 0.29% / 0 | 0.28% / 0 | 1.26% / 0 | met |
-| Largest npn V_CE, start-up included (1.2 V) | 0.69 V | 0.77 V | 0.56 V | met |
-| VREF at its code with VDDL, CLK and RST_N absent (0.5%) / READY faults (0) | 0% / 0 | 0% / 0 | 0% / 0 | met |
-| Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.9 nV / 969.8 mV | 0.01 nV / 983.0 mV | 0.6 uV / 947.0 mV | met |
-| VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0058 mV | 0.0051 mV | 0.0162 mV | met |
+| Start from power-down, EN rising at a steady VDD: core / bias within 1% (100 us) | 10.2 / 1.7 us | 11.6 / 1.8 us | 9.2 / 1.5 us | met |
+| Start from power-down: VREF error from 100 us (0.5%) / overshoot (10%) / fall-backs (0) / VOK falls (0) | 0% / 0% / 0 / 0 | 0% / 0% / 0 / 0 | 0.00001% / 0.064% / 0 / 0 | met |
+| EN-low operating point without a leakage path (converges) / supply current with EN low (reported) | yes / 0.90 uA | yes / 0.66 uA | yes / 1.06 uA | met |
+| Start-up on VDD ramps of 10 us to 1 ms with EN tied to VDD: every startup row | 10 us ramp: core 15.1 us, 1 fall-back, 1 VOK fall; 100 us and 1 ms: no figure | no figure | 10 us: 1 fall-back, 7.9% overshoot; 100 us: 2.6%, 1 VOK fall; 1 ms: no figure | open |
+| VREF at its code with VDDL, CLK and RST_N absent (0.5%) / READY faults (0) | 0% / 0 | no figure | 0% / 0 | open at ss_cold |
+| Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.9 nV / 968.1 mV | 0.01 nV / 981.7 mV | 0.6 uV / 945.1 mV | met |
+| VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0056 mV | 0.0044 mV | 0.0168 mV | met |
 | Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.011 mV | 0.016 mV | met |
-| Supply current, 3.3 V, 27 C (80 uA) | 55.0 uA | | | met |
-| Phase margin of the core / summer / buffer loops, 2 and 30 pF (45 deg) | 72.7 / 65.0 / 72.8 deg | 76.5 / 67.4 / 74.9 deg | 66.9 / 61.9 / 69.0 deg | met |
-| Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | | | | met |
-| Analog gate oxide above 3.3 V in a DC state (0) | 0 | 0 | 44 | open |
+| Supply current, 3.3 V, 27 C (80 uA) | 55.4 uA | | | met |
+| Phase margin of the core / summer / buffer loops, 2 and 30 pF (45 deg) | 66.3 / 66.1 / 72.8 deg | 66.5 / 68.6 / 74.9 deg | 65.8 / 62.8 / 68.9 deg | met |
+| Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | {CORELOOP} | | | {CORESTATUS} |
+| Analog gate oxide above 3.3 V at 3.6 V, enabled, test selections, two start-ups (0) | 0 | 0 | 0 | met |
+| Analog gate oxide above 3.3 V at 3.6 V with EN low (0) | 0 | 0 | 0 | met |
+| Core op-amp alone: least first-stage V_SD above V_DSAT (100 mV) / sigma of V_OS1 over 30 samples (reported) | 129 mV / 0.365 mV | 113 mV | 121 mV | met |
 | Logic bench failures / unknown outputs after reset (0) | 0 / 0 | | | met (Icarus, RTL) |
 | Logic after routing: worst setup / hold slack, slow and fast cell corners with a 5% derate (0 ns) | 9.534 / 0.081 ns | | | met (flow bench) |
 | Logic after routing: violations left by the detailed router (0) | 0 | | | met (flow bench) |
-| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.051 ppm/C | 0.073 ppm/C | 0.041 ppm/C | met |
-| Model box TC after trim (10 ppm/C at tt, stretch) | 5.42 ppm/C | | | met |
-| VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 35.4 uV rms | 30.1 uV rms | 42.8 uV rms | printed |
+| Model box TC minus transistor box TC after the same trim (5 ppm/C) | 0.005 ppm/C | 0.046 ppm/C | 0.018 ppm/C | met |
+| Model box TC after trim (10 ppm/C at tt, stretch) | 1.73 ppm/C | | | met |
+| VREF noise 0.1 to 10 Hz, estimate from .noise (reported) | 34.4 uV rms | 29.3 uV rms | 41.5 uV rms | printed |
 
 The start rows begin in the power-down state, with EN rising at a steady VDD, and the startup
 rows on VDD ramps of 10 us, 100 us and 1 ms with EN tied to VDD. No bench that judges a start has
 a leakage path or a step limit; most startup runs stop in the simulator on an npn unit at
-near-zero current and give no figure (open list, q3_convergence). {FAULTS}
+near-zero current and give no figure (open list, q3_convergence). The faults of that run: the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench, and the trim chain's LSB unit typed at the wrong length fails the trim step row; the start-up's first-stage pull removed is not caught, because the core starts without it (open list). {COREFAULTS}
 The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
 ## Set-up and use
