@@ -12,6 +12,14 @@ start bench: EN rising at a steady VDD from power-down, or EN tied to VDD on a V
 .csparam tvdd={tvdd}
 .csparam t_stop={(tvdd > 0 ? tvdd*3.0/vdd : 2u) + 200.2u}
 
+* SPARSE accepts any nonzero pivot: with its default pivtol of 1e-13 the runs that stop on an
+* npn unit spent minutes reordering the matrix first (2.5 minutes to the ss_cold 10 us ramp's
+* stop at 1.73 us, 8 s with this setting), and the start from power-down at ss_cold ran past
+* its 10 minutes. Runs that went through on both gave the same figures within 0.03%
+* (design notes, Start-up transients that stop on a Q3 unit). No conductance is added and no
+* step is limited.
+.options pivtol=1e-20
+
 * No leakage path and no step limit: either could start or hold the circuit.
 .control
 set wr_singlescale

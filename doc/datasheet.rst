@@ -182,17 +182,21 @@ device at the rail of its own mirror, each path from VDD to VSS is cut by one sw
 whole circuit has an operating point with no leakage path at every corner; it draws 0.90 uA at tt and 3.3 V (0.66 uA at ss_cold and 3.0 V, 1.06 uA at ff_hot and 3.6 V), most of it in the level shifters' VDDL sense legs and the op-amp's always-on clamp bias with
 EN low (powerdown bench). From there EN rises through 1 kohm in 100 ns at a steady VDD, and the
 start bench, with no leakage path and no step limit, finds the core within 1% of its current
-10.2 us (tt), 11.6 us (ss_cold) and 9.2 us (ff_hot) after EN and VREF within 0.01% from 100 us on, with no fall-back and no fall of VOK
-at tt, ss_cold and ff_hot. The start-up holds the op-amp's first-stage output high until the
-sensed core current passes half its working value and engages again only below a quarter, and
-VOK comes from a latch that EN clears. The core also starts with the first-stage pull removed
-(the planted fault startup_pull_removed is not caught), which is on the open list.
+10.2 us (tt) and 9.2 us (ff_hot) after EN and VREF within 0.01% from 100 us on, with no fall-back
+and no fall of VOK. At ss_cold the run stops in the simulator 7.6 us after EN, as the start-up's
+detector flips, and gives no figure (open list); the CI run of commit eb48061, on the same
+circuit and a different solver setting, had the core up 11.6 us after EN there. The start-up
+holds the op-amp's first-stage output high until the sensed core current passes half its working
+value and engages again only below a quarter, and VOK comes from a latch that EN clears. The core
+also starts with the first-stage pull removed, from power-down and on 10 us ramps (the planted
+fault startup_pull_removed is not caught), which is on the open list.
 
 On VDD ramps with EN tied to VDD, the startup bench now runs with no leakage path and no step
 limit, and most of its runs stop in the simulator on an npn unit at near-zero current (open list,
 q3_convergence). The 10 us ramp at tt runs through but falls back: after the start-up lets go the
 core rings with the over-current clamp and drops to 0.37 of its current before it settles, which
-is open (startup_fall_back). The startup curve below is from the CI run of commit cd05382, with
+is open (startup_fall_back), and VOK rises once before the core runs on the 10 us ramps at tt and
+ff_hot (startup_vok_drops). The startup curve below is from the CI run of commit cd05382, with
 the leakage path of that time, and the chain's swing and VREF's dip before the core carries
 current remain open items of the summer.
 

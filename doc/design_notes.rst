@@ -372,6 +372,47 @@ Start-up transients that stop on a Q3 unit
    two start-ups at a 0.2 us step limit: at 0.5 us and with trapezoidal integration its ss_cold
    ramp stopped at 1.4 us and 2.1 us. The rows that lose their figure stand on the open list.
 
+   Hand runs of the startup bench's ss_cold 10 us deck (copies of a signoff sim run folder, work
+   tree of commit 6d2918d, one thread each, 2026-12-25) narrow it down without removing it:
+
+   - The run stops at 1.73 us (VDD = 0.52 V, every node following VDD smoothly, nothing
+     starting) with every option tried: gmin=1e-10, itl4=50, pivrel=0.1, pivtol=1e-20,
+     abstol=1e-11 or 1e-9, KLU in place of SPARSE, trapezoidal integration (1.77 us). The same
+     deck with the run cut to 4 us, whose default step limit is then 80 ns, runs past it; the
+     node voltages of the two runs at 1.73 us differ by 24 mV at most. The stop follows the step
+     path, and after the first rejected 0.5 us step Newton fails at every smaller step down to
+     6e-19 s.
+   - The unit named is only the first npn instance whose convergence test fails. With the four
+     Q3 units replaced by plain diodes the same run stops at the same time naming the first Q1
+     unit (x281); with one Q3 unit left out it runs through. A copy of the kit's card with the
+     quasi-saturation (gamm, qco) or the parasitic substrate transistor switched off stops at the
+     same time.
+   - On KLU the failing runs report singular matrices at the internal node of an rppd unit of the
+     core (x225) or at the internal source node of a MOS, which SPARSE handles by reordering. On
+     SPARSE a run that stops spends minutes in these reorderings before it gives up (2.5 minutes
+     to the 1.73 us stop, against 2 s on KLU), which is where most of the startup bench's time
+     goes. A signoff sim of the startup bench on KLU (all nine runs, 75 s in all) gave the same
+     figures where a run went through (tt 10 us: core 15.06 us, one fall-back) and stopped in
+     six of nine runs, as on SPARSE; on KLU the start from power-down at tt stopped at 8.3 us,
+     which runs through on SPARSE. The start benches keep SPARSE.
+   - SPARSE with pivtol=1e-20 in place of its default 1e-13 reorders no more and stops as fast
+     as KLU: the same 1.73 us stop in 8 s. In the CI run of commit c33c1e1 the start from
+     power-down at ss_cold ran past its 10 minutes on the default setting (in the CI run of
+     commit eb48061, same circuit, it had finished with the core up 11.59 us after t0), and the
+     faulted copy's did the same, which held the whole run for 19 minutes. With pivtol=1e-20
+     (signoff sim runs on the work tree of commit c33c1e1) the start gave the same figures at tt
+     (core 10.209 us against 10.212 us) and ff_hot (9.2305 us, equal) and stopped at ss_cold at
+     9.65 us, 7.6 us after EN, as the detector flipped (DOWN falling at 6 V/us, SN and ISENSE
+     rising, the supply current passing 78 uA); the startup bench took 97 s for its nine runs,
+     four of which gave figures (tt 10 us, ss_cold 1 ms, ff_hot 10 us and 100 us), against
+     three in the CI run of commit eb48061. The start and startup benches now set it.
+   - The stop at the detector's flip moves with a few femtofarads. With 20 fF of wiring on SN in
+     place of 3 fF the ss_cold start ran through (core up 11.54 us after t0) and so did tt and
+     ff_hot; with 20 fF on REL ss_cold ran through and tt stopped at 8.33 us; as a 20 fF MIM
+     capacitor on SN beside the 3 fF, tt stopped at 8.42 us and ss_cold at 9.75 us (hand runs of
+     the start bench's decks and signoff sim runs, pivtol=1e-20). No such capacitor was taken:
+     a change that the simulator's path decides is no fix.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V
@@ -419,6 +460,18 @@ Start-up over the mismatch set (partly open)
    spreads from 0.982 to 1.045 V untrimmed. Sample 20 now runs through; samples 21 (at 1.9 us,
    VDD near 0.6 V) and 24 (at 15.3 us) stop with 'timestep too small' on a Q3 unit and give no
    figure.
+
+   The start from power-down over the same samples (``make start-mismatch``'s command with seven
+   runs at a time in place of two, output in build/start_mismatch, work tree of commit c33c1e1
+   with the start bench's pivtol setting, 2026-12-25, 6.7 minutes) gives figures for 25 of the 30
+   samples at tt and 17 at ss_cold. Every sample that gives figures meets every start row: the
+   core within 1% of its current 9.94 to 10.78 us (tt) and 11.26 to 12.40 us (ss_cold) after EN's
+   edge, the bias 1.67 to 1.86 us, a settle error of 0.00001% at most, no VREF overshoot, no
+   fall-back, no fall of VOK, and a largest npn V_CE of 0.788 V; VREF 200 us after EN spreads from
+   0.990 to 1.048 V untrimmed. Samples 3, 19, 20 and 30 at tt stop at 8.23 to 8.30 us and 11 of
+   the ss_cold samples at 9.23 to 11.24 us, each with 'timestep too small' on an npn unit as the
+   core starts (see Start-up transients that stop on a Q3 unit); sample 17 at tt and sample 21 at
+   ss_cold find no power-down operating point. These stay on the open list (start_mismatch).
 
 Operating points that end in NaN at the Q3 node (partly open)
    Six of the 30 mismatch samples of the tc bench give no figure in the CI run of commit fec42e5.
@@ -610,8 +663,9 @@ Start from power-down
    every node at 0 V turns the PMOS mirrors on by itself. The start bench starts from the
    power-down operating point and raises EN through 1 kohm in 100 ns, at every corner, with no
    leakage path; the fault startup_pull_removed, with the first-stage pull-up's gate tied to its
-   source, leaves the core at zero current there and must fail. The startup bench, which ramps
-   VDD with EN tied to it, lost its leakage path and its step limit too.
+   source, was meant to leave the core at zero current there and fail (it does not: see The core
+   starts without the first-stage pull). The startup bench, which ramps VDD with EN tied to it,
+   lost its leakage path and its step limit too.
 
 Charge on the mirror drains at EN's edge
    With EN low the mirror drains sit at VDD. When the leg switches close, that charge runs through
@@ -630,6 +684,20 @@ VOK dropped after the start-up let go
    With EN alone clearing it, the latch powered up set near VDD = 0.8 V on a ramp with EN tied to
    VDD, so the start-up pull clears it too: VOK falls when the core falls below a quarter of its
    current.
+
+VOK before the core on the 10 us ramp (open)
+   On the 10 us ramp at tt the startup bench counts one VOK fall: VOK rises at VDD = 2.6 V, while
+   the bias and the core are both dead, and falls again at 3.0 V. The waveform (hand run of the
+   bench's KLU deck, work tree of commit 6d2918d) shows DEAD below 0.5 V all through the ramp
+   although the bias carries under 1% of its current: the detect's 0.3/100 um pull-up delivers a
+   few nA at VDD - G of about 1 V, and the kick device's 30 um2 gate hangs on DEAD. With DEAD low,
+   XMDP lets SN go, ISENSE floats to about half of VDD, DOWN and REL flip, and the leg replica's
+   weak sink lets LEGH pass, so the latch sets. An inverter of DEADB driving the kick's gate (DEAD
+   then carries only logic gates) took the false VOK away on the 10 us ramps at tt and ff_hot and
+   on the 100 us ramp at ff_hot (KLU hand runs: 0 VOK falls where the cell gave 1), but in signoff
+   sim runs of the start bench on SPARSE the power-down operating point at ff_hot then failed (the
+   powerdown bench's too) and the ss_cold start ran past 10 minutes; on KLU the ss_cold start
+   stopped at 10.0 us. The cell keeps the kick on DEAD, and the row stays on the open list.
 
 Over-current clamp dead at low VDD
    With an NMOS switch in the clamp's replica leg the clamp could not act below VDD = 1.9 V, and
@@ -676,6 +744,15 @@ The core starts without the first-stage pull
    state without the pull is not traced: the charge left on the mirror drains at EN's edge (see
    Charge on the mirror drains at EN's edge) and the op-amp's output at zero input are the two
    candidates. The design is not made weaker to catch the fault.
+
+   On VDD ramps with EN tied to VDD the core starts without the pull as well. Hand runs of the
+   startup bench's 10 us decks (copies of signoff sim run folders of the work tree of commit
+   6d2918d, on KLU, with the kick buffer described under VOK before the core on the 10 us ramp
+   in both the cell and the faulted copy) gave core starts 13.47 us (tt), 16.35 us (ss_cold) and
+   10.38 us (ff_hot) after VDD reached 3.0 V without the pull, against 13.46 us, a stop on an npn
+   unit at 1.7 us, and 10.00 us with it. At ff_hot the run without the pull had 0.99% VREF
+   overshoot and no fall-back, the run with it 7.86% and one fall-back, so on that ramp the pull
+   makes the start worse. In none of these runs is the pull what starts the core.
 
 Ring after release from the op-amp's tail
    On the 10 us ramp at tt the core overshot to 1.5 times its current after the start-up let go,
