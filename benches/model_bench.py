@@ -183,7 +183,7 @@ def noise(folder, code):
         "let chain = v(xtop.iptat_o) - v(xtop.vbe2)", "print chain",
         f"noise v(vref) vsupply dec 20 {low:g} {high:g}",
         "print onoise_total"])
-    text = tc.run(folder, "noise", control)
+    text = tc.run(folder, "noise", control, solver="sparse")
     chain = tc.values(text, "chain")[0]
     if chain < CHAIN_DROP_MIN:
         fail(f"noise run: no PTAT current at the operating point ({chain:.3f} V across the chain)")

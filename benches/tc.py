@@ -24,7 +24,10 @@ CHAIN_DROP_MIN = 0.2   # V across the R_O chain; below it the core has no PTAT c
 # ATEST meters: V_O and VPTAT are read with 100 Mohm and 10 pF, VREF with 1 Mohm switched in beside them
 
 
-def circuit():
+def circuit(solver="klu"):
+    """The deck's circuit part; solver is "klu" or "sparse" (ngspice's .noise needs SPARSE)."""
+    if solver not in ("klu", "sparse"):
+        raise ValueError(f"tc: unknown solver {solver!r}")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return "\n".join([
         "tc bench",
@@ -36,8 +39,10 @@ def circuit():
         f'.include "{ROOT}/cells/bgr_summer.sp"',
         f'.include "{ROOT}/benches/include/harness.sp"',
         # 1 pS from every node, as in the other benches with an operating point: without it the
-        # fresh point at 125 C took minutes by gmin stepping
-        ".option method=gear reltol=1e-4 rshunt=1e12",
+        # fresh point at 125 C took minutes by gmin stepping. KLU: over the 30 samples and three
+        # corners it gave the same trim codes and trim errors as SPARSE and box TCs within
+        # 0.0005 ppm/C, in 2645 against 4159 CPU seconds (design notes, Whole run time)
+        f".option method=gear reltol=1e-4 rshunt=1e12 {solver}",
     ])
 
 
@@ -52,9 +57,9 @@ OPTRAN = "optran 1 1 1 50n 100u 20u"
 READING_STEPS = ("0.05u", "0.02u")
 
 
-def run(folder, name, control, retry_on_step=False):
+def run(folder, name, control, retry_on_step=False, solver="klu"):
     deck = folder / f"{name}.sp"
-    deck.write_text(circuit() + f"\n.control\n{OPTRAN}\n" + control + "\n.endc\n.end\n")
+    deck.write_text(circuit(solver) + f"\n.control\n{OPTRAN}\n" + control + "\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)

@@ -3,7 +3,8 @@ Bandgap reference datasheet
 
 The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
 curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
-figures on this page come from the CI run of commit {CIRUN}. Its transistor-level runs simulate the drawn core (npn
+figures on this page come from the CI run of commit @CIRUN@ (2026-12-25, started @CISTART@ UTC,
+fresh clone, empty HOME, @CITIME@ on 8 cores). Its transistor-level runs simulate the drawn core (npn
 array, Kuijk op-amp and core resistors) as its extracted netlist and every other block as its
 schematic with estimated wire loads. Figures from the Python model say so.
 
@@ -206,7 +207,7 @@ current remain open items of the summer.
 
 .. image:: layout.png
 
-The drawn core measures about {AREA} um2 (signoff's area figure), larger than before with the
+The drawn core measures about 308,200 um2 (signoff's area figure in the CI run named above), larger than before with the
 power-down switches, the longer folding sinks and the doubled zero resistor; the picture is from
 the earlier drawing. It passes the kit's DRC and matches its schematic in LVS.
 
@@ -224,6 +225,7 @@ Open items
 
 signoff/pending lists what is open, and CI prints it. The main items are the transients that
 stop on an npn unit at near-zero current, now that no start is simulated with a leakage path or
-a step limit, the ring after release on the 10 us ramp at tt, the start-up fault that the start
-bench does not catch, the spread of V_REF − V_O over the mismatch run, and the chain's swing
+a step limit (the start from power-down at ss_cold among them), the ring after release on the
+10 us ramps at tt and ff_hot, VOK rising before the core runs on the fast ramps, the start-up
+fault that the start bench does not catch, the spread of V_REF − V_O over the mismatch run, and the chain's swing
 before the core starts.

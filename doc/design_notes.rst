@@ -413,6 +413,20 @@ Start-up transients that stop on a Q3 unit
      the start bench's decks and signoff sim runs, pivtol=1e-20). No such capacitor was taken:
      a change that the simulator's path decides is no fix.
 
+Whole run time
+   The CI run of commit c33c1e1 took 2356 s on 8 cores, over the 25 minutes allowed: the start
+   from power-down at ss_cold ran into its 10-minute limit on SPARSE's default pivot threshold,
+   and so did the faulted copy's, each holding the run at its end. With pivtol=1e-20 in the start
+   and startup benches (see Start-up transients that stop on a Q3 unit) the CI run of commit
+   0627d1e took 1495 s, still too close to the bound. Of its 8740 CPU seconds in the whole
+   circuit's benches the tc bench took 4159 over its 33 runs, the top bench 1646 over three (544
+   to 557 s each, against its 10 minutes), the model bench 471 and the stress bench 430. On KLU
+   the tc bench's 33 runs took 2645 CPU seconds and gave the same trim codes and trim errors,
+   with box TCs within 0.0005 ppm/C (signoff sim run of the work tree of commit 0627d1e, four
+   runs at a time beside another four), so its decks use KLU; its .noise deck, which the model
+   bench shares, stays on SPARSE, where the model bench gave the same noise figures and model
+   agreements within 0.0005 ppm/C at the three corners.
+
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
    VDD = 2.02 V, swings to -0.126 V 0.5 us later, and the real start follows from VDD = 2.09 V

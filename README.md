@@ -28,9 +28,10 @@ every whole-circuit bench simulates its extracted netlist. The datasheet is doc/
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on commit eb48061 (2026-12-25, started 08:56
-UTC, fresh clone, empty HOME, {CITIME} on 8 cores), which ended SIGNOFF OPEN for bgr.toml (every
-row it missed is on the open list, signoff/pending) {COREVERDICT}. In every whole-circuit figure
+The figures below are from the CI run of `.ci/run` on commit @CIRUN@ (2026-12-25, started @CISTART@
+UTC, fresh clone, empty HOME, @CITIME@ on 8 cores), which ended SIGNOFF OPEN for bgr.toml (every
+row it missed is on the open list, signoff/pending), SIGNOFF PASS for bgr_core.toml and SIGNOFF
+OPEN for bgr_summer.toml (the summer is not drawn yet). In every whole-circuit figure
 the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
 schematic with estimated wire loads; the mismatch rows draw the kit's mismatch on every device,
 the extracted core's included. The model rows come from the model bench and the
@@ -48,17 +49,17 @@ row of that run, typed out by doc/characteristics.py. Only a SIGNOFF PASS is sig
 | PSRR at 1 MHz (30 dB, stretch) | 30.0 dB | 29.6 dB | 30.4 dB | printed (ss_cold misses the stretch goal) |
 | Trim span down / up at 27 C (40 mV each) | 49.0 / 47.6 mV | 48.3 / 46.9 mV | 49.9 / 48.4 mV | met |
 | Largest trim step at 27 C (2.0 mV) | 1.54 mV | 1.52 mV | 1.56 mV | met |
-| Start from power-down, EN rising at a steady VDD: core / bias within 1% (100 us) | 10.2 / 1.7 us | 11.6 / 1.8 us | 9.2 / 1.5 us | met |
-| Start from power-down: VREF error from 100 us (0.5%) / overshoot (10%) / fall-backs (0) / VOK falls (0) | 0% / 0% / 0 / 0 | 0% / 0% / 0 / 0 | 0.00001% / 0.064% / 0 / 0 | met |
+| Start from power-down, EN rising at a steady VDD: core / bias within 1% (100 us) | 10.2 / 1.7 us | no figure: the run stops on an npn unit 7.6 us after EN | 9.2 / 1.5 us | open at ss_cold |
+| Start from power-down: VREF error from 100 us (0.5%) / overshoot (10%) / fall-backs (0) / VOK falls (0) | 0% / 0% / 0 / 0 | no figure | 0.00001% / 0.064% / 0 / 0 | open at ss_cold |
 | EN-low operating point without a leakage path (converges) / supply current with EN low (reported) | yes / 0.90 uA | yes / 0.66 uA | yes / 1.06 uA | met |
-| Start-up on VDD ramps of 10 us to 1 ms with EN tied to VDD: every startup row | 10 us ramp: core 15.1 us, 1 fall-back, 1 VOK fall; 100 us and 1 ms: no figure | no figure | 10 us: 1 fall-back, 7.9% overshoot; 100 us: 2.6%, 1 VOK fall; 1 ms: no figure | open |
+| Start-up on VDD ramps of 10 us to 1 ms with EN tied to VDD: every startup row | 10 us: core 15.1 us, 1 fall-back, 1 VOK fall; 100 us and 1 ms: no figure | 1 ms: settle 0%, overshoot 0.32%, no fall-back, no VOK fall; 10 and 100 us: no figure | 10 us: 1 fall-back, 7.9% overshoot, 1 VOK fall; 100 us: 2.6% overshoot, 1 VOK fall; 1 ms: no figure | open |
 | VREF at its code with VDDL, CLK and RST_N absent (0.5%) / READY faults (0) | 0% / 0 | no figure | 0% / 0 | open at ss_cold |
 | Level-shifter output with VDDL gone (0.1 V) / V_O minus ATEST after VDDL loss (900 mV) | 0.9 nV / 968.1 mV | 0.01 nV / 981.7 mV | 0.6 uV / 945.1 mV | met |
 | VREF shift, test pin reading VREF into 10 pF and 1 Mohm (0.5 mV) | 0.0056 mV | 0.0044 mV | 0.0168 mV | met |
 | Test-pin readback error, high-impedance meter (2.0 mV) | 0.014 mV | 0.011 mV | 0.016 mV | met |
 | Supply current, 3.3 V, 27 C (80 uA) | 55.4 uA | | | met |
 | Phase margin of the core / summer / buffer loops, 2 and 30 pF (45 deg) | 66.3 / 66.1 / 72.8 deg | 66.5 / 68.6 / 74.9 deg | 65.8 / 62.8 / 68.9 deg | met |
-| Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | {CORELOOP} | | | {CORESTATUS} |
+| Drawn core alone, extracted: loop phase margin (45 deg, bgr_core.toml, DRC 0, LVS match) | 73.5 deg | 61.9 deg | 70.3 deg | met |
 | Analog gate oxide above 3.3 V at 3.6 V, enabled, test selections, two start-ups (0) | 0 | 0 | 0 | met |
 | Analog gate oxide above 3.3 V at 3.6 V with EN low (0) | 0 | 0 | 0 | met |
 | Core op-amp alone: least first-stage V_SD above V_DSAT (100 mV) / sigma of V_OS1 over 30 samples (reported) | 129 mV / 0.365 mV | 113 mV | 121 mV | met |
@@ -72,7 +73,13 @@ row of that run, typed out by doc/characteristics.py. Only a SIGNOFF PASS is sig
 The start rows begin in the power-down state, with EN rising at a steady VDD, and the startup
 rows on VDD ramps of 10 us, 100 us and 1 ms with EN tied to VDD. No bench that judges a start has
 a leakage path or a step limit; most startup runs stop in the simulator on an npn unit at
-near-zero current and give no figure (open list, q3_convergence). The faults of that run: the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench, and the trim chain's LSB unit typed at the wrong length fails the trim step row; the start-up's first-stage pull removed is not caught, because the core starts without it (open list). {COREFAULTS}
+near-zero current and give no figure (open list, q3_convergence), and so does the start from
+power-down at ss_cold, 7.6 us after EN, as the start-up's detector flips. The faults of that run:
+the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench,
+and the trim chain's LSB unit typed at the wrong length fails the trim step row; the start-up's
+first-stage pull removed is not caught, because the core starts without it (open list). The
+drawn core's two faults, a QB unit of the npn array wired to A and the op-amp's inputs swapped
+in the core's schematic, are both caught (bgr_core.toml).
 The project's own rule count on the drawn core (layout/rules.py) finds 0 violations.
 
 ## Set-up and use
