@@ -74,13 +74,24 @@ def values_csv(run):
     return found
 
 
+def run_where(name):
+    """'tt_tramp_1e-05' -> 'tt tramp=1e-05', 'ss_cold_tvdd_0' -> 'ss_cold tvdd=0', 'ff_hot' -> 'ff_hot'."""
+    for corner in CORNERS:
+        if name == corner:
+            return corner
+        if name.startswith(corner + "_"):
+            key, _, value = name[len(corner) + 1:].partition("_")
+            return f"{corner} {key}={value}" if value else f"{corner} {key}"
+    return name
+
+
 def from_post_logs(run, bench, figure):
     """(where, value) of each run folder of a bench, None where the run printed no figure."""
     found = []
     for folder in sorted((run / "spec" / bench).glob("*")):
         if not folder.is_dir():
             continue
-        where = folder.name.replace("_tramp_", " tramp=")
+        where = run_where(folder.name)
         log = folder / "post.log"
         match = re.search(rf"(?m)^{re.escape(figure)}\s*=\s*(\S+)", log.read_text()) if log.exists() else None
         found.append((where, float(match.group(1)) if match else None))

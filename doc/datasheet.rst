@@ -3,8 +3,8 @@ Bandgap reference datasheet
 
 The reference gives about 1.016 V from a 3.0 to 3.6 V supply on IHP SG13G2. It removes the
 curvature of V_BE by V_GO extraction and is trimmed once, at 27 C, by a 6-bit PTAT trim. The
-figures on this page come from the CI run of commit @CIRUN@ (2026-12-25, started @CISTART@ UTC,
-fresh clone, empty HOME, @CITIME@ on 8 cores). Its transistor-level runs simulate the drawn core (npn
+figures on this page come from the CI run of commit 31643c8 (2026-12-25, started 12:03 UTC,
+fresh clone, empty HOME, 1254 s on 8 cores). Its transistor-level runs simulate the drawn core (npn
 array, Kuijk op-amp and core resistors) as its extracted netlist and every other block as its
 schematic with estimated wire loads. Figures from the Python model say so.
 

@@ -425,7 +425,10 @@ Whole run time
    with box TCs within 0.0005 ppm/C (signoff sim run of the work tree of commit 0627d1e, four
    runs at a time beside another four), so its decks use KLU; its .noise deck, which the model
    bench shares, stays on SPARSE, where the model bench gave the same noise figures and model
-   agreements within 0.0005 ppm/C at the three corners.
+   agreements within 0.0005 ppm/C at the three corners. The CI run of commit 31643c8 then took
+   1254 s (the whole circuit's benches 940 s, its faults 165 s, the drawn core's sign-off about
+   2 minutes). The top bench's runs took 533 to 546 s there, close to their 10 minutes, which
+   stays on the open list (top_bench_time).
 
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at

@@ -282,26 +282,26 @@ row 31's fix and row 40 to the summer's revision, and are marked not yet.
        at every corner, with no leakage path and no step limit. The startup bench (VDD ramps with
        EN tied to VDD) lost its leakage path and step limit. A planted fault removes the
        first-stage pull.
-     - Partly. The start bench meets every start row at tt and ff_hot from EN's edge (the CI run of commit @CIRUN@: core within 1% 10.2 and 9.2 us after EN, VREF settle error 0.00001% at most, overshoot 0.064% at most, no fall-back, no fall of VOK); at ss_cold the run stops in the simulator 7.6 us after EN, as the detector flips, where the CI run of commit eb48061 on the same circuit had the core up 11.6 us after EN (open list: start rows, q3_convergence). Over the 30 mismatch samples 25 at tt and 17 at ss_cold give figures, and all of those meet every start row; the others stop in the simulator (open list: start_mismatch). The startup bench's VDD ramps without aids stop on an npn unit in five of nine runs, and the 10 us ramps at tt and ff_hot fall back (open list: q3_convergence, startup_fall_back). The planted fault is not caught: the core starts without the pull, from power-down and on the 10 us ramps (open list).
+     - Partly. The start bench meets every start row at tt and ff_hot from EN's edge (the CI run of commit 31643c8: core within 1% 10.2 and 9.2 us after EN, VREF settle error 0.00001% at most, overshoot 0.064% at most, no fall-back, no fall of VOK); at ss_cold the run stops in the simulator 7.6 us after EN, as the detector flips, where the CI run of commit eb48061 on the same circuit had the core up 11.6 us after EN (open list: start rows, q3_convergence). Over the 30 mismatch samples 25 at tt and 17 at ss_cold give figures, and all of those meet every start row; the others stop in the simulator (open list: start_mismatch). The startup bench's VDD ramps without aids stop on an npn unit in five of nine runs, and the 10 us ramps at tt and ff_hot fall back (open list: q3_convergence, startup_fall_back). The planted fault is not caught: the core starts without the pull, from power-down and on the 10 us ramps (open list).
    * - 26
      - With EN low at a steady VDD the whole circuit had no operating point without the 1 pS path
        from every node to ground.
      - serious
      - Every node is set with EN low by a device to its own mirror's rail, with one series switch
        in each cut path.
-     - Covered. The powerdown bench converges by Newton, gmin and source stepping at every corner with no leakage path (the CI run of commit @CIRUN@: 0.90, 0.66 and 1.06 uA with EN low at tt, ss_cold and ff_hot at the corner's VDD, 1.22 and 1.37 uA at 3.6 V at tt and ss_cold).
+     - Covered. The powerdown bench converges by Newton, gmin and source stepping at every corner with no leakage path (the CI run of commit 31643c8: 0.90, 0.66 and 1.06 uA with EN low at tt, ss_cold and ff_hot at the corner's VDD, 1.22 and 1.37 uA at 3.6 V at tt and ss_cold).
    * - 27
      - With the leakage path, EN rising at a steady VDD stopped at ss_cold 11 us after EN on a Q3
        unit.
      - serious
      - The twin's current into Q3 is limited, the detector has hysteresis, and the run is made
        without the leakage path.
-     - Not yet. With no leakage path and no step limit the start at ss_cold ran through in the CI run of commit eb48061 (core within 1% 11.6 us after EN), ran past its 10 minutes in the CI run of commit c33c1e1 on the same circuit, and stops 7.6 us after EN, as the detector flips, in the CI run of commit @CIRUN@ (pivot threshold 1e-20). The VDD ramps at ss_cold stop on an npn unit too, except the 1 ms ramp (q3_convergence).
+     - Not yet. With no leakage path and no step limit the start at ss_cold ran through in the CI run of commit eb48061 (core within 1% 11.6 us after EN), ran past its 10 minutes in the CI run of commit c33c1e1 on the same circuit, and stops 7.6 us after EN, as the detector flips, in the CI run of commit 31643c8 (pivot threshold 1e-20). The VDD ramps at ss_cold stop on an npn unit too, except the 1 ms ramp (q3_convergence).
    * - 28
      - With EN low at 3.6 V, 38 devices carried the whole supply from gate to drain.
      - serious
      - One series switch per cut path carries VDD, each node clamped to its own rail.
-     - Covered. Row powerdown_analog_oxide: 0 at every corner (the CI run of commit @CIRUN@).
+     - Covered. Row powerdown_analog_oxide: 0 at every corner (the CI run of commit 31643c8).
    * - 29
      - In the working state at 3.6 V four devices exceeded 3.3 V, and the stress bench exempted
        devices by net name.
@@ -311,26 +311,26 @@ row 31's fix and row 40 to the summer's revision, and are marked not yet.
        exemptions by the instance list benches/stress_rail_to_rail.txt. The count takes the
        working states, each test selection and two start-ups (a VDD ramp and EN rising at 3.6 V);
        the EN-low state is the powerdown bench's.
-     - Covered. Row stress_analog_oxide: 0 at every corner (the CI run of commit @CIRUN@); the instance list has a reason on every line, and an entry that names no device stops the bench.
+     - Covered. Row stress_analog_oxide: 0 at every corner (the CI run of commit 31643c8); the instance list has a reason on every line, and an entry that names no device stops the bench.
    * - 30
      - Core op-amp at ff_hot: the first stage's output cascode kept 15 mV of V_SD and the pair
        0.14 V.
      - moderate
      - Output device 4/4 um (0.69 V of V_SG at ff_hot), wider cascode bias diodes, each V_SD
        printed by the opamp bench.
-     - Covered. Row opamp_headroom (129, 113 and 121 mV of least V_SD above V_DSAT at tt, ss_cold and ff_hot, the CI run of commit @CIRUN@).
+     - Covered. Row opamp_headroom (129, 113 and 121 mV of least V_SD above V_DSAT at tt, ss_cold and ff_hot, the CI run of commit 31643c8).
    * - 31
      - The summer's pair-2 PMOS at V_O has its well on tail2, so V_O follows tail2.
      - moderate
      - Belongs to the summer's revision.
-     - Not yet. Traced with the start bench: the chain voltage IPTAT_O - VBE2 reaches +0.66 V at tt and +1.13 V at ff_hot (the CI run of commit @CIRUN@; +0.36 V at ss_cold in the CI run of commit eb48061) before the core carries current on the EN edge, and VREF rises and falls back before the core starts (open list).
+     - Not yet. Traced with the start bench: the chain voltage IPTAT_O - VBE2 reaches +0.66 V at tt and +1.13 V at ff_hot (the CI run of commit 31643c8; +0.36 V at ss_cold in the CI run of commit eb48061) before the core carries current on the EN edge, and VREF rises and falls back before the core starts (open list).
    * - 32
      - The start-up detector released and re-engaged at one threshold, and VOK dropped after the
        ring at ff_hot.
      - moderate
      - A second threshold sink while the core is down (release near one half, re-engage below a
        quarter) and a ready latch cleared by EN and by the start-up pull.
-     - Partly. At the EN edge start_vok_drops is 0 at tt and ff_hot (the CI run of commit @CIRUN@; ss_cold stops in the simulator). On the 10 us ramps at tt and ff_hot and the 100 us ramp at ff_hot VOK rises once before the core runs, because the kick device's gate on DEAD slows the bias-dead detect (open list: startup_vok_drops). VOK also falls if the core falls below a quarter of its current, which the start-up pull clears, a departure from holding VOK until EN falls.
+     - Partly. At the EN edge start_vok_drops is 0 at tt and ff_hot (the CI run of commit 31643c8; ss_cold stops in the simulator). On the 10 us ramps at tt and ff_hot and the 100 us ramp at ff_hot VOK rises once before the core runs, because the kick device's gate on DEAD slows the bias-dead detect (open list: startup_vok_drops). VOK also falls if the core falls below a quarter of its current, which the start-up pull clears, a departure from holding VOK until EN falls.
    * - 33
      - The stops on a Q3 unit coincided with the V-to-I amplifier at its rail.
      - moderate
@@ -367,7 +367,7 @@ row 31's fix and row 40 to the summer's revision, and are marked not yet.
      - serious
      - VREF_TARGET is VREF at 27 C at the continuous setting of least box TC at tt (1.0143 V), and
        R_BASE is re-centred on it (base extra length 1.9 um).
-     - Covered. The tc bench at tt trims to code 0 with a box TC of 1.74 ppm/C (the CI run of commit @CIRUN@), from 5.47 ppm/C; the setting of least box TC lies at -0.023 code.
+     - Covered. The tc bench at tt trims to code 0 with a box TC of 1.74 ppm/C (the CI run of commit 31643c8), from 5.47 ppm/C; the setting of least box TC lies at -0.023 code.
    * - 40
      - The curvature is under-corrected.
      - moderate
@@ -378,7 +378,7 @@ row 31's fix and row 40 to the summer's revision, and are marked not yet.
      - moderate
      - 3/60 um folding sinks (0.13 mV against the pair's 0.26 mV); sigma(V_OS1) printed by the
        opamp bench over the 30 samples.
-     - Covered. Row opamp_offset_sigma prints 0.365 mV over the 30 samples at tt (the CI run of commit @CIRUN@); the worst box TC over the mismatch run is 22.87 ppm/C. The model's yield run was not repeated.
+     - Covered. Row opamp_offset_sigma prints 0.365 mV over the 30 samples at tt (the CI run of commit 31643c8); the worst box TC over the mismatch run is 22.87 ppm/C. The model's yield run was not repeated.
    * - 42
      - The model-moving fault's move of the model's box TC was only claimed in its patch.
      - minor

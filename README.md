@@ -28,8 +28,8 @@ every whole-circuit bench simulates its extracted netlist. The datasheet is doc/
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on commit @CIRUN@ (2026-12-25, started @CISTART@
-UTC, fresh clone, empty HOME, @CITIME@ on 8 cores), which ended SIGNOFF OPEN for bgr.toml (every
+The figures below are from the CI run of `.ci/run` on commit 31643c8 (2026-12-25, started 12:03
+UTC, fresh clone, empty HOME, 1254 s on 8 cores), which ended SIGNOFF OPEN for bgr.toml (every
 row it missed is on the open list, signoff/pending), SIGNOFF PASS for bgr_core.toml and SIGNOFF
 OPEN for bgr_summer.toml (the summer is not drawn yet). In every whole-circuit figure
 the drawn core (bgr_kuijk with its op-amp) is its extracted netlist and every other block is its
