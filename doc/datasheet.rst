@@ -184,7 +184,9 @@ whole circuit has an operating point with no leakage path at every corner; it dr
 EN low (powerdown bench). From there EN rises through 1 kohm in 100 ns at a steady VDD, and the
 start bench, with no leakage path and no step limit, finds the core within 1% of its current
 10.2 us (tt) and 9.2 us (ff_hot) after EN and VREF within 0.01% from 100 us on, with no fall-back
-and no fall of VOK. At ss_cold the run stops in the simulator 7.6 us after EN, as the start-up's
+and no fall of VOK. The core current rings on the way: it overshoots to about 1.45 times its
+final value and dips to 0.60 (tt) and 0.55 (ff_hot) of it before settling (waveforms of the CI
+run of commit 8007e01, same decks), which is open. At ss_cold the run stops in the simulator 7.6 us after EN, as the start-up's
 detector flips, and gives no figure (open list); the CI run of commit eb48061, on the same
 circuit and a different solver setting, had the core up 11.6 us after EN there. The start-up
 holds the op-amp's first-stage output high until the sensed core current passes half its working

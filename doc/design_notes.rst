@@ -716,6 +716,21 @@ VOK before the core on the 10 us ramp (open)
    powerdown bench's too) and the ss_cold start ran past 10 minutes; on KLU the ss_cold start
    stopped at 10.0 us. The cell keeps the kick on DEAD, and the row stays on the open list.
 
+Core current ring after the start (open)
+   The start bench's fall-back count passes at tt and ff_hot, but the waveforms of the CI run of
+   commit 8007e01 show the core's current across R1 ringing once the core starts from power-down:
+   it reaches 90% of its final value 6.6 us (tt) and 5.3 us (ff_hot) after EN, overshoots to 1.46
+   and 1.43 times it, and dips to 0.60 and 0.55 of it at 10.3 and 9.5 us before it settles within
+   0.03% from 15 us on; VREF itself does not overshoot by more than 0.064%, because the summer is
+   still slewing. The ff_hot dip is 0.05 above the half of final current at which the count
+   starts. The faulted copy without the first-stage pull, in the same run, rings as well (tt up
+   to 1.34 times, ff_hot down to 0.51), so the pull's release is not the only cause. On the VDD
+   ramps the core's chain voltage reaches 1.48 to 1.54 times its final value on the 10 us ramps
+   and 1.21 times at ff_hot on the 100 us ramp. VOK on those ramps rises at VDD = 2.55 V (tt,
+   10 us), 1.55 V (ff_hot, 10 us) and 1.00 V (ff_hot, 100 us), before the core runs (see VOK
+   before the core on the 10 us ramp). The core loop's large-signal recovery after the release
+   is not traced (open list: core_ring_after_start).
+
 Over-current clamp dead at low VDD
    With an NMOS switch in the clamp's replica leg the clamp could not act below VDD = 1.9 V, and
    VREF overshot 13.1% on the 100 us ramp at ff_hot. The switch is a PMOS, and the overshoot is

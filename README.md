@@ -74,7 +74,10 @@ The start rows begin in the power-down state, with EN rising at a steady VDD, an
 rows on VDD ramps of 10 us, 100 us and 1 ms with EN tied to VDD. No bench that judges a start has
 a leakage path or a step limit; most startup runs stop in the simulator on an npn unit at
 near-zero current and give no figure (open list, q3_convergence), and so does the start from
-power-down at ss_cold, 7.6 us after EN, as the start-up's detector flips. The faults of that run:
+power-down at ss_cold, 7.6 us after EN, as the start-up's detector flips. Where the start runs
+through, the core current rings after it starts, up to about 1.45 times its final value and
+down to 0.60 (tt) and 0.55 (ff_hot) of it, which the fall-back row does not count (waveforms of
+the CI run of commit 8007e01, open list: core_ring_after_start). The faults of that run:
 the buffer's swapped inputs fail psrr, the READY timer's uncleared count fails the logic bench,
 and the trim chain's LSB unit typed at the wrong length fails the trim step row; the start-up's
 first-stage pull removed is not caught, because the core starts without it (open list). The
