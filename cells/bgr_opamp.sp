@@ -3,7 +3,11 @@
 
 * bias diode and tail
 XMB IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1   ; terminates 2 uA from bgr_bias
-XMT TS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1      ; 2 uA tail
+* The tail mirrors XMB 1:1. A tail fed from the cascode bias diode (6.4/12 um) kept it from
+* running ahead of the folding sinks on a 10 us ramp, but in a whole run five runs that go
+* through without it stopped on npn units, so it was taken out (design notes, Ring after
+* release from the op-amp's tail).
+XMT TS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1      ; 2 uA tail, XMB's size
 XMST TS Q TAIL VSS sg13_hv_nmos w=2u l=0.6u ng=1      ; switch
 XMUT TS Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
 
@@ -90,5 +94,7 @@ XMIN QB Q VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * and strong pulls then drove VDD through the half-closed switches into VBN and pulled PG down.
 XMOFF STAGE1 Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1  ; switch, pull-up
 XMUX X1 Q VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1      ; switch, pull-up
+* A 1/20 um pull-down here removed one stop on the tt 100 us ramp and was taken out with the
+* tail above; at switch size it holds TAIL at VSS with EN low.
 XMOFT TAIL QB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1   ; switch, pull-down
 .ends bgr_opamp
