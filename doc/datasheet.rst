@@ -103,7 +103,7 @@ k_v = 0.971, the share of a V_O step that reaches VREF. bgr/trim.py computes it 
 that names the reading when a reading is not finite or out of its window, when V_REF − V_O lies
 outside +4.5 to +36 mV (swapped or repeated readings; the designed value is +20 mV), or when the
 code falls outside −32 to +31. It never clamps. For example, readings of V_O = 1.002 V,
-V_PTAT = 56.0 mV and V_REF = 1.022 V at code 0 give an LSB of 1.56 mV and a new code of −4. The
+V_PTAT = 56.0 mV and V_REF = 1.022 V at code 0 give an LSB of 1.56 mV and a new code of −5. The
 tester reads VPTAT, V_O and then VREF, so that the pin sits near VREF when the VREF gate closes.
 
 Test mode
@@ -217,10 +217,15 @@ Device stress
 -------------
 
 Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates see up to 3.6 V,
-above the 3.3 V that the process specification allows for hv MOS. They are named one by one in
-benches/stress_rail_to_rail.txt, each with its reason. Every other hv MOS stays at 3.3 V or less
-gate-source and gate-drain at 3.6 V at every corner: enabled, in each test selection, on a 10 us
-VDD ramp and with EN rising at 3.6 V (stress bench), and with EN low (powerdown bench).
+above the 3.3 V that the process specification allows for hv MOS, in the states in which this was
+shown: enabled, in each test selection, on the start-ups and at the EN-low operating point. As EN
+falls, the summer pulls V_O, the trim chain and Q2's and Q3's nodes below VSS, where only junction
+leakage returns them (slowly when cold), so the trim tree's gates then see more than VDD. The
+rail-to-rail devices are named one by one in benches/stress_rail_to_rail.txt, each with its
+reason. Every other hv MOS stays at 3.3 V or less gate-source and gate-drain at 3.6 V at every
+corner: enabled, in each test selection, on a 10 us VDD ramp and with EN rising at 3.6 V (stress
+bench), and at the EN-low operating point (powerdown bench). No bench lets EN fall in a
+transient.
 
 Open items
 ----------

@@ -256,6 +256,7 @@ runs of the tc bench with the MOS and passive corners taken apart.
      - The window covers every corner and 5 sigma of mismatch, with its low end above +3 mV.
      - Covered. bgr/trim.py's window (4.5 to 36 mV) from the corners and 5 sigma of the mismatch run;
        tests at its edges.
+
 Fourth round
 ------------
 
@@ -384,3 +385,9 @@ row 31's fix and row 40 to the summer's revision, and are marked not yet.
      - minor
      - A recorded run of the model bench on the patched copy.
      - Covered. The model bench at tt on a copy of commit dd4a967 with the patch applied gives trim code -20 and a box TC of 59.67 ppm/C on the model (59.65 ppm/C on the transistors), against 1.72 ppm/C without it (signoff sim runs on that copy).
+   * - 43
+     - Datasheet said trim-tree gates see at most VDD; EN falling pulls the trim chain below VSS.
+       Trim example printed −4; trim.py gives −5.
+     - minor
+     - Documents corrected.
+     - No bench; none lets EN fall.
