@@ -427,8 +427,9 @@ Whole run time
    bench shares, stays on SPARSE, where the model bench gave the same noise figures and model
    agreements within 0.0005 ppm/C at the three corners. The CI run of commit 31643c8 then took
    1254 s (the whole circuit's benches 940 s, its faults 165 s, the drawn core's sign-off about
-   2 minutes). The top bench's runs took 533 to 546 s there, close to their 10 minutes, which
-   stays on the open list (top_bench_time).
+   2 minutes). The top bench's runs took 533 to 546 s there, close to their 10 minutes, and ran
+   past them on a slower machine; its clock was then changed (Top bench with the full READY
+   count), which brought the tt run to about 300 s.
 
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
@@ -1177,6 +1178,28 @@ Top bench with the full READY count
    VOK to READY, so it lasts 205 us. On SPARSE with a 5 ns step limit and the trtol of 1 that
    ngspice sets for XSPICE devices, 100 us took 7.8 minutes at tt. KLU, a 50 ns step limit and the
    usual trtol of 7 gave the same printed figures in 2.8 minutes.
+
+   In the CI run of commit eb37e0e (2026-12-26, 1655 s, on a machine slower than the one before)
+   all three top runs ran into their 10 minutes, and the tt run alone, one thread on an idle
+   machine, took 756 s. The clock set the step: a pulse source's corners are breakpoints, after
+   each of which ngspice cuts the step to a tenth and regrows it at most twofold a point, so every
+   10 MHz period took 26 time points (53,855 over the run), and without the clock 20 us took a
+   quarter of the points. Slower pulse edges saved little: 5, 10 and 20 ns edges cut a 20 us run
+   from 118 s to 102, 89 and 90 s, and a triangle clock took more points (6,240 against 5,460). The clock is now a smooth
+   function of time with 4.4 ns edges and no breakpoints, under a 20 ns step limit, which leaves
+   two or more points in each 50 ns half period; CLK drives nothing but its bridge.
+
+   The first try of that clock put READY 1015 clock periods after VOK_L's last rise where the
+   logic gives 1026 (two synchroniser flops and 1024 counts): the bridge gives x between its two
+   thresholds, and a sample there followed by one above them 20 ns later is two rising edges to
+   Icarus (0 to x, then x to 1), so some periods counted twice. The pulse clock did it too, more
+   rarely, since its x and 1 mostly fell within one 1 ns tick of Icarus: it gave 1024.1 periods.
+   CLK now has a bridge of its own with one threshold at VDDL/2, and gives 1025.97. In hand runs
+   of the signoff run folder at tt, one thread each, the run takes 296 to 309 s beside two or three
+   others, and gives VREF 1.014341 V and a readback error of 0.0141 mV, as before, with READY at
+   118.74 us (118.55 us before). The sequence bench keeps its pulse clock and two-threshold bridge
+   at 1 MHz; its READY check counts the analog clock edges, so a double count there would show as
+   a READY fault, and none has.
 
 Start-up in the pin orders
    The pin table lets VDDL be absent or late, and RST_N and CLK come from the VDDL domain, so the
