@@ -429,7 +429,9 @@ Whole run time
    1254 s (the whole circuit's benches 940 s, its faults 165 s, the drawn core's sign-off about
    2 minutes). The top bench's runs took 533 to 546 s there, close to their 10 minutes, and ran
    past them on a slower machine; its clock was then changed (Top bench with the full READY
-   count), which brought the tt run to about 300 s.
+   count), which brought the tt run to about 300 s. The CI run of commit c4a2cd8 (2026-12-26)
+   then passed in 1835 s, over the 25 minutes, with no run over 330 s: the work itself, about
+   9,550 run-seconds in the whole circuit's benches, fills the 8 cores (open list: ci_time).
 
 Chain voltage before the core starts (open)
    At ss_cold with the 100 us ramp the chain voltage IPTAT_O - VBE2 rises to 0.121 V at
