@@ -48,7 +48,8 @@ rtrim5 trim5_source trim5 1k
 * With no breakpoints the step follows the 20 ns limit of the tran line, which leaves two or more
 * points in each 50 ns half period, so the clock's bridge sees every edge, up to 20 ns late (the
 * logic is synchronous and its asynchronous inputs pass two flops). CLK drives nothing but its
-* bridge.
+* bridge. This bench judges no start: the start bench does, from power-down with EN rising and no
+* step limit.
 bclk clk_source 0 v='{vddl}*(0.5 - 0.5*tanh(8*cos(6.283185307*time/{tclk})))'
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 8u 0 8.002u {vddl})

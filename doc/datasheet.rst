@@ -116,7 +116,12 @@ VPTAT must be read with a meter of 100 Mohm or more. The meter's current loads V
 tap tree and the chain below the tap (about 100 kohm), so a 100 Mohm meter reads V_O about 1 mV
 below its unloaded value (0.92 to 1.19 mV at the three corners in the model bench of the CI
 run named above; design notes, V_O reading loaded by the meter). The trim uses V_O only to check V_REF − V_O, so this moves no code. VREF may be read into 10 pF and 1 Mohm, and
-VREF itself then moves by less than 0.5 mV.
+VREF itself then moves by less than 0.5 mV. Each new selection moves V_O, and VREF with it,
+for some microseconds, as the VPTAT test leg switches on or as the meter's capacitance charges
+from V_O: in the top bench of the CI run of commit
+628734e, selecting VPTAT took VREF 2.7 to 5.0 % down and 1.4 to 1.7 % up, and selecting V_O after
+VPTAT pulled it to 0.70 to 0.76 V, back within 0.5 % 8 to 12 us later (open list). VREF is not
+to be used by the chip while a test selection changes.
 
 Electrical characteristics
 --------------------------
@@ -216,9 +221,10 @@ the earlier drawing. It passes the kit's DRC and matches its schematic in LVS.
 Device stress
 -------------
 
-Switches, shifters and logic swing rail to rail, so at VDD = 3.6 V their gates see up to 3.6 V,
-above the 3.3 V that the process specification allows for hv MOS, in the states in which this was
-shown: enabled, in each test selection, on the start-ups and at the EN-low operating point. As EN
+Switches, shifters and logic swing rail to rail, above the 3.3 V that the process specification
+allows for hv MOS. At VDD = 3.6 V their gates see up to 3.6 V enabled, in each test selection and
+at the EN-low operating point, and up to 3.69 V for a moment on the start-ups (the stress bench's
+VDD ramp and EN edge at the three corners, the CI run of commit 628734e). As EN
 falls, the summer pulls V_O, the trim chain and Q2's and Q3's nodes below VSS, where only junction
 leakage returns them (slowly when cold), so the trim tree's gates then see more than VDD. The
 rail-to-rail devices are named one by one in benches/stress_rail_to_rail.txt, each with its

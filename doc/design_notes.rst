@@ -1186,20 +1186,23 @@ Top bench with the full READY count
    machine, took 756 s. The clock set the step: a pulse source's corners are breakpoints, after
    each of which ngspice cuts the step to a tenth and regrows it at most twofold a point, so every
    10 MHz period took 26 time points (53,855 over the run), and without the clock 20 us took a
-   quarter of the points. Slower pulse edges saved little: 5, 10 and 20 ns edges cut a 20 us run
-   from 118 s to 102, 89 and 90 s, and a triangle clock took more points (6,240 against 5,460). The clock is now a smooth
-   function of time with 4.4 ns edges and no breakpoints, under a 20 ns step limit, which leaves
-   two or more points in each 50 ns half period; CLK drives nothing but its bridge.
+   quarter of the points. Slower pulse edges saved little: with 5, 10 and 20 ns edges the first
+   20 us took 4,868, 4,475 and 4,063 points against 5,460, and a triangle clock took 6,240. The
+   clock is now a smooth function of time with 4.4 ns edges and no breakpoints, under a 20 ns step
+   limit, which leaves two or more points in each 50 ns half period; CLK drives nothing but its
+   bridge. The whole run takes 11,429 points against 53,855. This bench judges no start (the start bench does,
+   from power-down with EN rising and no step limit); its VREF from 12 to 60 us, through the rise
+   and fall-back before the core runs, stays within 0.5 mV of the pulse clock's run.
 
    The first try of that clock put READY 1015 clock periods after VOK_L's last rise where the
    logic gives 1026 (two synchroniser flops and 1024 counts): the bridge gives x between its two
    thresholds, and a sample there followed by one above them 20 ns later is two rising edges to
    Icarus (0 to x, then x to 1), so some periods counted twice. The pulse clock did it too, more
    rarely, since its x and 1 mostly fell within one 1 ns tick of Icarus: it gave 1024.1 periods.
-   CLK now has a bridge of its own with one threshold at VDDL/2, and gives 1025.97. In hand runs
-   of the signoff run folder at tt, one thread each, the run takes 296 to 309 s beside two or three
-   others, and gives VREF 1.014341 V and a readback error of 0.0141 mV, as before, with READY at
-   118.74 us (118.55 us before). The sequence bench keeps its pulse clock and two-threshold bridge
+   CLK now has a bridge of its own with one threshold at VDDL/2, and gives 1025.97. A hand run of
+   the signoff run folder at tt, one thread beside two other runs, took 309 s, and gives VREF
+   1.014341 V and a readback error of 0.0141 mV, as before, with READY at 118.74 us (118.55 us
+   before); in the CI run of commit 628734e the three top runs took 333 to 361 s. The sequence bench keeps its pulse clock and two-threshold bridge
    at 1 MHz; its READY check counts the analog clock edges, so a double count there would show as
    a READY fault, and none has.
 
